@@ -1,0 +1,5 @@
+.subckt fq_inv_t1 A P1 P2 Y VDD VSS
+XPRE P1 P1 Y VSS sg13_lv_nmos w=0.5x l=0.3u ng=1
+XCTL Y P2 n1 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+XA n1 A P1 VSS sg13_lv_nmos w=0.5u l=0.3u ng=1
+.ends fq_inv_t1
