@@ -155,7 +155,10 @@ class Placer:
                     x = x + r["Cnt_f"]
                 else:
                     previous_overhang = max(0.0, (pad - previous.device.l * 1e6) / 2)
-                    x = previous.x1 + r["Gat_b"] + overhang + previous_overhang
+                    gap = r["Gat_b"] + overhang + previous_overhang
+                    if previous.device.w != element.device.w:
+                        gap = max(gap, r["Act_c"] + r["Gat_d"])
+                    x = previous.x1 + gap
                 element.x0 = self.up(x)
             previous = element
         activ_left = gate.elements[0].x0 - r["Cnt_c"]
@@ -203,12 +206,17 @@ class Placer:
         if strip_top > NWELL_BOTTOM - r["NW_c"] + 1e-9:
             raise PlacementError(f"{gate.name}: devices of {max(widths):.2f} um do not fit under the NWell")
         elements = gate.elements
+        # each gate keeps its own width for Act.c on both sides; a wider neighbour steps down past it
         for index, element in enumerate(elements):
             if isinstance(element, Gate):
                 left = elements[index - 1]
                 right = elements[index + 1]
-                x0 = left.x0 + r["Cnt_a"] if isinstance(left, Column) else (left.x1 + element.x0) / 2
-                x1 = right.x0 if isinstance(right, Column) else (element.x1 + right.x0) / 2
+                x0 = min(element.x0 - r["Act_c"], left.x0 + r["Cnt_a"] if isinstance(left, Column) else (left.x1 + element.x0) / 2)
+                x1 = max(element.x1 + r["Act_c"], right.x0 if isinstance(right, Column) else (element.x1 + right.x0) / 2)
+                if isinstance(left, Gate) and left.device.w < element.device.w:
+                    x0 = element.x0 - r["Act_c"]
+                if isinstance(right, Gate) and right.device.w < element.device.w:
+                    x1 = element.x1 + r["Act_c"]
                 self.box(cell, layers.ACTIV, x0, bottom, x1, bottom + element.device.w * 1e6)
             else:
                 neighbours = [elements[i] for i in (index - 1, index + 1) if 0 <= i < len(elements)]

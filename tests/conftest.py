@@ -6,7 +6,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 
-def inverter_netlist(path, widths=(0.5, 0.5, 0.5), lengths=(0.3, 0.3, 0.3), name="fq_inv_t1"):
+def inverter_netlist(path, widths=(0.4, 0.3, 0.5), lengths=(0.3, 0.13, 0.3), name="fq_inv_t1"):
     pre, ctl, logic = widths
     lpre, lctl, llogic = lengths
     path.write_text(

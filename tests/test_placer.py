@@ -81,3 +81,25 @@ def test_chain_order_of_type_1():
     order = [e.net if isinstance(e, Column) else e.device.gate for e in gate.elements]
     assert order == ["P1", "P1", "Y", "P2", "A", "P1"]
     assert (gate.top, gate.control, gate.inputs) == ("P1", "P2", ["A"])
+
+
+@pytest.mark.parametrize("widths", [(0.4, 0.3, 0.6), (0.4, 0.6, 0.3)])
+def test_each_gate_keeps_its_width(tmp_path, widths):
+    netlist = inverter_netlist(tmp_path / "fq_inv_t1.spice", widths, lengths=(0.3, 0.3, 0.3))
+    placer, cell = build(netlist, tmp_path / "a.gds")
+    layout = placer.layout
+    gates = (db.Region(cell.shapes(layout.layer(*layers.GATPOLY))) & db.Region(cell.shapes(layout.layer(*layers.ACTIV)))).merged()
+    found = sorted((g.bbox().left, round(g.bbox().height() * layout.dbu, 3)) for g in gates.each())
+    assert [w for x, w in found] == list(widths)
+
+
+@pytest.mark.parametrize("widths", [(0.4, 0.3, 0.6), (0.4, 0.6, 0.3)])
+def test_stepped_strip_keeps_drain_extension(tmp_path, widths):
+    netlist = inverter_netlist(tmp_path / "fq_inv_t1.spice", widths, lengths=(0.3, 0.3, 0.3))
+    placer, cell = build(netlist, tmp_path / "a.gds")
+    layout = placer.layout
+    poly = db.Region(cell.shapes(layout.layer(*layers.GATPOLY)))
+    activ = db.Region(cell.shapes(layout.layer(*layers.ACTIV))).merged()
+    extension = int(round(placer.rules["Act_c"] / layout.dbu))
+    assert poly.enclosed_check(activ, extension, False, db.Metrics.Projection).count() == 0
+    assert poly.enclosed_check(activ, extension + 20, False, db.Metrics.Projection).count() > 0

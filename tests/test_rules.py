@@ -40,3 +40,9 @@ def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RuleError, match="PDK_ROOT"):
         read_rules()
+
+
+def test_wrong_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RuleError, match="not found"):
+        read_rules()

@@ -14,7 +14,7 @@ MACRO fq_inv_t3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.63 1.95 1.93 2.65 ;
+        RECT 1.605 1.85 1.905 2.55 ;
     END
   END A
   PIN P3
@@ -30,7 +30,7 @@ MACRO fq_inv_t3
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.2 0.3 1.4 3.48 ;
+        RECT 1.14 0.3 1.34 3.48 ;
     END
   END P4
   PIN Y
@@ -38,7 +38,7 @@ MACRO fq_inv_t3
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 0.6 1.04 1.3 ;
+        RECT 0.905 0.5 1.065 1.2 ;
     END
   END Y
   PIN VDD
@@ -61,11 +61,11 @@ MACRO fq_inv_t3
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.2 0.6 0.36 1.48 ;
-      RECT 2.04 0.6 2.2 1.77 ;
-      RECT 0.2 1.48 2.04 1.77 ;
-      RECT 0.47 1.77 0.77 2.25 ;
-      RECT 1.15 1.95 1.45 2.25 ;
+      RECT 0.225 0.55 0.385 1.38 ;
+      RECT 2.015 0.6 2.175 1.67 ;
+      RECT 0.225 1.38 2.015 1.67 ;
+      RECT 0.495 1.67 0.795 2.15 ;
+      RECT 1.09 1.85 1.39 2.15 ;
   END
 END fq_inv_t3
 
