@@ -254,7 +254,8 @@ class Placer:
         control_x = None
         for element in gate.gates:
             xc = element.center
-            length = element.device.l * 1e6
+            if element.device.l * 1e6 < r["Gat_a"] - 1e-9:
+                raise PlacementError(f"{gate.name}: gate shorter than Gat.a")
             self.box(cell, layers.GATPOLY, element.x0, bottom - r["Gat_c"], element.x1, contact_bottom)
             self.box(cell, layers.GATPOLY, xc - pad / 2, pad_bottom, xc + pad / 2, pad_bottom + pad)
             self.box(cell, layers.CONT, xc - r["Cnt_a"] / 2, contact_bottom, xc + r["Cnt_a"] / 2, contact_bottom + r["Cnt_a"])
@@ -268,8 +269,6 @@ class Placer:
                 control_x = xc
             else:
                 self.pin(cell, "Metal1", net, xc - pad / 2, pad_bottom, xc + pad / 2, pad_bottom + PIN_LENGTH)
-            if length < r["Gat_a"]:
-                raise PlacementError(f"{gate.name}: gate shorter than Gat.a")
 
         # phase pins on Metal2, off the cell sides
         metal2 = r["Mn_a"]

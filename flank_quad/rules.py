@@ -5,9 +5,9 @@ from pathlib import Path
 DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 NEEDED = (
-    "grid", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d",
-    "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a", "V1_b", "V1_c", "V1_c1",
-    "NW_c", "NW_e", "pSD_c1", "pSD_d", "pSD_j", "Gat_c", "Mn_a", "Mn_b", "Mn_c", "Mn_d", "Vn_c1",
+    "grid", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c",
+    "Cnt_d", "Cnt_f", "M1_b", "M1_c1", "V1_a", "V1_c", "V1_c1", "Mn_a", "Mn_b", "NW_c", "NW_e",
+    "pSD_d", "pSD_j",
 )
 
 

@@ -5,15 +5,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from flank_quad.levels import CONFIG, LevelError, stated_swing
+from flank_quad.netlist import NetlistError, read_subckts
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
 
 WIRE_CAP = 1e-15
 SEED = 4
 BITS = 24
-
-
-class NetlistError(ValueError):
-    pass
 
 
 @dataclass(frozen=True)
@@ -149,17 +146,6 @@ def random_bits(count=BITS, seed=SEED):
 
 # Netlists
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        elif stripped and not stripped.startswith("*"):
-            lines.append(stripped)
-    return lines
-
-
 def load_netlist(directory, gate):
     # Flat folders (build/extracted) and one folder per cell (cells/) both work
     candidates = [Path(directory) / f"{gate.cell}.spice", Path(directory) / gate.cell / f"{gate.cell}.spice"]
@@ -168,11 +154,10 @@ def load_netlist(directory, gate):
         raise NetlistError(f"netlist of {gate.cell} not found: neither {candidates[0]} nor {candidates[1]} exists")
     text = path.read_text()
 
-    headers = [line.split() for line in logical_lines(text) if line.lower().startswith(".subckt")]
-    matches = [words for words in headers if len(words) > 1 and words[1].lower() == gate.cell]
-    if not matches:
+    subckts = read_subckts(path)
+    if gate.cell not in subckts:
         raise NetlistError(f"{path}: no .subckt {gate.cell}")
-    ports = tuple(word.upper() for word in matches[0][2:] if "=" not in word)
+    ports = tuple(port.upper() for port in subckts[gate.cell].ports)
     if ports != gate.ports:
         raise NetlistError(f"{path}: ports of {gate.cell} are {' '.join(ports)}, expected {' '.join(gate.ports)}")
 

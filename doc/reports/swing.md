@@ -85,6 +85,12 @@ The capacitance comes from the kit's model parameters: an oxide of 2.24 nm (15.4
 
 With dV = 0.747 V - 0.08 V = 0.667 V, t = 4.3 fF x 0.667 V / 3.9 uA = 0.74 ns, against 0.761 ns from the bench. They agree within 3 %, so a factor of 2 in the bench or its load would show at once. The mid-swing current slightly overstates the current near 0.08 V, which is why the estimate comes out a little short.
 
+## Second look at the other figures
+
+The precharged high was compared with a second simulation, the case 1 deck of "Probes of the second review", which was written apart from the bench. Its reference copy of the extracted fq_inv_t1, with A held at the highest 0 and 3 fF on Y, ends t2 at 0.745 V at tt, after P1 has fallen. The bench gives 0.730 V for the same moment with 1 fF on Y. The heavier load of the probe takes a smaller share of the kick when P1 falls, which accounts for the 15 mV.
+
+The driver's share of the net capacitance, 0.66 fF on the extracted net at tt, matches the 0.7 fF of junctions and overlaps at Y in the hand estimate above. The receiver's gate, 1.42 fF, lies between the 0.5 fF of its overlaps alone and the 2.3 fF of a fully inverted channel with overlaps, as it should for a gate swept from 0.08 V to 0.45 V.
+
 ## Misses
 
 | case | figure | against |
