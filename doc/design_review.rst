@@ -51,7 +51,7 @@ Findings of the review
        output.
      - high
      - D and LD move after the rising edge while M floats, and M falls from
-       0.48 V to about 0.29 V at ss by hand calculation.
+       0.48 V to about 0.29 V at ss in a hand calculation.
      - The control device sits at the output in types 1 and 3, so a held Y is
        cut off from its logic block while the inputs move.
      - The control device is already at Y in the netlists of both built cells

@@ -43,15 +43,27 @@ def model(netlist_path, name=None):
     gate = chain_from_netlist(cell)
     ports = [p for p in cell.ports if p not in ("VDD", "VSS")]
     inputs = [p for p in ports if p != gate.output]
-    paths = [f"    ({p} => Y) = (0.0, 0.0);" for p in inputs]
+    top, control, data = gate.top, gate.control, gate.inputs
+    all_high = " && ".join(data)
+    paths = [
+        "    // precharge",
+        f"    (posedge {top} => (Y +: 1'b1)) = (0.0, 0.0);",
+        "    // evaluate, opened by either phase edge",
+        f"    if ({control} && {all_high}) (negedge {top} => (Y -: 1'b0)) = (0.0, 0.0);",
+        f"    if (!{top} && {all_high}) (posedge {control} => (Y -: 1'b0)) = (0.0, 0.0);",
+        "    // an input rising while the gate evaluates",
+    ]
+    for name in data:
+        others = " && ".join([f"!{top}", control] + [d for d in data if d != name])
+        paths.append(f"    if ({others}) (posedge {name} => (Y -: 1'b0)) = (0.0, 0.0);")
     return TEMPLATE.format(
         source=Path(netlist_path).as_posix(),
         name=cell.name,
         ports=", ".join(ports),
         inputs=", ".join(inputs),
         sensitivity=" or ".join(inputs),
-        top=gate.top,
-        control=gate.control,
+        top=top,
+        control=control,
         all_high=" && ".join(f"{i} === 1'b1" for i in gate.inputs),
         any_low=" || ".join(f"{i} === 1'b0" for i in gate.inputs),
         paths="\n".join(paths),

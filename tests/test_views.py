@@ -43,7 +43,7 @@ def test_type_1_model_sequence(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
     (tmp_path / "model.v").write_text(model(ROOT / "cells/fq_inv_t1/fq_inv_t1.spice"))
     (tmp_path / "bench.v").write_text(BENCH)
-    subprocess.run(["iverilog", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")], check=True)
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")], check=True)
     result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(("ok", "FAIL"))]
     assert len(lines) == 12

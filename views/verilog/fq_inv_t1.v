@@ -26,9 +26,13 @@ module fq_inv_t1 (A, P1, P2, Y);
   buf (Y, stored);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (P1 => Y) = (0.0, 0.0);
-    (P2 => Y) = (0.0, 0.0);
+    // precharge
+    (posedge P1 => (Y +: 1'b1)) = (0.0, 0.0);
+    // evaluate, opened by either phase edge
+    if (P2 && A) (negedge P1 => (Y -: 1'b0)) = (0.0, 0.0);
+    if (!P1 && A) (posedge P2 => (Y -: 1'b0)) = (0.0, 0.0);
+    // an input rising while the gate evaluates
+    if (!P1 && P2) (posedge A => (Y -: 1'b0)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine

@@ -26,9 +26,13 @@ module fq_inv_t3 (A, P3, P4, Y);
   buf (Y, stored);
 
   specify
-    (A => Y) = (0.0, 0.0);
-    (P3 => Y) = (0.0, 0.0);
-    (P4 => Y) = (0.0, 0.0);
+    // precharge
+    (posedge P3 => (Y +: 1'b1)) = (0.0, 0.0);
+    // evaluate, opened by either phase edge
+    if (P4 && A) (negedge P3 => (Y -: 1'b0)) = (0.0, 0.0);
+    if (!P3 && A) (posedge P4 => (Y -: 1'b0)) = (0.0, 0.0);
+    // an input rising while the gate evaluates
+    if (!P3 && P4) (posedge A => (Y -: 1'b0)) = (0.0, 0.0);
   endspecify
 endmodule
 `endcelldefine
