@@ -137,6 +137,14 @@ class Placer:
         self.label(cell, text, net, (x0 + x1) / 2, (y0 + y1) / 2)
         self.pins.setdefault(net, []).append((metal, (self.snap(x0), self.snap(y0), self.snap(x1), self.snap(y1))))
 
+    def strip_bottom(self):
+        r = self.rules
+        return self.up(max(TIE_ACTIV_HALF + r["Act_b"], TIE_ACTIV_HALF + r["Gat_d"] + r["Gat_c"],
+                           TIE_PSD_HALF + r["pSD_d"], TIE_PSD_HALF + r["pSD_j"]))
+
+    def strip_ceiling(self):
+        return NWELL_BOTTOM - self.rules["NW_c"]
+
     def place(self, gate):
         r = self.rules
         pad = r["Cnt_a"] + 2 * r["Cnt_d"]
@@ -197,26 +205,19 @@ class Placer:
                 self.box(cell, layers.CONT, xc - r["Cnt_a"] / 2, yc - r["Cnt_a"] / 2, xc + r["Cnt_a"] / 2, yc + r["Cnt_a"] / 2)
 
         # diffusion strip
-        bottom = max(TIE_ACTIV_HALF + r["Act_b"], TIE_ACTIV_HALF + r["Gat_d"] + r["Gat_c"], TIE_PSD_HALF + r["pSD_d"], TIE_PSD_HALF + r["pSD_j"])
-        bottom = self.up(bottom)
+        bottom = self.strip_bottom()
         widths = [g.device.w * 1e6 for g in gate.gates]
         if min(widths) < r["Act_a"]:
             raise PlacementError(f"{gate.name}: device narrower than Act.a")
         strip_top = bottom + max(widths)
-        if strip_top > NWELL_BOTTOM - r["NW_c"] + 1e-9:
+        if strip_top > self.strip_ceiling() + 1e-9:
             raise PlacementError(f"{gate.name}: devices of {max(widths):.2f} um do not fit under the NWell")
         elements = gate.elements
-        # each gate keeps its own width for Act.c on both sides; a wider neighbour steps down past it
+        # each gate keeps its own width for Act.c on both sides, which also joins it to its neighbours
         for index, element in enumerate(elements):
             if isinstance(element, Gate):
-                left = elements[index - 1]
-                right = elements[index + 1]
-                x0 = min(element.x0 - r["Act_c"], left.x0 + r["Cnt_a"] if isinstance(left, Column) else (left.x1 + element.x0) / 2)
-                x1 = max(element.x1 + r["Act_c"], right.x0 if isinstance(right, Column) else (element.x1 + right.x0) / 2)
-                if isinstance(left, Gate) and left.device.w < element.device.w:
-                    x0 = element.x0 - r["Act_c"]
-                if isinstance(right, Gate) and right.device.w < element.device.w:
-                    x1 = element.x1 + r["Act_c"]
+                x0 = element.x0 - r["Act_c"]
+                x1 = element.x1 + r["Act_c"]
                 self.box(cell, layers.ACTIV, x0, bottom, x1, bottom + element.device.w * 1e6)
             else:
                 neighbours = [elements[i] for i in (index - 1, index + 1) if 0 <= i < len(elements)]

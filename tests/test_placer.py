@@ -4,7 +4,7 @@ import pytest
 from conftest import CASES, ROOT, inverter_netlist
 from flank_quad import layers
 from flank_quad.netlist import read_cell
-from flank_quad.placer import (NWELL_BOTTOM, ROW_HEIGHT, SITE_WIDTH, Column, PlacementError, Placer, build,
+from flank_quad.placer import (ROW_HEIGHT, SITE_WIDTH, Column, PlacementError, Placer, build,
                                chain_from_netlist, count_devices)
 
 
@@ -32,9 +32,8 @@ def test_row_cell_outline(tmp_path):
 
 
 def room():
-    rules = Placer().rules
-    bottom = max(0.15 + rules["Act_b"], 0.15 + rules["Gat_d"] + rules["Gat_c"], 0.18 + rules["pSD_d"], 0.18 + rules["pSD_j"])
-    return round(NWELL_BOTTOM - rules["NW_c"] - bottom, 3)
+    placer = Placer()
+    return round(placer.strip_ceiling() - placer.strip_bottom(), 3)
 
 
 def test_widest_device_that_fits(tmp_path):
