@@ -1,14 +1,19 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-ROW_CELLS := fq_inv_t1 fq_inv_t3
+ROW_CELLS := fq_inv_t1 fq_inv_t3 fq_nand3_t2
+CORNERS := tt ss ss_m40
 NETLISTS := $(foreach c,$(ROW_CELLS),cells/$(c)/$(c).spice)
+WORKERS ?= $(shell nproc)
 
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/lef/%.lef)
 VERILOG := $(ROW_CELLS:%=build/verilog/%.v)
 CDL := build/cdl/flank_quad.cdl
+EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
+LIBERTY := $(foreach c,$(CORNERS),build/lib/$(c)/flank_quad_$(c).lib)
+TT_LIBERTY := build/lib/tt/flank_quad_tt.lib
 
-.PHONY: all setup cells views update-views extract swing signoff test clean
+.PHONY: all setup cells layout-views views update-views extract characterise crosscheck swing signoff test clean
 all: signoff
 
 setup: $(VENV)/installed
@@ -20,35 +25,53 @@ $(VENV)/installed: requirements.txt
 
 cells: setup $(GDS)
 
-views: setup $(LEF) $(VERILOG) $(CDL)
+layout-views: setup $(LEF) $(CDL)
+
+views: layout-views $(LIBERTY) $(VERILOG)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.spice flank_quad/placer.py flank_quad/rules.py flank_quad/netlist.py
-	$(PYTHON) -m flank_quad.placer $< $@
+build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.slots.toml flank_quad/placer.py flank_quad/slots.py flank_quad/rules.py flank_quad/netlist.py
+	$(PYTHON) -m flank_quad.placer $< $(word 2,$^) $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice flank_quad/lef.py
 	$(PYTHON) -m flank_quad.lef $< cells/$*/$*.spice $@
 
-build/verilog/%.v: cells/$$*/$$*.spice flank_quad/verilog.py flank_quad/placer.py
-	$(PYTHON) -m flank_quad.verilog $< $@
-
 $(CDL): $(NETLISTS) flank_quad/cdl.py
 	$(PYTHON) -m flank_quad.cdl $@ $(NETLISTS)
 
+# signoff extract writes every cell's netlist in one run
+$(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/fq.toml
+	signoff extract signoff/fq.toml
+
+extract: cells $(EXTRACTED)
+
+# the characteriser runs every corner of signoff/fq.toml on the extracted netlists
+$(LIBERTY) &: $(EXTRACTED) $(LEF) signoff/fq.toml flank_quad/characterise.py
+	$(PYTHON) -m flank_quad.characterise --config signoff/fq.toml --netlist-dir build/extracted \
+		--lef-dir build/lef --out build/lib --work build/char --workers $(WORKERS)
+
+characterise: $(LIBERTY)
+
+# second simulations of the Liberty figures that signoff does not simulate again
+crosscheck: $(LIBERTY) $(EXTRACTED)
+	$(PYTHON) -m flank_quad.crosscheck --netlist-dir build/extracted --liberty $(TT_LIBERTY) \
+		--work build/crosscheck --out build/crosscheck/crosscheck.md --workers $(WORKERS)
+
+build/verilog/%.v: cells/$$*/$$*.spice $(TT_LIBERTY) flank_quad/verilog.py flank_quad/liberty.py flank_quad/placer.py
+	$(PYTHON) -m flank_quad.verilog $< $(TT_LIBERTY) $@
+
 # copy freshly built views over the committed ones
 update-views: views
-	mkdir -p views/lef views/verilog views/cdl
+	mkdir -p views/lef views/verilog views/cdl $(CORNERS:%=views/lib/%)
 	cp $(LEF) views/lef/
 	cp $(VERILOG) views/verilog/
 	cp $(CDL) views/cdl/
-
-extract: cells views
-	signoff extract signoff/fq.toml
+	$(foreach c,$(CORNERS),cp build/lib/$(c)/flank_quad_$(c).lib views/lib/$(c)/;)
 
 swing: extract
 	$(PYTHON) -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md
 
-signoff: swing
+signoff: swing views crosscheck
 	signoff run signoff/fq.toml
 
 test: setup

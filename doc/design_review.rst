@@ -10,15 +10,16 @@ more cases, which we enter here as S1 to S4.
 What is built
 -------------
 
-Only two cells exist so far. They are fq_inv_t1 and fq_inv_t3, the type 1
-and type 3 inverters, with the control device at the output and 0.3 um
-devices. Both are drawn and pass the kit's DRC and LVS, and their logic is
-checked at tt and ss on the extracted netlist. The swing bench
-(``flank_quad.swing``) measures the precharged high, the evaluate times and a
-type 3 and type 1 shift chain on ideal nested phases at -40, 25 and 125 C.
-Nothing else is covered yet. Where a finding rests on a part that is not
-built, its row says open and gives the key of the pending list that stands
-for that part.
+Three cells exist so far. fq_inv_t1 and fq_inv_t3 are the type 1 and type 3
+inverters, with the control device at the output, and fq_nand3_t2 is the
+type 2 NAND3, with its control device at the bottom. All three are drawn and
+pass the kit's DRC and LVS. Their logic, Liberty and arcs at tt, ss and
+ss_m40 (ss at -40 C) are checked by ``signoff`` on the extracted netlists.
+The swing bench (``flank_quad.swing``) measures the precharged high, the
+evaluate times and a type 3 and type 1 shift chain on ideal nested phases at
+-40, 25 and 125 C. Nothing else is covered yet. Where a finding rests on a
+part that is not built, its row says open and gives the key of the pending
+list that stands for that part.
 
 Findings of the review
 ----------------------
@@ -191,9 +192,10 @@ Findings of the review
        50 mV margin row.
      - The control device sits at the bottom in types 2 and 4, whose inputs
        are stable while the output is held. Types 1 and 3 keep it at Y.
-     - The control device is already at Y in the netlists of types 1 and 3.
-       Types 2 and 4 are open, ``plan:cell:fq_nand3_t2`` and
-       ``fq:spec:chain_margin``.
+     - The control device is at Y in the netlists of types 1 and 3 and at
+       the bottom in fq_nand3_t2, and the placer refuses any other place for
+       a gate of that type. The margin of a chain through fq_nand3_t2 is
+       open, ``fq:spec:chain_margin``.
 
 Cases from the second reading
 -----------------------------
@@ -214,8 +216,11 @@ Cases from the second reading
      - Static inputs are stable from before evaluate opens until the output
        is no longer read, and their setup is taken to the opening edge. The
        Verilog models keep a discharged output low until the next precharge.
-     - The generated Verilog models of fq_inv_t1 and fq_inv_t3 already keep
-       it low. Liberty is open, ``review:s1_static_input_setup``.
+     - The Verilog models keep a discharged output low, and so does the
+       Liberty latch, whose data input is the gate's function and its own
+       state. The Liberty gives each input a non_seq_setup to the opening
+       edge for a falling input and a hold to the closing edge. Whether the
+       block's timing uses them is open, ``review:s1_static_input_setup``.
      - Case 1 of "Probes of the second review". It held for a full-swing
        input falling early in t2, where the reader reads 0 while a latch
        model gives 1. With the input at the stated levels it did not show
@@ -226,7 +231,10 @@ Cases from the second reading
      - For the dynamic gates and fq_reg4, each corner's Liberty takes the
        worst late delay, setup, hold and minimum pulse width over -40, 25 and
        125 C, and keeps the earliest clock-to-Q for hold.
-     - Open, ``review:s2_cold_liberty``.
+     - Each corner's Liberty is made at its own temperature, since
+       ``signoff`` compares its tables with ngspice at that temperature. The
+       cold case is a third Liberty, ss_m40, at ss and -40 C. That the
+       block's timing runs it is open, ``review:s2_cold_liberty``.
      - Case 2. It held. At ss the evaluate takes 3.98 times as long at
        -40 C as at 125 C.
    * - S3

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import klayout.db as db
 from . import layers
 from .netlist import NetlistError, read_cell
 from .rules import read_rules
+from .slots import SlotMapError, read_slots
 
 SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
@@ -110,6 +112,37 @@ def chain_from_netlist(cell):
     return DynamicGate(cell.name, top, phases[0], "Y", inputs, elements)
 
 
+def chain_from_slots(cell, slot_map):
+    """The netlist's chain, checked against the gate type and the slot map."""
+    gate = chain_from_netlist(cell)
+    if slot_map.m != 1:
+        raise PlacementError(f"{cell.name}: the slot map has {slot_map.m} strips, and the placer draws only one (M = 1)")
+
+    # gate type from the phases
+    match = re.fullmatch(r"P([1-4])", gate.top)
+    if not match:
+        raise PlacementError(f"{cell.name}: top terminal {gate.top} is not one of the phases P1 to P4")
+    number = int(match.group(1))
+    control = f"P{number % 4 + 1}"
+    if gate.control != control:
+        raise PlacementError(f"{cell.name}: a type {number} gate takes its control from {control}, not {gate.control}")
+    path = gate.gates[1:]
+    at_y = number % 2 == 1
+    end = path[0] if at_y else path[-1]
+    if end.device.gate != gate.control:
+        place = "at Y" if at_y else "at the bottom terminal"
+        raise PlacementError(f"{cell.name}: a type {number} gate has its control device {place}, "
+                             f"but the netlist's series path from Y is {[g.device.gate for g in path]}")
+
+    # logic block against the slots
+    order = [g.device.gate for g in path if g is not end]
+    slots = slot_map.compacted()
+    if order != slots:
+        raise PlacementError(f"{cell.name}: the netlist's series path from Y has the inputs {order}, "
+                             f"but the slot map has {slots}")
+    return gate
+
+
 class Placer:
     def __init__(self, rules=None):
         self.rules = rules or read_rules()
@@ -162,8 +195,9 @@ class Placer:
                 if isinstance(previous, Column):
                     x = x + r["Cnt_f"]
                 else:
+                    # neighbouring gate pads need both Gat.b and M1.b
                     previous_overhang = max(0.0, (pad - previous.device.l * 1e6) / 2)
-                    gap = r["Gat_b"] + overhang + previous_overhang
+                    gap = max(r["Gat_b"], r["M1_b"]) + overhang + previous_overhang
                     if previous.device.w != element.device.w:
                         gap = max(gap, r["Act_c"] + r["Gat_d"])
                     x = previous.x1 + gap
@@ -178,9 +212,9 @@ class Placer:
             element.x0 = self.snap(element.x0 + shift)
         return sites
 
-    def draw(self, cell_netlist, layout=None):
+    def draw(self, cell_netlist, slot_map, layout=None):
         r = self.rules
-        gate = chain_from_netlist(cell_netlist)
+        gate = chain_from_slots(cell_netlist, slot_map)
         self.layout = layout or db.Layout()
         self.layout.dbu = 0.001
         self.pins = {}
@@ -298,13 +332,16 @@ def count_devices(layout, cell):
     return (flat & activ).merged().count()
 
 
-def build(netlist_path, gds_path, name=None):
+def build(netlist_path, gds_path, slots_path, name=None):
     cell_netlist = read_cell(netlist_path, name)
+    slot_map = read_slots(slots_path)
     placer = Placer()
-    cell = placer.draw(cell_netlist)
+    cell = placer.draw(cell_netlist, slot_map)
     drawn = count_devices(placer.layout, cell)
-    if drawn != len(cell_netlist.devices) or drawn != placer.device_count:
-        raise PlacementError(f"{cell.name}: layout has {drawn} devices, netlist {len(cell_netlist.devices)}")
+    expected = slot_map.used + 2
+    if not drawn == len(cell_netlist.devices) == placer.device_count == expected:
+        raise PlacementError(f"{cell.name}: layout has {drawn} devices, netlist {len(cell_netlist.devices)}, "
+                             f"slot map {expected}")
     Path(gds_path).parent.mkdir(parents=True, exist_ok=True)
     placer.layout.write(str(gds_path))
     return placer, cell
@@ -313,14 +350,15 @@ def build(netlist_path, gds_path, name=None):
 def main(argv=None):
     import argparse
 
-    parser = argparse.ArgumentParser(description="Draw a four-phase gate from its netlist")
+    parser = argparse.ArgumentParser(description="Draw a four-phase gate from its netlist and slot map")
     parser.add_argument("netlist")
+    parser.add_argument("slots")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
     try:
-        placer, cell = build(args.netlist, args.gds, args.cell)
-    except (PlacementError, NetlistError, OSError) as error:
+        placer, cell = build(args.netlist, args.gds, args.slots, args.cell)
+    except (PlacementError, SlotMapError, NetlistError, OSError) as error:
         raise SystemExit(f"placer: {error}")
     print(f"{cell.name}: {placer.sites} sites, {placer.device_count} devices -> {args.gds}")
 

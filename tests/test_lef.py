@@ -7,11 +7,12 @@ from flank_quad.lef import LefError, write_lef, write_macro
 from flank_quad.placer import build
 
 NETLIST = ROOT / "cells/fq_inv_t1/fq_inv_t1.spice"
+SLOTS = ROOT / "cells/fq_inv_t1/fq_inv_t1.slots.toml"
 
 
 @pytest.fixture
 def gds(tmp_path):
-    build(NETLIST, tmp_path / "fq_inv_t1.gds")
+    build(NETLIST, tmp_path / "fq_inv_t1.gds", SLOTS)
     return tmp_path / "fq_inv_t1.gds"
 
 

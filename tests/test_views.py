@@ -1,11 +1,16 @@
+import re
 import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT, inverter_netlist
+from conftest import CASES, ROOT, inverter_netlist
 from flank_quad.cdl import subckt
-from flank_quad.verilog import model
+from flank_quad.liberty import LibertyError, find_cell, find_pin, find_timing, read_liberty, read_table
+from flank_quad.verilog import main, model
+
+INVERTER = ROOT / "cells/fq_inv_t1/fq_inv_t1.spice"
+SAMPLE = CASES / "liberty/sample_tt.lib"
 
 BENCH = """`timescale 1ns/1ps
 module bench;
@@ -41,7 +46,7 @@ endmodule
 
 def test_type_1_model_sequence(tmp_path):
     assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
-    (tmp_path / "model.v").write_text(model(ROOT / "cells/fq_inv_t1/fq_inv_t1.spice"))
+    (tmp_path / "model.v").write_text(model(INVERTER, SAMPLE))
     (tmp_path / "bench.v").write_text(BENCH)
     subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")], check=True)
     result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True)
@@ -51,9 +56,60 @@ def test_type_1_model_sequence(tmp_path):
 
 
 def test_model_names_phases_and_inputs():
-    text = model(ROOT / "cells/fq_inv_t3/fq_inv_t3.spice")
+    text = model(ROOT / "cells/fq_inv_t3/fq_inv_t3.spice", SAMPLE)
     assert "module fq_inv_t3 (A, P3, P4, Y);" in text
     assert "if (P3 === 1'b1)" in text and "else if (P4 === 1'b1)" in text
+
+
+def specify_delays(text):
+    paths = re.findall(r"\((posedge|negedge) (\w+) => \(Y [+-]: 1'b[01]\)\) = \(([-\d.]+), ([-\d.]+)\);", text)
+    return {(edge, pin): (float(rise), float(fall)) for edge, pin, rise, fall in paths}
+
+
+@pytest.mark.parametrize("case", ["sample_tt.lib", "graded_tt.lib"])
+def test_delays_are_the_middle_liberty_entries(case):
+    text = model(INVERTER, CASES / "liberty" / case)
+    pin = find_pin(find_cell(read_liberty(CASES / "liberty" / case), "fq_inv_t1"), "Y")
+    arcs = {
+        ("posedge", "P1"): (find_timing(pin, "P1", "preset"), "cell_rise"),
+        ("negedge", "P1"): (find_timing(pin, "P1", "falling_edge"), "cell_fall"),
+        ("posedge", "P2"): (find_timing(pin, "P2", "rising_edge"), "cell_fall"),
+        ("posedge", "A"): (find_timing(pin, "A", "combinational", "negative_unate"), "cell_fall"),
+    }
+    delays = specify_delays(text)
+    assert set(delays) == set(arcs)
+    for path, (timing, table) in arcs.items():
+        middle = round(read_table(timing, table).at(1, 1), 3)
+        assert delays[path] == (middle, middle), path
+
+
+def test_graded_delays_by_hand():
+    delays = specify_delays(model(INVERTER, CASES / "liberty/graded_tt.lib"))
+    assert delays == {
+        ("posedge", "P1"): (0.286, 0.286),
+        ("negedge", "P1"): (0.433, 0.433),
+        ("posedge", "P2"): (0.402, 0.402),
+        ("posedge", "A"): (0.377, 0.377),
+    }
+
+
+def test_header_names_the_liberty_entry():
+    text = model(INVERTER, SAMPLE)
+    assert f"// Path delays are taken from {SAMPLE.as_posix()} at its middle input transition (0.2 ns) and middle load (0.004 pF)." in text
+
+
+def test_missing_falling_edge_fails():
+    message = r"cell fq_inv_t1 pin Y has no timing group with related_pin P1, timing_type falling_edge \(path negedge P1 => Y\)"
+    with pytest.raises(LibertyError, match=message):
+        model(INVERTER, CASES / "liberty/no_falling_edge.lib")
+
+
+def test_command_line(tmp_path):
+    main([str(INVERTER), str(SAMPLE), str(tmp_path / "verilog/fq_inv_t1.v")])
+    assert specify_delays((tmp_path / "verilog/fq_inv_t1.v").read_text())[("posedge", "P1")] == (0.3, 0.3)
+    with pytest.raises(SystemExit, match="verilog: .*no_falling_edge.lib:49: "):
+        main([str(INVERTER), str(CASES / "liberty/no_falling_edge.lib"), str(tmp_path / "other.v")])
+    assert not (tmp_path / "other.v").exists()
 
 
 def test_cdl_keeps_sizes(tmp_path):

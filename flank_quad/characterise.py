@@ -1,0 +1,1030 @@
+import argparse
+import json
+import math
+import os
+import re
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .netlist import NetlistError, read_cell
+from .ngspice import KIT, Deck, SimulationError, run_decks
+
+CONFIG = Path("signoff/fq.toml")
+
+# Table axes. Phase pins are driven by the CS cell's drivers, data pins by
+# other dynamic gates, whose edges are much slower.
+CLOCK_SLEWS = (0.05, 0.15, 0.5)
+DATA_SLEWS = (0.1, 0.4, 1.6)
+LOADS = (1.0, 3.0, 8.0)
+
+# A straight ramp's 20 to 80 % slew is 0.6 of its full length
+RAMP_SHARE = 0.6
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# The other edges of a sequence use the smallest slew of their pin's axis.
+# The measured edge is moved later by one ramp so that it follows any pin
+# that switches in the same vector.
+WINDOW_LEAD = 0.25
+MAX_STEP = 0.2
+
+# A tight truncation-error tolerance: with the default trtol the slow tail of a
+# precharge edge comes out about 10 % short in slew.
+SIMULATOR_OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# Constraint searches. The output carries the middle load, about one receiver
+# and its wiring: at 1 fF and ss -40 C the closing phase edge alone takes a
+# held 1 below the lowest 1.
+SEARCH_ROUNDS = 14
+CONSTRAINT_LOAD = LOADS[1]
+
+# The constraint bench has slots of its own, shorter than the vector step, so
+# that a held 1 at 125 C is not also a test of the hold row.
+CONSTRAINT_SLOT = 20.0
+LEAST_EXCURSION = 0.05
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# Configuration
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def models(self):
+        return f"mos_{self.process}"
+
+
+@dataclass
+class CellSetup:
+    name: str
+    precharge: str
+    levels: dict
+    step: float
+    vectors: list
+    start: dict = field(default_factory=dict)
+
+
+def _load_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"configuration not found: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+
+
+def read_config(path=CONFIG, root=None):
+    """Corners and cells of the sign-off configuration, with its include merged in."""
+    path = Path(path)
+    root = Path(root) if root else path.resolve().parents[1]
+    table = _load_toml(path)
+    tables = [table]
+    if "include" in table:
+        tables.insert(0, _load_toml(root / table["include"]))
+
+    corners = {}
+    for each in tables:
+        for entry in each.get("corner", []):
+            corners.setdefault(entry["name"], {}).update(entry)
+    parsed = []
+    for name, entry in corners.items():
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharacteriseError(f"{path}: corner {name} has no {', '.join(missing)}")
+        parsed.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"])))
+
+    cells = {}
+    for entry in table.get("cell", []):
+        name = entry.get("name")
+        for key in ("precharge", "levels", "vectors", "step_ns"):
+            if key not in entry:
+                raise CharacteriseError(f"{path}: cell {name} has no {key}")
+        cells[name] = CellSetup(
+            name,
+            entry["precharge"],
+            {pin: tuple(float(v) for v in pair) for pin, pair in entry["levels"].items()},
+            float(entry["step_ns"]),
+            [parse_vector(text, name) for text in entry["vectors"]],
+            dict(entry.get("start", {})),
+        )
+    library = table.get("library", {}).get("cells", [])
+    for name in library:
+        if name not in cells:
+            raise CharacteriseError(f"{path}: cell {name} of the library has no [[cell]] entry")
+    return parsed, [cells[name] for name in library]
+
+
+def parse_vector(text, cell="?"):
+    words = text.split()
+    judged = True
+    if words and words[0] == "?":
+        judged = False
+        words = words[1:]
+    values = {}
+    for word in words:
+        match = re.fullmatch(r"(\w+)=([01])", word)
+        if not match:
+            raise CharacteriseError(f"cell {cell}: cannot read vector {text!r}")
+        values[match.group(1)] = int(match.group(2))
+    return judged, values
+
+
+# Gate structure
+
+@dataclass(frozen=True)
+class Gate:
+    name: str
+    top: str
+    control: str
+    inputs: tuple
+    control_at_output: bool
+    ports: tuple
+
+    @property
+    def pins(self):
+        return self.inputs + (self.top, self.control)
+
+    def evaluate(self, state, stored):
+        if state[self.top]:
+            return 1
+        if state[self.control] and all(state[pin] for pin in self.inputs):
+            return 0
+        return stored
+
+
+def read_gate(netlist_path, precharge, name=None):
+    cell = read_cell(netlist_path, name)
+    devices = cell.devices
+    diode = [d for d in devices if d.gate == d.drain == precharge and d.source == "Y"]
+    if len(diode) != 1:
+        raise CharacteriseError(f"{cell.name}: no precharge device from {precharge} to Y")
+    phases = [p for p in cell.ports if re.fullmatch(r"P[1-4]", p)]
+    controls = [d for d in devices if d.gate in phases and d.gate != precharge]
+    if len(controls) != 1:
+        raise CharacteriseError(f"{cell.name}: expected one control device, found {len(controls)}")
+    control = controls[0]
+    inputs = tuple(p for p in cell.ports if p not in phases and p not in ("Y", "VDD", "VSS"))
+    if not inputs:
+        raise CharacteriseError(f"{cell.name}: no logic input")
+    at_output = "Y" in (control.drain, control.source)
+    return Gate(cell.name, precharge, control.gate, inputs, at_output, tuple(cell.ports))
+
+
+# Arcs and the sequences that show them
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    edge: str
+    output: str
+    kind: str
+
+    @property
+    def key(self):
+        return f"{self.pin}-Y/{self.output}"
+
+
+def gate_arcs(gate):
+    arcs = [
+        Arc(gate.top, "rise", "rise", "preset"),
+        Arc(gate.top, "fall", "fall", "falling_edge"),
+        Arc(gate.control, "rise", "fall", "rising_edge"),
+    ]
+    arcs += [Arc(pin, "rise", "fall", "combinational") for pin in gate.inputs]
+    return arcs
+
+
+@dataclass(frozen=True)
+class Sequence:
+    states: tuple
+    index: int
+    origin: str
+
+    @property
+    def side(self):
+        before = self.states[self.index - 1]
+        return " ".join(f"{pin}={before[pin]}" for pin in sorted(before))
+
+
+def walk(gate, vectors):
+    """States after each vector and the stored output, inputs starting at 0."""
+    state = {pin: 0 for pin in gate.pins}
+    states, outputs, stored = [], [], 0
+    for _, values in vectors:
+        for pin in values:
+            if pin not in state:
+                raise CharacteriseError(f"{gate.name}: vector names unknown pin {pin}")
+        state = dict(state, **values)
+        stored = gate.evaluate(state, stored)
+        states.append(state)
+        outputs.append(stored)
+    return states, outputs
+
+
+def vector_cases(gate, vectors, arc):
+    """Vectors at which the arc's pin moves the output, judged after the other pins of the vector.
+
+    The measured edge follows the other edges of its vector, so a precharge
+    vector that also raises the control phase first lets the gate evaluate.
+    """
+    states, outputs = walk(gate, vectors)
+    cases = []
+    for k in range(1, len(states)):
+        before, after = states[k - 1], states[k]
+        if before[arc.pin] == after[arc.pin]:
+            continue
+        if (after[arc.pin] == 1) != (arc.edge == "rise"):
+            continue
+        others_first = dict(after, **{arc.pin: before[arc.pin]})
+        between = gate.evaluate(others_first, outputs[k - 1])
+        if between == outputs[k] or (outputs[k] == 1) != (arc.output == "rise"):
+            continue
+        cases.append(Sequence(tuple(states[: k + 1]), k, "vectors"))
+    return cases
+
+
+def toggle_states(gate, vectors, pin):
+    """Side states in which the vectors move a pin, or every side state if they never do."""
+    states, _ = walk(gate, vectors)
+    others = [p for p in gate.pins if p != pin]
+    seen = []
+    for before, after in zip(states, states[1:]):
+        if before[pin] != after[pin]:
+            side = {p: before[p] for p in others}
+            if side not in seen:
+                seen.append(side)
+    if seen:
+        return seen
+    return [{p: (code >> n) & 1 for n, p in enumerate(others)} for code in range(2 ** len(others))]
+
+
+def generated_case(gate, arc):
+    """A short sequence for an arc that the configured vectors do not show."""
+    high = {pin: 1 for pin in gate.inputs}
+    precharge = {gate.top: 1, gate.control: 1 if gate.control_at_output else 0}
+    steps = []
+    if arc.kind == "combinational":
+        others = dict(high, **{arc.pin: 0})
+        steps = [dict(precharge, **others), {gate.top: 0}]
+        if not gate.control_at_output:
+            steps.append({gate.control: 1})
+        steps.append({arc.pin: 1})
+    elif arc.kind == "rising_edge":
+        if gate.control_at_output:
+            steps = [dict(precharge, **{p: 0 for p in gate.inputs}), {gate.top: 0}, {gate.control: 0}, high, {gate.control: 1}]
+        else:
+            steps = [dict(precharge, **high), {gate.top: 0}, {gate.control: 1}]
+    elif arc.kind == "falling_edge":
+        steps = [dict(precharge, **high)]
+        if not gate.control_at_output:
+            steps.append({gate.control: 1})
+        steps.append({gate.top: 0})
+    elif arc.kind == "preset":
+        steps = [dict(precharge, **high), {gate.top: 0}]
+        if not gate.control_at_output:
+            steps += [{gate.control: 1}, {gate.control: 0}]
+        else:
+            steps += [{gate.control: 0}]
+        steps.append({gate.top: 1, gate.control: 1} if gate.control_at_output else {gate.top: 1})
+    vectors = [(True, values) for values in steps]
+    cases = vector_cases(gate, vectors, arc)
+    if not cases:
+        raise CharacteriseError(f"{gate.name}: no sequence shows {arc.key}")
+    return [Sequence(cases[-1].states, cases[-1].index, "generated")]
+
+
+def arc_cases(gate, setup, arc):
+    return vector_cases(gate, setup.vectors, arc) or generated_case(gate, arc)
+
+
+# Stimulus
+
+def pin_swing(setup, corner, pin):
+    if pin in setup.levels:
+        return setup.levels[pin]
+    return (0.0, corner.vdd)
+
+
+def axis_for(gate, pin):
+    return CLOCK_SLEWS if pin in (gate.top, gate.control) else DATA_SLEWS
+
+
+def ramp_of(slew):
+    return slew / RAMP_SHARE
+
+
+def pwl_points(gate, setup, corner, states, pin, measured=None):
+    """Piecewise-linear source of one pin over a sequence of states, times in ns."""
+    low, high = pin_swing(setup, corner, pin)
+    level = lambda bit: high if bit else low
+    base = ramp_of(axis_for(gate, pin)[0])
+    points = [(0.0, level(states[0][pin]))]
+    for k in range(1, len(states)):
+        if states[k][pin] == states[k - 1][pin]:
+            continue
+        centre = k * setup.step
+        ramp = base
+        if measured is not None and measured[0] == k and measured[1] == pin:
+            ramp = ramp_of(measured[2])
+            centre += ramp
+        points.append((centre - ramp / 2, level(states[k - 1][pin])))
+        points.append((centre + ramp / 2, level(states[k][pin])))
+    return points
+
+
+def edge_times(setup, index, slew):
+    ramp = ramp_of(slew)
+    start = index * setup.step + ramp / 2
+    return start, start + ramp
+
+
+def format_pwl(points):
+    return " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+
+
+def deck_header(corner, netlist, title):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set, so the kit's models cannot be found")
+    models = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise CharacteriseError(f"the kit's model library is missing at {models}")
+    return [
+        f"* {title}",
+        f".lib {models} {corner.models}",
+        f".temp {corner.temp:g}",
+        f".include {Path(netlist).resolve()}",
+    ]
+
+
+def instance(gate):
+    return "xdut " + " ".join(p.lower() for p in gate.ports) + f" {gate.name}"
+
+
+def transient_deck(name, gate, setup, corner, netlist, states, load, measured, stop, save_from):
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [instance(gate), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in gate.pins:
+        points = pwl_points(gate, setup, corner, states, pin, measured)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points)})")
+    lines.append(f"cload y 0 {load:g}f")
+    for net, value in setup.start.items():
+        lines.append(f".ic v({net.lower()})={float(value):g}")
+    columns = ["v(y)"] + [f"v({p.lower()})" for p in gate.pins] + ["i(vvdd)", "i(vvss)"] + [f"i(v{p.lower()})" for p in gate.pins]
+    lines += [
+        SIMULATOR_OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6g}n {save_from:.6g}n {MAX_STEP:g}n",
+        f"wrdata wave.txt {' '.join(columns)}",
+        ".endc",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", ())
+
+
+# Waveform measurement
+
+def read_wave(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"waveform missing: {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise CharacteriseError(f"{path}: waveform is empty or truncated")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise CharacteriseError(f"{path}: first line is not a header of vector names")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise CharacteriseError(f"{path}:{number}: {len(fields)} values where {len(names)} are named")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: unreadable value in {line.strip()!r}") from None
+        if not all(math.isfinite(v) for v in values):
+            raise CharacteriseError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    times = columns["time"]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise CharacteriseError(f"{path}: time does not increase")
+    return columns
+
+
+def value_at(times, values, t):
+    if t <= times[0]:
+        return values[0]
+    for i in range(1, len(times)):
+        if times[i] >= t:
+            share = (t - times[i - 1]) / (times[i] - times[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    return values[-1]
+
+
+def crossing(times, values, level, rising, after):
+    for i in range(1, len(times)):
+        if times[i] < after:
+            continue
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            return times[i - 1] + (level - a) * (times[i] - times[i - 1]) / (b - a)
+    return None
+
+
+def edge_figures(times, vin, vout, in_level, in_rising, out_rising, edge_start, window_end):
+    """Delay and slew of one output edge, on the output's own excursion in the window."""
+    start = value_at(times, vout, edge_start)
+    end = value_at(times, vout, window_end)
+    excursion = end - start
+    if abs(excursion) < LEAST_EXCURSION or (excursion > 0) != out_rising:
+        raise CharacteriseError(
+            f"output moved from {start:.3f} V to {end:.3f} V, not a {'rising' if out_rising else 'falling'} edge")
+    t_in = crossing(times, vin, in_level, in_rising, edge_start - 1e-12)
+    if t_in is None:
+        raise CharacteriseError("input never crosses its threshold")
+    marks = {}
+    for share in (SLEW_LOW, DELAY_SHARE, SLEW_HIGH):
+        t = crossing(times, vout, start + share * excursion, out_rising, edge_start - 1e-12)
+        if t is None:
+            raise CharacteriseError(f"output never crosses {share:.0%} of its excursion")
+        marks[share] = t
+    return marks[DELAY_SHARE] - t_in, abs(marks[SLEW_HIGH] - marks[SLEW_LOW])
+
+
+def integral(times, values, t0, t1):
+    total = 0.0
+    for i in range(1, len(times)):
+        a, b = max(times[i - 1], t0), min(times[i], t1)
+        if b <= a:
+            continue
+        va = value_at(times, values, a)
+        vb = value_at(times, values, b)
+        total += (va + vb) / 2 * (b - a)
+    return total
+
+
+def slowest(cases):
+    """The case with the largest delay; its slew goes with it."""
+    if not cases:
+        raise CharacteriseError("no case to choose from")
+    return max(cases, key=lambda case: case["delay"])
+
+
+# Arc runs
+
+def arc_decks(gate, setup, corner, netlist, arc, prefix):
+    decks, plan = [], []
+    axis = axis_for(gate, arc.pin)
+    for c, case in enumerate(arc_cases(gate, setup, arc)):
+        for i, slew in enumerate(axis):
+            for j, load in enumerate(LOADS):
+                name = f"{prefix}.{arc.pin.lower()}_{arc.output}.c{c}.s{i}.l{j}"
+                edge_start, edge_end = edge_times(setup, case.index, slew)
+                stop = case.index * setup.step + setup.step + 2 * ramp_of(slew)
+                save_from = max(0.0, case.index * setup.step - WINDOW_LEAD)
+                deck = transient_deck(name, gate, setup, corner, netlist, case.states, load,
+                                      (case.index, arc.pin, slew), stop, save_from)
+                decks.append(deck)
+                plan.append((arc, c, case, i, j, edge_start, stop))
+    return decks, plan
+
+
+def measure_arc(folder, gate, setup, corner, arc, edge_start, stop):
+    wave = read_wave(Path(folder) / "wave.txt")
+    times = [t * 1e9 for t in wave["time"]]
+    pin = arc.pin.lower()
+    low, high = pin_swing(setup, corner, arc.pin)
+    delay, slew = edge_figures(times, wave[f"v({pin})"], wave["v(y)"], (low + high) / 2,
+                               arc.edge == "rise", arc.output == "rise", edge_start, stop)
+    begin = max(times[0], edge_start - WINDOW_LEAD)
+    supply = -corner.vdd * integral(times, wave["i(vvdd)"], begin, stop) * 1e-9
+    leakage = -corner.vdd * wave["i(vvdd)"][-1] * (stop - begin) * 1e-9
+    phases = 0.0
+    for each in gate.pins:
+        name = each.lower()
+        power = [-v * i for v, i in zip(wave[f"v({name})"], wave[f"i(v{name})"])]
+        phases += integral(times, power, begin, stop) * 1e-9
+    return {"delay": delay, "slew": slew, "energy": supply - leakage, "pin_energy": phases}
+
+
+# Capacitance and pin energy
+
+def capacitance_decks(gate, setup, corner, netlist, prefix):
+    decks, plan = [], []
+    for pin in gate.pins:
+        for code, side in enumerate(toggle_states(gate, setup.vectors, pin)):
+            states = (dict(side, **{pin: 0}), dict(side, **{pin: 1}), dict(side, **{pin: 0}))
+            name = f"{prefix}.cap_{pin.lower()}.{code}"
+            stop = 3 * setup.step
+            deck = transient_deck(name, gate, setup, corner, netlist, states, LOADS[0], None, stop, 0.0)
+            decks.append(deck)
+            plan.append((pin, side))
+    return decks, plan
+
+
+def measure_capacitance(folder, gate, setup, corner, pin):
+    wave = read_wave(Path(folder) / "wave.txt")
+    times = [t * 1e9 for t in wave["time"]]
+    low, high = pin_swing(setup, corner, pin)
+    current = wave[f"i(v{pin.lower()})"]
+    swing = high - low
+    step = setup.step
+    rise = -integral(times, current, step / 2, 3 * step / 2) * 1e-9 / swing
+    fall = integral(times, current, 3 * step / 2, 5 * step / 2) * 1e-9 / swing
+    supply = [-corner.vdd * i for i in wave["i(vvdd)"]]
+    leak = supply[-1]
+    rise_energy = (integral(times, supply, step / 2, 3 * step / 2) - leak * step) * 1e-9
+    fall_energy = (integral(times, supply, 3 * step / 2, 5 * step / 2) - leak * step) * 1e-9
+    return {"rise": rise, "fall": fall, "rise_energy": rise_energy, "fall_energy": fall_energy}
+
+
+# Leakage
+
+def leakage_states(gate):
+    """Three states in which the output is driven, so that it does not float."""
+    low = {p: 0 for p in gate.inputs}
+    high = {p: 1 for p in gate.inputs}
+    precharge = {gate.top: 1, gate.control: 1 if gate.control_at_output else 0}
+    evaluate = {gate.top: 0, gate.control: 1}
+    return [dict(precharge, **low), dict(precharge, **high), dict(evaluate, **high)]
+
+
+def leakage_deck(name, gate, setup, corner, netlist, state):
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [instance(gate), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in gate.pins:
+        low, high = pin_swing(setup, corner, pin)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {high if state[pin] else low:g}")
+    sources = ["vvdd", "vvss"] + [f"v{p.lower()}" for p in gate.pins]
+    nodes = {"vvdd": "vdd", "vvss": "vss"}
+    nodes.update({f"v{p.lower()}": p.lower() for p in gate.pins})
+    terms = " + ".join(f"(-v({nodes[s]})*i({s}))" for s in sources)
+    lines += [
+        ".control",
+        "op",
+        f"let total = {terms}",
+        "print total",
+        ".endc",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", ("total",))
+
+
+def when_of(gate, state):
+    return " & ".join(p if state[p] else f"!{p}" for p in gate.pins)
+
+
+# Constraints
+
+@dataclass
+class Search:
+    """Bisection for the least offset that passes; pass must be monotonic in the offset."""
+    low: float
+    high: float
+    rounds: int = SEARCH_ROUNDS
+    done: int = 0
+    last_held: float | None = None
+
+    @property
+    def probe(self):
+        return (self.low + self.high) / 2
+
+    def record(self, passed):
+        if passed:
+            self.high = self.probe
+        else:
+            self.low = self.probe
+        self.done += 1
+
+    @property
+    def finished(self):
+        return self.done >= self.rounds
+
+    @property
+    def result(self):
+        return self.high
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    kind: str
+    related: str
+    sense: str
+    data_edge: str
+    wants: str
+
+
+def gate_constraints(gate):
+    """Setup to the closing edge, setup of a falling input to the opening edge, and hold.
+
+    In types 1 and 3 the control device at Y cuts the output off when the
+    evaluate closes, so the hold is taken to that edge. In types 2 and 4 the
+    logic block still hangs from Y after the evaluate, and an input that rises
+    then shares the output's charge with the discharged nodes below it, so
+    the hold is taken to the next precharge, when the output is no longer read.
+    """
+    opening_kind = "non_seq_setup_falling" if gate.control_at_output else "non_seq_setup_rising"
+    opening_pin = gate.top if gate.control_at_output else gate.control
+    if gate.control_at_output:
+        hold_kind, hold_pin = "hold_falling", gate.control
+    else:
+        hold_kind, hold_pin = "hold_rising", gate.top
+    found = []
+    for pin in gate.inputs:
+        found += [
+            Constraint(pin, "setup_falling", gate.control, "rise_constraint", "rise", "low"),
+            Constraint(pin, hold_kind, hold_pin, "rise_constraint", "rise", "high"),
+            Constraint(pin, hold_kind, hold_pin, "fall_constraint", "fall", "low"),
+            Constraint(pin, opening_kind, opening_pin, "fall_constraint", "fall", "high"),
+        ]
+    return found
+
+
+def constraint_timeline(gate, setup, constraint, offset):
+    """States and explicit pin times for one trial of a constraint, times in ns."""
+    step = CONSTRAINT_SLOT
+    others = {p: 1 for p in gate.inputs if p != constraint.pin}
+    opening = 2 * step
+    closing = 3 * step
+    events = {p: [] for p in gate.pins}
+    first = dict(others)
+    first[gate.top] = 1
+    first[gate.control] = 1 if gate.control_at_output else 0
+    first[constraint.pin] = 0 if constraint.data_edge == "rise" else 1
+
+    # precharge until the opening edge, then evaluate for one step
+    if gate.control_at_output:
+        events[gate.top].append((opening, 0))
+        events[gate.control].append((closing, 0))
+    else:
+        events[gate.top].append((opening - step / 2, 0))
+        events[gate.control].append((opening, 1))
+        events[gate.control].append((closing, 0))
+
+    # the output is read just before the next precharge, or at the end
+    sample = closing + step
+    if constraint.kind.startswith("setup"):
+        moment = closing - offset
+    elif constraint.kind == "hold_rising":
+        precharge = closing + step / 2
+        events[gate.top].append((precharge, 1))
+        moment = precharge + offset
+        sample = precharge - ramp_of(axis_for(gate, gate.top)[0]) / 2
+    elif constraint.kind.startswith("hold"):
+        moment = closing + offset
+    else:
+        moment = opening - offset
+    events[constraint.pin].append((moment, 1 if constraint.data_edge == "rise" else 0))
+    return first, events, sample, closing + step
+
+
+def event_points(gate, setup, corner, pin, first, events):
+    low, high = pin_swing(setup, corner, pin)
+    ramp = ramp_of(axis_for(gate, pin)[0])
+    value = high if first[pin] else low
+    points = [(0.0, value)]
+    for moment, bit in sorted(events[pin]):
+        target = high if bit else low
+        start = max(moment - ramp / 2, points[-1][0] + 1e-3)
+        points.append((start, value))
+        points.append((start + ramp, target))
+        value = target
+    return points
+
+
+def constraint_deck(name, gate, setup, corner, netlist, constraint, offset):
+    first, events, sample, stop = constraint_timeline(gate, setup, constraint, offset)
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [instance(gate), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in gate.pins:
+        points = event_points(gate, setup, corner, pin, first, events)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points)})")
+    lines.append(f"cload y 0 {CONSTRAINT_LOAD:g}f")
+    for net, value in setup.start.items():
+        lines.append(f".ic v({net.lower()})={float(value):g}")
+    lines += [
+        SIMULATOR_OPTIONS,
+        ".control",
+        f"tran 1p {stop:.6g}n 0 {MAX_STEP:g}n",
+        f"meas tran held find v(y) at={min(sample, stop - MAX_STEP):.6g}n",
+        ".endc",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", ("held",))
+
+
+def constraint_passes(constraint, held, swing):
+    highest_0, lowest_1 = swing
+    if constraint.wants == "low":
+        return held <= highest_0
+    return held >= lowest_1
+
+
+# Characterisation of one corner
+
+@dataclass
+class CellResult:
+    gate: Gate
+    area: float
+    arcs: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    pin_energy: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    constraints: dict = field(default_factory=dict)
+    cases: dict = field(default_factory=dict)
+
+
+def lef_area(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"LEF not found: {path}")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise CharacteriseError(f"{path}: no SIZE statement")
+    return round(float(match.group(1)) * float(match.group(2)), 4)
+
+
+def run_all(decks, workdir, workers):
+    outcomes = run_decks(decks, workdir, workers)
+    failed = [o for o in outcomes if not o.ok]
+    if failed:
+        raise CharacteriseError(f"{len(failed)} of {len(decks)} ngspice runs failed, first: {failed[0].error}")
+    return outcomes
+
+
+def characterise_corner(corner, setups, netlist_dir, lef_dir, schematic_dir, workdir, workers, swing):
+    results = {}
+    decks, jobs = [], []
+    for setup in setups:
+        netlist = Path(netlist_dir) / f"{setup.name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"extracted netlist not found: {netlist}")
+        # The extracted devices sit on resistor taps, so the gate is read from the schematic
+        # and only the port order from the extracted netlist.
+        schematic = read_gate(Path(schematic_dir) / setup.name / f"{setup.name}.spice", setup.precharge, setup.name)
+        ports = tuple(read_cell(netlist, setup.name).ports)
+        if sorted(ports) != sorted(schematic.ports):
+            raise CharacteriseError(f"{setup.name}: extracted ports {ports} differ from the schematic's {schematic.ports}")
+        gate = Gate(schematic.name, schematic.top, schematic.control, schematic.inputs, schematic.control_at_output, ports)
+        result = results[setup.name] = CellResult(gate, lef_area(Path(lef_dir) / f"{setup.name}.lef"))
+        prefix = f"{corner.name}.{setup.name}"
+        for arc in gate_arcs(gate):
+            arc_decks_, plan = arc_decks(gate, setup, corner, netlist, arc, prefix)
+            decks += arc_decks_
+            jobs += [("arc", setup, result, entry) for entry in plan]
+        cap_decks, plan = capacitance_decks(gate, setup, corner, netlist, prefix)
+        decks += cap_decks
+        jobs += [("cap", setup, result, entry) for entry in plan]
+        for n, state in enumerate(leakage_states(gate)):
+            decks.append(leakage_deck(f"{prefix}.leak{n}", gate, setup, corner, netlist, state))
+            jobs.append(("leak", setup, result, state))
+
+    outcomes = run_all(decks, workdir, workers)
+    collected = {}
+    for outcome, (kind, setup, result, entry) in zip(outcomes, jobs):
+        gate = result.gate
+        if kind == "arc":
+            arc, c, case, i, j, edge_start, stop = entry
+            try:
+                figures = measure_arc(outcome.folder, gate, setup, corner, arc, edge_start, stop)
+            except CharacteriseError as problem:
+                raise CharacteriseError(f"{outcome.name}: {problem}") from None
+            collected.setdefault((setup.name, arc), {}).setdefault((i, j), []).append(dict(figures, case=case.side, origin=case.origin))
+        elif kind == "cap":
+            pin, side = entry
+            figures = measure_capacitance(outcome.folder, gate, setup, corner, pin)
+            result.capacitance.setdefault(pin, []).extend([figures["rise"], figures["fall"]])
+            result.pin_energy.setdefault(pin, []).append(figures)
+        else:
+            result.leakage.append((when_of(gate, entry), outcome.figures["total"] * 1e12))
+
+    for (name, arc), grid in collected.items():
+        table = {}
+        for (i, j), cases in grid.items():
+            table[(i, j)] = slowest(cases)
+        results[name].arcs[arc] = table
+
+    # constraints, every search one bisection round at a time
+    searches = []
+    for setup in setups:
+        result = results[setup.name]
+        netlist = Path(netlist_dir) / f"{setup.name}.spice"
+        for constraint in gate_constraints(result.gate):
+            searches.append((setup, result, netlist, constraint, Search(-CONSTRAINT_SLOT / 2, CONSTRAINT_SLOT)))
+    for round_number in range(SEARCH_ROUNDS):
+        decks = []
+        for n, (setup, result, netlist, constraint, search) in enumerate(searches):
+            name = f"{corner.name}.{setup.name}.con{n}.r{round_number}"
+            decks.append(constraint_deck(name, result.gate, setup, corner, netlist, constraint, search.probe))
+        for outcome, (setup, result, netlist, constraint, search) in zip(run_all(decks, workdir, workers), searches):
+            search.record(constraint_passes(constraint, outcome.figures["held"], swing))
+            search.last_held = outcome.figures["held"]
+    for setup, result, netlist, constraint, search in searches:
+        if search.result >= CONSTRAINT_SLOT - 1e-9:
+            raise CharacteriseError(f"{setup.name}: {constraint.kind} {constraint.sense} of {constraint.pin} does not pass "
+                                    f"within one slot (output held at {search.last_held:.3f} V)")
+        result.constraints[constraint] = search.result
+    return results
+
+
+# Liberty
+
+def table_text(name, template, rows):
+    values = ", ".join('"' + ", ".join(f"{v:.5f}" for v in row) + '"' for row in rows)
+    return f"{name} ({template}) {{ values ({values}); }}"
+
+
+def grid(table, field_name, scale=1.0):
+    return [[table[(i, j)][field_name] * scale for j in range(len(LOADS))] for i in range(3)]
+
+
+def liberty_text(corner, results):
+    lines = [
+        f"/* Generated by flank_quad.characterise from the netlists of signoff extract at corner {corner.name}. Do not edit. */",
+        f"library (flank_quad_{corner.name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions (flank_quad_{corner.name}) {{ process : 1; temperature : {corner.temp:g}; voltage : {corner.vdd:g}; }}",
+        f"  default_operating_conditions : flank_quad_{corner.name};",
+    ]
+    loads = ", ".join(f"{c / 1000:.4f}" for c in LOADS)
+    for template, slews in (("phase_edge", CLOCK_SLEWS), ("data_edge", DATA_SLEWS)):
+        index = ", ".join(f"{s:g}" for s in slews)
+        lines.append(f"  lu_table_template ({template}) {{ variable_1 : input_net_transition; variable_2 : total_output_net_capacitance; "
+                     f'index_1 ("{index}"); index_2 ("{loads}"); }}')
+        lines.append(f"  power_lut_template ({template}_energy) {{ variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; "
+                     f'index_1 ("{index}"); index_2 ("{loads}"); }}')
+    for name, result in results.items():
+        lines += cell_text(result)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def pin_capacitance(values):
+    """One figure for a pin whose charge over swing depends on the side state."""
+    if not values or min(values) <= 0:
+        raise CharacteriseError(f"pin capacitances must be positive, got {values}")
+    return math.sqrt(min(values) * max(values))
+
+
+def cell_text(result):
+    gate = result.gate
+    leak = [value for _, value in result.leakage]
+    data = " & ".join(gate.inputs)
+    lines = [
+        f"  cell ({gate.name}) {{",
+        f"    area : {result.area:g};",
+        f"    cell_leakage_power : {sum(leak) / len(leak):.6g};",
+        "    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+        "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }",
+    ]
+    for when, value in result.leakage:
+        lines.append(f'    leakage_power () {{ when : "{when}"; value : {value:.6g}; }}')
+    # An evaluate can only discharge the output, so the latch takes its own state into data_in.
+    lines += [
+        "    latch (IQ, IQN) {",
+        f'      enable : "({gate.control} & !{gate.top})";',
+        f'      data_in : "(!({data}) & IQ)";' if len(gate.inputs) > 1 else f'      data_in : "(!{data} & IQ)";',
+        f'      preset : "{gate.top}";',
+        "    }",
+    ]
+    for pin in gate.pins:
+        capacitance = pin_capacitance(result.capacitance[pin])
+        energies = result.pin_energy[pin]
+        rise = sum(e["rise_energy"] for e in energies) / len(energies)
+        fall = sum(e["fall_energy"] for e in energies) / len(energies)
+        lines.append(f"    pin ({pin}) {{")
+        lines.append("      direction : input;")
+        if pin in (gate.top, gate.control):
+            lines.append("      clock : true;")
+        lines.append(f"      capacitance : {capacitance * 1e12:.6f};")
+        lines.append(f'      internal_power () {{ rise_power (scalar) {{ values ("{rise * 1e12:.6g}"); }} fall_power (scalar) {{ values ("{fall * 1e12:.6g}"); }} }}')
+        groups = {}
+        for constraint, value in result.constraints.items():
+            if constraint.pin == pin:
+                groups.setdefault((constraint.related, constraint.kind), []).append((constraint.sense, value))
+        for (related, kind), senses in groups.items():
+            tables = " ".join(f'{sense} (scalar) {{ values ("{value:.5f}"); }}' for sense, value in sorted(senses, reverse=True))
+            lines.append(f'      timing () {{ related_pin : "{related}"; timing_type : {kind}; {tables} }}')
+        lines.append("    }")
+    lines += [
+        "    pin (Y) {",
+        "      direction : output;",
+        '      function : "IQ";',
+        f"      max_capacitance : {LOADS[-1] / 1000:.4f};",
+    ]
+    arcs = {arc.kind if arc.kind != "combinational" else arc.pin: (arc, table) for arc, table in result.arcs.items()}
+    preset, preset_table = arcs["preset"]
+    falling, falling_table = arcs["falling_edge"]
+    lines.append(f'      internal_power () {{ related_pin : "{gate.top}"; '
+                 + table_text("rise_power", "phase_edge_energy", grid(preset_table, "energy", 1e12)) + " "
+                 + table_text("fall_power", "phase_edge_energy", grid(falling_table, "energy", 1e12)) + " }")
+    for arc, table in result.arcs.items():
+        template = "phase_edge" if arc.pin in (gate.top, gate.control) else "data_edge"
+        head = f'      timing () {{ related_pin : "{arc.pin}"; '
+        if arc.kind == "combinational":
+            head += "timing_sense : negative_unate;"
+        elif arc.kind == "preset":
+            head += "timing_type : preset; timing_sense : positive_unate;"
+        else:
+            head += f"timing_type : {arc.kind};"
+        delay = "cell_rise" if arc.output == "rise" else "cell_fall"
+        slew = "rise_transition" if arc.output == "rise" else "fall_transition"
+        lines.append(head)
+        lines.append("        " + table_text(delay, template, grid(table, "delay")))
+        lines.append("        " + table_text(slew, template, grid(table, "slew")))
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
+
+
+def summary(corner, results):
+    cells = {}
+    for name, result in results.items():
+        arcs = {}
+        for arc, table in result.arcs.items():
+            arcs[arc.key] = {f"{i},{j}": table[(i, j)] for i in range(3) for j in range(len(LOADS))}
+        cells[name] = {
+            "area_um2": result.area,
+            "capacitance_ff": {p: [v * 1e15 for v in values] for p, values in result.capacitance.items()},
+            "leakage_pw": dict(result.leakage),
+            "constraints_ns": {f"{c.pin} {c.kind} {c.related} {c.sense}": v for c, v in result.constraints.items()},
+            "arcs": arcs,
+        }
+    return {"corner": corner.__dict__, "clock_slews_ns": CLOCK_SLEWS, "data_slews_ns": DATA_SLEWS,
+            "loads_ff": LOADS, "cells": cells}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the four-phase gates on their extracted netlists")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--netlist-dir", default="build/extracted")
+    parser.add_argument("--schematic-dir", default="cells")
+    parser.add_argument("--lef-dir", default="build/lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--cells", nargs="*")
+    args = parser.parse_args(argv)
+
+    from .levels import LevelError, stated_swing
+    try:
+        swing = stated_swing(args.config)
+        corners, setups = read_config(args.config)
+        if args.cells:
+            setups = [s for s in setups if s.name in args.cells]
+        if args.corners:
+            corners = [c for c in corners if c.name in args.corners]
+        if not corners or not setups:
+            raise CharacteriseError("nothing to characterise")
+        for corner in corners:
+            began = time.monotonic()
+            results = characterise_corner(corner, setups, args.netlist_dir, args.lef_dir, args.schematic_dir,
+                                          Path(args.work) / corner.name, args.workers, swing)
+            out = Path(args.out) / corner.name
+            out.mkdir(parents=True, exist_ok=True)
+            (out / f"flank_quad_{corner.name}.lib").write_text(liberty_text(corner, results))
+            (Path(args.work) / corner.name / "summary.json").write_text(json.dumps(summary(corner, results), indent=1, default=str))
+            print(f"characterise: {corner.name} {len(setups)} cells in {time.monotonic() - began:.0f} s")
+    except (CharacteriseError, LevelError, NetlistError, SimulationError) as problem:
+        raise SystemExit(f"characterise: {problem}")
+
+
+if __name__ == "__main__":
+    main()

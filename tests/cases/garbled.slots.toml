@@ -1,0 +1,2 @@
+strips = [["A", "B", "C"]
+bridges = []

@@ -1,0 +1,2 @@
+strips = [["A", 2, "C"]]
+bridges = []

@@ -1,0 +1,3 @@
+strips = [["A", "B", "C"]]
+bridges = []
+control = "bottom"

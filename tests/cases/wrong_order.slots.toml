@@ -1,0 +1,2 @@
+strips = [["B", "A", "C"]]
+bridges = []

@@ -2,7 +2,7 @@
 
 flank-quad is a cell library for IHP SG13G2 built on nMOS four-phase dynamic logic and its Array Cell layout, run at 1.2 V. Its cells are meant for pitch-matched register slices in control logic beside RF and analog blocks, where a quiet supply matters more than area. Each gate is made only of `sg13_lv_nmos` devices and is powered from its own clock phase, so it draws no current from VDD.
 
-Every cell starts from a SPICE netlist in `cells/`, written from its gate type. Our own `klayout.db` placer draws the layout from that netlist, and the views (LEF, CDL, Verilog) are written from the layout and the netlist. The kit's DRC and LVS, extraction and the re-simulation of every view are run by `signoff`.
+Every cell starts from a SPICE netlist in `cells/`, written from its gate type. Our own `klayout.db` placer draws the layout from that netlist and its slot map. LEF and CDL are written from the layout and the netlist. Our characteriser runs ngspice on the netlists that `signoff extract` writes and gives Liberty at three corners, and the Verilog models take their path delays from it. The kit's DRC and LVS, extraction and the re-simulation of every view are run by `signoff`.
 
 ## Getting started
 
@@ -10,10 +10,10 @@ Two commands do all set-up on a fresh machine. Both make a Python environment in
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell and its views, extracts them, runs the swing bench on the extracted netlists and runs `signoff run signoff/fq.toml` |
+| `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations and the swing bench on the extracted netlists, and runs `signoff run signoff/fq.toml` |
 | `make test` | runs the tests |
 
-`.ci/run` runs the same steps in stages and prints the time of each.
+`.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them.
 
 ## Tools
 
@@ -21,8 +21,8 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 
 | tool | used for |
 |---|---|
-| `signoff` | the sign-off: DRC, LVS, extraction, LEF, abutment, logic and the specification rows |
-| ngspice | the swing bench and, later, characterisation |
+| `signoff` | the sign-off: DRC, LVS, extraction, LEF, abutment, logic, Liberty, arcs, planted faults and the specification rows |
+| ngspice | characterisation, the second simulations and the swing bench |
 | Magic, Netgen, KLayout | called by `signoff` |
 | Icarus Verilog | the tests of the Verilog models |
 | python3 with venv | the placer, view writers and benches |
@@ -35,10 +35,52 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 |---|---|---|---|---|
 | fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
 | fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
+| fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 7 sites, 3.36 um by 3.78 um |
 
-A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. All devices are 0.3 um long.
+A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge and logic devices are 0.3 um long and the control device 0.13 um.
+
+fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
+
+## Slot maps
+
+Each cell folder holds a slot map, `CELL.slots.toml`, beside the netlist. It describes the cell as an Array Cell. `strips` lists the M strips, and each strip lists its N slots by the input that drives them, from the slot next to Y toward the bottom terminal. An unused slot is an empty string, which compaction deletes. `bridges` lists the bridges between strips.
+
+```toml
+strips = [["A", "B", "C"]]
+bridges = []
+```
+
+The placer checks that the netlist's series path from Y holds the same inputs in the same order, with the control device at the end that the gate type gives it, and then draws the slots in that order. It draws one strip and no bridges yet, so a map with more strips or with a bridge is refused.
+
+## Liberty and timing
+
+Each dynamic gate is a latch in Liberty. The enable is the evaluate condition, the preset is the top phase, and the data input is the gate's function and its own state, because an evaluate can only discharge the output. The Liberty files are in `views/lib`, one per corner.
+
+| corner | process | supply | temperature |
+|---|---|---|---|
+| tt | typical | 1.2 V | 25 C |
+| ss | slow | 1.08 V | 125 C |
+| ss_m40 | slow | 1.08 V | -40 C |
+
+At ss the logic is slowest cold, so a block must be timed at ss_m40 as well as at tt and ss. Every table has three input slews by three loads (1, 3 and 8 fF). Delays run to the middle of the output's own swing and slews between 20 % and 80 % of it, since a dynamic output never reaches the supply. Inputs are driven at the stated swing below.
+
+| arc or check | related pin | meaning |
+|---|---|---|
+| preset | top phase | the precharge raises Y |
+| falling_edge | top phase | the top phase falling opens the evaluate (types 1 and 3) |
+| rising_edge | control phase | the control phase rising opens the evaluate (types 2 and 4) |
+| negative_unate | each input | an input that rises while the gate evaluates |
+| setup_falling | control phase | a rising input must come this long before the evaluate closes |
+| non_seq_setup | opening edge | a falling input must come this long before the evaluate opens |
+| hold | control phase falling (types 1 and 3), top phase rising (types 2 and 4) | the input must stay until then |
+
+A gate cannot recover from an input that falls once its evaluate is open, so a static input has to meet the non_seq_setup to the opening edge, and a type 2 input has to hold until the next precharge. The Verilog models keep a discharged output low until the next precharge, and their path delays are the tt Liberty's entries at the middle slew and load.
+
+The Liberty's internal power counts only what VDD and VSS deliver, which for these gates is the coupling of the phase wiring to the rail. The charge that the phases carry into the dynamic nodes is drawn from the phase drivers and is not in Liberty power.
+
+The method, the figures and the second simulations are in the report "Characterisation of the dynamic gates". `signoff` simulates the arcs again. Constraints, energies and the arcs that the configured vectors do not show are compared with second simulations by `make crosscheck`.
 
 ## Physical numbers
 
@@ -63,11 +105,20 @@ Every dynamic output is held either below the highest 0 or above the lowest 1, a
 | highest 0 | 0.08 V |
 | lowest 1 | 0.45 V |
 
-The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check and the swing bench both read them there. They were fixed from `make swing`, the swing bench on the netlists that `signoff extract` writes, whose figures are in the report "Swing of the type 1 and type 3 inverters". In that run no held low of the type 3 and type 1 chain rose above 4 mV at tt or ss at -40, 25 or 125 C, and the lowest held high was 0.476 V, at ss and -40 C.
+The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check, the characteriser and the swing bench all read them there. They were fixed from `make swing`, the swing bench on the netlists that `signoff extract` writes, whose figures are in the report "Swing of the type 1 and type 3 inverters". In that run no held low of the type 3 and type 1 chain rose above 4 mV at tt or ss at -40, 25 or 125 C, and the lowest held high was 0.476 V, at ss and -40 C.
 
 We set the highest 0 to 0.08 V rather than the first target of 0.12 V because of the hold row. With the input of a held node at 0.12 V, a probe on the extracted fq_inv_t1 at ss and 125 C held its 1 for only 107 ns, and at 0.08 V for 258 ns, against the 200 ns of the row. The price is a smaller tolerance to coupling from full-swing neighbours, which the routed block has to respect.
 
 The chain misses the 50 mV margin of the specification at ss and -40 C, where it keeps 26 mV. The lowest CLK frequency and the Verilog maximum period wait for the hold bench.
+
+## Planted faults
+
+Two faults are planted by `signoff` in a copy of the project, each a patch in `tests/faults`. Each must be caught by the check named.
+
+| fault | patch | caught by |
+|---|---|---|
+| a type 1 gate fed P2 in place of P1 | type1_fed_p2.patch | logic |
+| the precharge device's only contact removed | precharge_contact.patch | lvs |
 
 ## Open items
 
@@ -77,9 +128,10 @@ The chain misses the 50 mV margin of the specification at ss and -40 C, where it
 
 | path | contents |
 |---|---|
-| cells/ | one folder per cell with its netlist |
-| flank_quad/ | the placer, the view writers and the benches |
-| views/ | committed LEF, CDL and Verilog, checked against freshly built copies |
+| cells/ | one folder per cell with its netlist and slot map |
+| flank_quad/ | the placer, the view writers, the characteriser, its second simulations and the benches |
+| views/ | committed LEF, CDL, Liberty and Verilog, checked against freshly built copies |
+| benches/ | SPICE decks of probes and hand calculations |
 | signoff/ | `fq.toml`, the locked `fq.limits.toml` and `pending` |
-| tests/ | pytest tests, `cases/` (inputs written here) and `fixtures/` (files taken from elsewhere) |
+| tests/ | pytest tests, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere) and `faults/` (the planted faults) |
 | doc/ | the design review table and short reports |

@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken.
 
 | file | what is wrong |
 |---|---|
@@ -9,3 +9,22 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | bad_width.spice | a width that is not a number |
 | no_precharge.spice | the precharge device's gate is on P2, so it is not diode connected |
 | garbled_rules.json | the rule table is cut off |
+| control_at_y.spice | fq_nand3_t2 with its control device at Y, where a type 2 gate may not have it |
+| wrong_order.slots.toml | the slots list B before A, against the netlist's series path |
+| spare_slot.slots.toml | nothing is wrong; a 1 x 4 map with one unused slot, which compaction deletes |
+| two_strips.slots.toml | two strips (M = 2), which the placer does not draw yet |
+| garbled.slots.toml | the list of strips is not closed |
+| bridged.slots.toml | a bridge between two strips, which the placer does not draw yet |
+| unequal.slots.toml | strips of two and one slots |
+| number_slot.slots.toml | a slot that is a number, not an input name |
+| unknown_key.slots.toml | a key the format does not have |
+| liberty/sample_tt.lib | nothing is wrong; a placeholder-valued sample of the characteriser's format for fq_inv_t1 and fq_inv_t3 |
+| liberty/graded_tt.lib | nothing is wrong; fq_inv_t1's Y tables are graded so that each middle entry is distinct, the falling_edge cell_fall has its own index_1, the rising_edge cell_fall takes its indexes from the template, and a comment and backslash-continued lines are added |
+| liberty/truncated.lib | the file ends inside fq_inv_t1's preset cell_rise table |
+| liberty/unbalanced_brace.lib | a '}' too many after fq_inv_t1's pin A |
+| liberty/bad_count.lib | fq_inv_t1's falling_edge cell_fall has a middle row of two values |
+| liberty/not_a_number.lib | fq_inv_t1's negative_unate cell_fall holds the value 0.5ns |
+| liberty/no_falling_edge.lib | fq_inv_t1's pin Y has no falling_edge timing group |
+| characterise/garbled_wave.txt | the first 60 lines of a characteriser waveform of fq_inv_t1 at tt, with a letter inside a number on line 41 |
+| characterise/truncated_wave.txt | the same waveform cut off in the middle of line 41 |
+| crosscheck/fq_tt.lib | nothing is wrong; a copy of the tt Liberty that the characteriser wrote, used where a test needs a Liberty with fq_nand3_t2 and no netlists |
