@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 ROW_CELLS := fq_inv_t1 fq_inv_t3 fq_nand3_t2
 CORNERS := tt ss ss_m40
 NETLISTS := $(foreach c,$(ROW_CELLS),cells/$(c)/$(c).spice)
-WORKERS ?= $(shell nproc)
+WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
 
 GDS := $(ROW_CELLS:%=build/gds/%.gds)
 LEF := $(ROW_CELLS:%=build/lef/%.lef)

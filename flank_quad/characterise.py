@@ -372,18 +372,24 @@ def instance(gate):
     return "xdut " + " ".join(p.lower() for p in gate.ports) + f" {gate.name}"
 
 
-def transient_deck(name, gate, setup, corner, netlist, states, load, measured, stop, save_from):
+def circuit(name, gate, setup, corner, netlist, points_of, load):
+    """The cell with its supplies, a source on every pin, the load and the start values."""
     lines = deck_header(corner, netlist, f"{name} at {corner.name}")
     lines += [instance(gate), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     for pin in gate.pins:
-        points = pwl_points(gate, setup, corner, states, pin, measured)
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points)})")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points_of(pin))})")
     lines.append(f"cload y 0 {load:g}f")
     for net, value in setup.start.items():
         lines.append(f".ic v({net.lower()})={float(value):g}")
+    lines.append(SIMULATOR_OPTIONS)
+    return lines
+
+
+def transient_deck(name, gate, setup, corner, netlist, states, load, measured, stop, save_from):
+    lines = circuit(name, gate, setup, corner, netlist,
+                    lambda pin: pwl_points(gate, setup, corner, states, pin, measured), load)
     columns = ["v(y)"] + [f"v({p.lower()})" for p in gate.pins] + ["i(vvdd)", "i(vvss)"] + [f"i(v{p.lower()})" for p in gate.pins]
     lines += [
-        SIMULATOR_OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -710,16 +716,9 @@ def event_points(gate, setup, corner, pin, first, events):
 
 def constraint_deck(name, gate, setup, corner, netlist, constraint, offset):
     first, events, sample, stop = constraint_timeline(gate, setup, constraint, offset)
-    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
-    lines += [instance(gate), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
-    for pin in gate.pins:
-        points = event_points(gate, setup, corner, pin, first, events)
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points)})")
-    lines.append(f"cload y 0 {CONSTRAINT_LOAD:g}f")
-    for net, value in setup.start.items():
-        lines.append(f".ic v({net.lower()})={float(value):g}")
+    lines = circuit(name, gate, setup, corner, netlist,
+                    lambda pin: event_points(gate, setup, corner, pin, first, events), CONSTRAINT_LOAD)
     lines += [
-        SIMULATOR_OPTIONS,
         ".control",
         f"tran 1p {stop:.6g}n 0 {MAX_STEP:g}n",
         f"meas tran held find v(y) at={min(sample, stop - MAX_STEP):.6g}n",
@@ -747,7 +746,6 @@ class CellResult:
     pin_energy: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     constraints: dict = field(default_factory=dict)
-    cases: dict = field(default_factory=dict)
 
 
 def lef_area(path):
