@@ -198,7 +198,7 @@ def run(netlist_dir, liberty_path, workdir, workers):
 def report(results):
     lines = ["| figure | Liberty | second simulation | bound | result |", "|---|---|---|---|---|"]
     for r in results:
-        simulated = f"{r.simulated:.4g}" if r.unit != "pF" else f"{r.simulated * 1e12:.4g} pF"
+        simulated = f"{r.simulated:.4g} ns" if r.unit != "pF" else f"{r.simulated * 1e12:.4g} pF"
         if " x its value" in r.name:
             simulated = f"Y read at {r.simulated:.3f} V"
         lines.append(f"| {r.name} | {r.liberty:.4g} {r.unit} | {simulated} | {r.bound} | {'pass' if r.ok else 'FAIL'} |")

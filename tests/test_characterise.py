@@ -217,3 +217,36 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(ch.CharacteriseError, match="LEF not found"):
         ch.lef_area(tmp_path / "fq_inv_t1.lef")
+
+
+def test_measured_edge_follows_the_other_edges_of_its_vector():
+    gate = inverter_gate()
+    vectors = [(False, {"P1": 1, "P2": 1, "A": 1}), (True, {"P1": 0}), (True, {"P2": 0}), (True, {"P1": 1, "P2": 1})]
+    rise = ch.Arc("P1", "rise", "rise", "preset")
+    (case,) = ch.vector_cases(gate, vectors, rise)
+    assert case.index == 3
+    # measured last, P2's own edge meets an output that P1 already precharges
+    assert ch.vector_cases(gate, vectors, ch.Arc("P2", "rise", "fall", "rising_edge")) == []
+
+
+def test_capacitance_states_are_those_the_vectors_show():
+    gate = inverter_gate()
+    vectors = [(False, {"P1": 1, "P2": 1}), (True, {"P1": 0}), (True, {"A": 1})]
+    assert ch.toggle_states(gate, vectors, "A") == [{"P1": 0, "P2": 1}]
+    assert len(ch.toggle_states(gate, vectors, "P2")) == 4
+
+
+def test_leakage_states_drive_the_output():
+    for gate in (inverter_gate(), nand_gate()):
+        states = ch.leakage_states(gate)
+        assert len(states) == 3
+        for state in states:
+            driven = state[gate.top] or (state[gate.control] and all(state[p] for p in gate.inputs))
+            assert driven
+
+
+def test_hold_follows_the_place_of_the_control_device():
+    kinds = {c.kind for c in ch.gate_constraints(inverter_gate())}
+    assert kinds == {"setup_falling", "hold_falling", "non_seq_setup_falling"}
+    nand = {(c.kind, c.related) for c in ch.gate_constraints(nand_gate())}
+    assert nand == {("setup_falling", "P3"), ("hold_rising", "P2"), ("non_seq_setup_rising", "P3")}

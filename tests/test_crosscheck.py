@@ -39,5 +39,5 @@ def test_truncated_liberty_fails(tmp_path):
 def test_report_marks_a_failure():
     results = [cc.Comparison("a", 1.0, 2.0, "ns", "within 15%", False), cc.Comparison("b", 1.0, 1.0, "ns", "within 15%", True)]
     text = cc.report(results)
-    assert "| a | 1 ns | 2 | within 15% | FAIL |" in text
-    assert "| b | 1 ns | 1 | within 15% | pass |" in text
+    assert "| a | 1 ns | 2 ns | within 15% | FAIL |" in text
+    assert "| b | 1 ns | 1 ns | within 15% | pass |" in text

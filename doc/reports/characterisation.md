@@ -98,7 +98,7 @@ The NAND3's cold figures are the cost of its present sizes at ss and -40 C, whic
 
 The three constraints of fq_inv_t1's input were each tried at two shares of their value, and every trial kept or lost the value as expected.
 
-Three figures were also worked by hand, with the currents and capacitances from `benches/char_check/inv_t1_tt.spice` on the extracted fq_inv_t1 at tt.
+Three figures were also compared with hand calculations, using the currents and capacitances from `benches/char_check/inv_t1_tt.spice` on the extracted fq_inv_t1 at tt.
 
 - P1 to Y fall at 0.05 ns and 8 fF. The output falls from 0.927 V to 0 V, so its middle is 0.464 V. The stack carries 4.21, 4.17 and 3.93 uA at 0.9, 0.675 and 0.45 V with A at 0.45 V, about 4.13 uA on average. With 0.68 fF on the node and 8 fF of load, t = 8.68 fF x 0.464 V / 4.13 uA = 0.97 ns, against 0.985 ns in the table.
 - Capacitance of A. Cox is 3.9 x 8.854e-12 / 2.24 nm = 15.4 fF per um2, so the 0.5 x 0.3 um device has 2.31 fF in strong inversion. Between 0.08 V and 0.45 V it stays below threshold, so most of the pin is its two overlaps (about 0.31 fF) and the extracted wiring (0.46 fF), with a small depletion share. The sum of about 1.0 to 1.3 fF meets the table's 1.15 fF. The bench gives 1.39 fF by integrating the charge and 1.24 fF by small signal.
