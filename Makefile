@@ -13,7 +13,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(foreach c,$(CORNERS),build/lib/$(c)/flank_quad_$(c).lib)
 TT_LIBERTY := build/lib/tt/flank_quad_tt.lib
 
-.PHONY: all setup cells layout-views views update-views extract characterise crosscheck swing signoff test clean
+.PHONY: all setup tech cells layout-views views update-views extract characterise crosscheck swing phases signoff test clean
 all: signoff
 
 setup: $(VENV)/installed
@@ -24,6 +24,10 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 cells: setup $(GDS)
+
+# the lclayout technology file is committed; this rewrites it from the kit's rule deck
+tech: setup
+	$(PYTHON) tech/make_lclayout_tech.py tech/sg13g2_lclayout.py
 
 layout-views: setup $(LEF) $(CDL)
 
@@ -71,7 +75,11 @@ update-views: views
 swing: extract
 	$(PYTHON) -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md
 
-signoff: swing views crosscheck
+# fq_ss and fq_cs_x1 have no layout yet, so the phases bench runs on their schematic netlists
+phases: setup
+	$(PYTHON) -m flank_quad.phases --netlist-dir cells --out build/phases/phases.md --work build/phases --workers $(WORKERS)
+
+signoff: swing phases views crosscheck
 	signoff run signoff/fq.toml
 
 test: setup

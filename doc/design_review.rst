@@ -17,7 +17,9 @@ pass the kit's DRC and LVS. Their logic, Liberty and arcs at tt, ss and
 ss_m40 (ss at -40 C) are checked by ``signoff`` on the extracted netlists.
 The swing bench (``flank_quad.swing``) measures the precharged high, the
 evaluate times and a type 3 and type 1 shift chain on ideal nested phases at
--40, 25 and 125 C. Nothing else is covered yet. Where a finding rests on a
+-40, 25 and 125 C. The phase cells fq_ss and fq_cs_x1 exist as netlists, and
+the phases bench (``flank_quad.phases``) runs them on the schematic with a
+stand-in load. Nothing else is covered yet. Where a finding rests on a
 part that is not built, its row says open and gives the key of the pending
 list that stands for that part.
 

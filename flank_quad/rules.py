@@ -22,7 +22,7 @@ def deck_path(pdk_root=None):
     return Path(root) / DECK
 
 
-def read_rules(path=None):
+def read_rules(path=None, keys=NEEDED):
     path = Path(path) if path else deck_path()
     if not path.is_file():
         raise RuleError(f"rule values not found: {path}")
@@ -31,11 +31,11 @@ def read_rules(path=None):
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise RuleError(f"{path}: cannot read drc_rules ({error})") from None
     rules = {}
-    for key in NEEDED:
+    for key in keys:
         value = table.get(key)
         if not isinstance(value, (int, float)) or isinstance(value, bool) or value < 0:
             raise RuleError(f"{path}: rule {key} is missing or not a length ({value!r})")
         rules[key] = float(value)
-    if rules["grid"] <= 0:
+    if rules.get("grid", 1) <= 0:
         raise RuleError(f"{path}: grid must be positive")
     return rules

@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Both make a Python environment in
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations and the swing bench on the extracted netlists, and runs `signoff run signoff/fq.toml` |
+| `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations and the swing bench on the extracted netlists and the phases bench on the schematic phase cells, and runs `signoff run signoff/fq.toml` |
 | `make test` | runs the tests |
 
 `.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them.
@@ -40,6 +40,17 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge and logic devices are 0.3 um long and the control device 0.13 um.
 
 fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
+
+The phase cells fq_ss and fq_cs_x1 exist so far only as netlists. fq_ss buffers CLK into SS1 and delays it into SS2 through an interim chain of long-channel inverters, and fq_cs_x1 decodes SS1 and SS2 into P1 to P4 with a non-overlap generator whose feedback is taken from the driven P2 and P4 lines. `make phases` runs them together on their schematic netlists, with 40 fF on each phase line standing in for a four-bit slice, and measures the gaps, the slot widths and w at tt and ss at -40, 25 and 125 C, and starts fq_cs_x1 from every state of its feedback nodes. Their layouts are open, since lclayout has not made either of them yet (see `signoff/pending`).
+
+| figure (schematic, 40 fF per phase) | tt 25 C | ss 125 C |
+|---|---|---|
+| gap from P2 falling to P3 or P4 rising | 208 ps | 331 ps |
+| gap from P4 falling to P1 or P2 rising | 208 ps | 331 ps |
+| w, SS1 rising to SS2 rising | 1.49 ns | 2.37 ns |
+| t1 and t3 | 1.11 and 0.95 ns | 1.76 and 1.56 ns |
+
+These figures are from `make phases` on the netlists of this change. All 128 start-up runs (64 states of the feedback nodes, each with CLK low and high) reached the phase sequence within the first cycle.
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -81,6 +92,12 @@ A gate cannot recover from an input that falls once its evaluate is open, so a s
 The Liberty's internal power counts only what VDD and VSS deliver, which for these gates is the coupling of the phase wiring to the rail. The charge that the phases carry into the dynamic nodes is drawn from the phase drivers and is not in Liberty power.
 
 The method, the figures and the second simulations are in the report "Characterisation of the dynamic gates". `signoff` simulates the arcs again. Constraints, energies and the arcs that the configured vectors do not show are compared with second simulations by `make crosscheck`.
+
+## Static cells and lclayout
+
+`tech/make_lclayout_tech.py` writes the lclayout technology file `tech/sg13g2_lclayout.py` from the kit's rule deck (`make tech`), and a test holds the committed file to a fresh copy. With it, lclayout 0.0.18 draws a CMOS inverter and a NAND2 that the kit's DRC passes. lclayout reads only `M` device lines whose model name starts with n or p, so a cell netlist is rewritten that way before it goes in. Its gate pitch is two sites, because it puts a contact on every net between gates.
+
+The four-phase gates stay with our own placer. lclayout's default placer stops on the empty pMOS graph of an nMOS-only netlist, a case kept in `tests/cases/lclayout_nmos_only`. Its SMT placer does place and route fq_inv_t1, but it puts every pin on Metal1, has no slot maps and takes 8 sites where our placer takes 5.
 
 ## Physical numbers
 
@@ -128,7 +145,8 @@ Two faults are planted by `signoff` in a copy of the project, each a patch in `t
 
 | path | contents |
 |---|---|
-| cells/ | one folder per cell with its netlist and slot map |
+| cells/ | one folder per cell with its netlist and, for the four-phase gates, its slot map |
+| tech/ | the lclayout technology file and its generator |
 | flank_quad/ | the placer, the view writers, the characteriser, its second simulations and the benches |
 | views/ | committed LEF, CDL, Liberty and Verilog, checked against freshly built copies |
 | benches/ | SPICE decks of probes and hand calculations |

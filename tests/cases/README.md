@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken.
 
 | file | what is wrong |
 |---|---|
@@ -27,4 +27,8 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | liberty/no_falling_edge.lib | fq_inv_t1's pin Y has no falling_edge timing group |
 | characterise/garbled_wave.txt | the first 60 lines of a characteriser waveform of fq_inv_t1 at tt, with a letter inside a number on line 41 |
 | characterise/truncated_wave.txt | the same waveform cut off in the middle of line 41 |
+| phases/garbled_wave.txt | the first 60 lines of a phases bench waveform of fq_ss and fq_cs_x1 at tt 25 C, with a letter inside a number on line 41 |
+| phases/truncated_wave.txt | the same waveform cut off in the middle of line 41 |
 | crosscheck/fq_tt.lib | nothing is wrong; a copy of the tt Liberty that the characteriser wrote, used where a test needs a Liberty with fq_nand3_t2 and no netlists |
+| lclayout_nmos_only/fq_inv_t1.spice | nothing is wrong; a copy of fq_inv_t1's netlist, whose X lines lclayout reads as calls of an unknown subcircuit, so both of its placers fail on a cell without devices |
+| lclayout_nmos_only/fq_inv_t1_mos.spice | nothing is wrong; the same cell in M lines with the model name nmos, as lclayout reads devices; its default placer fails on the empty pMOS graph |
