@@ -50,7 +50,7 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/fq.toml
 extract: cells $(EXTRACTED)
 
 # the characteriser runs every corner of signoff/fq.toml on the extracted netlists
-$(LIBERTY) &: $(EXTRACTED) $(LEF) signoff/fq.toml flank_quad/characterise.py
+$(LIBERTY) &: $(EXTRACTED) $(LEF) signoff/fq.toml flank_quad/characterise.py flank_quad/waves.py
 	$(PYTHON) -m flank_quad.characterise --config signoff/fq.toml --netlist-dir build/extracted \
 		--lef-dir build/lef --out build/lib --work build/char --workers $(WORKERS)
 

@@ -10,6 +10,7 @@ from pathlib import Path
 
 from .netlist import NetlistError, read_cell
 from .ngspice import KIT, Deck, SimulationError, run_decks
+from .waves import WaveError, read_wave
 
 CONFIG = Path("signoff/fq.toml")
 
@@ -403,35 +404,6 @@ def transient_deck(name, gate, setup, corner, netlist, states, load, measured, s
 
 # Waveform measurement
 
-def read_wave(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"waveform missing: {path}")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise CharacteriseError(f"{path}: waveform is empty or truncated")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise CharacteriseError(f"{path}: first line is not a header of vector names")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CharacteriseError(f"{path}:{number}: {len(fields)} values where {len(names)} are named")
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise CharacteriseError(f"{path}:{number}: unreadable value in {line.strip()!r}") from None
-        if not all(math.isfinite(v) for v in values):
-            raise CharacteriseError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise CharacteriseError(f"{path}: time does not increase")
-    return columns
-
-
 def value_at(times, values, t):
     if t <= times[0]:
         return values[0]
@@ -511,7 +483,7 @@ def arc_decks(gate, setup, corner, netlist, arc, prefix):
 
 
 def measure_arc(folder, gate, setup, corner, arc, edge_start, stop):
-    wave = read_wave(Path(folder) / "wave.txt")
+    wave = read_wave(Path(folder) / "wave.txt", stop * 1e-9, MAX_STEP * 1e-9)
     times = [t * 1e9 for t in wave["time"]]
     pin = arc.pin.lower()
     low, high = pin_swing(setup, corner, arc.pin)
@@ -801,7 +773,7 @@ def characterise_corner(corner, setups, netlist_dir, lef_dir, schematic_dir, wor
             arc, c, case, i, j, edge_start, stop = entry
             try:
                 figures = measure_arc(outcome.folder, gate, setup, corner, arc, edge_start, stop)
-            except CharacteriseError as problem:
+            except (CharacteriseError, WaveError) as problem:
                 raise CharacteriseError(f"{outcome.name}: {problem}") from None
             collected.setdefault((setup.name, arc), {}).setdefault((i, j), []).append(dict(figures, case=case.side, origin=case.origin))
         elif kind == "cap":
@@ -1020,7 +992,7 @@ def main(argv=None):
             (out / f"flank_quad_{corner.name}.lib").write_text(liberty_text(corner, results))
             (Path(args.work) / corner.name / "summary.json").write_text(json.dumps(summary(corner, results), indent=1, default=str))
             print(f"characterise: {corner.name} {len(setups)} cells in {time.monotonic() - began:.0f} s")
-    except (CharacteriseError, LevelError, NetlistError, SimulationError) as problem:
+    except (CharacteriseError, LevelError, NetlistError, SimulationError, WaveError) as problem:
         raise SystemExit(f"characterise: {problem}")
 
 

@@ -1,32 +1,22 @@
 import argparse
 import itertools
-import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from flank_quad.netlist import NetlistError, read_subckts
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
+from flank_quad.swing import CHAIN_MHZ, CHAIN_TEMPS, CORNERS, Corner
+from flank_quad.waves import WaveError, read_wave
 
 
 class PhasesError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    models: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "mos_tt", 1.2, 25),
-    "ss": Corner("ss", "mos_ss", 1.08, 125),
-}
-TEMPS = (-40, 25, 125)
-CLOCK_MHZ = {"tt": 100, "ss": 50}
+# the corners, temperatures and clocks of the swing bench's chain
+TEMPS = CHAIN_TEMPS
+CLOCK_MHZ = CHAIN_MHZ
 
 
 @dataclass(frozen=True)
@@ -231,39 +221,6 @@ def startup_run(corner, temp, netlists, state, starts_high):
 
 # Waveforms
 
-def read_wave(path, stop=None, step=MAX_STEP):
-    path = Path(path)
-    if not path.is_file():
-        raise PhasesError(f"waveform missing: {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 3:
-        raise PhasesError(f"{path}: waveform is empty or truncated")
-    names = [name.lower() for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise PhasesError(f"{path}: first line is not a header of vector names")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise PhasesError(f"{path}:{number}: {len(fields)} values where {len(names)} are named")
-        try:
-            values = [float(text) for text in fields]
-        except ValueError:
-            raise PhasesError(f"{path}:{number}: unreadable value in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PhasesError(f"{path}:{number}: value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    times = columns["time"]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise PhasesError(f"{path}: time does not increase")
-
-    # A file cut at a line end reads cleanly, so its last time is checked
-    if stop is not None and times[-1] < stop - step:
-        raise PhasesError(f"{path}: waveform ends at {times[-1]:.6e} s, before the stop time {stop:.6e} s")
-    return columns
-
-
 def column(wave, signal):
     key = f"v({signal.lower()})"
     if key not in wave:
@@ -445,7 +402,7 @@ def run_bench(netlist_dir, workdir, workers, corners, temps, steady=True, startu
                 results.startup[key] = measure_startup(run, outcome.folder)
             else:
                 results.steady[(run.corner.name, run.temp)] = measure_steady(run, outcome.folder)
-        except PhasesError as problem:
+        except (PhasesError, WaveError) as problem:
             results.failures.append(f"{run.deck.name}: {problem}")
 
     for (clock, label), cycle in sorted(results.startup.items()):

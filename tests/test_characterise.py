@@ -2,6 +2,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from flank_quad import characterise as ch
+from flank_quad.waves import WaveError
 
 
 def ramp_wave(t0, t1, v0, v1, times):
@@ -128,22 +129,22 @@ def test_wave_is_read(tmp_path):
     ("time v(y)\n0 0.1\n2e-9 0.2\n1e-9 0.3\n", "does not increase"),
 ])
 def test_garbled_wave_fails(tmp_path, text, message):
-    with pytest.raises(ch.CharacteriseError, match=message):
+    with pytest.raises(WaveError, match=message):
         ch.read_wave(write(tmp_path, text))
 
 
 def test_missing_wave_fails(tmp_path):
-    with pytest.raises(ch.CharacteriseError, match="waveform missing"):
+    with pytest.raises(WaveError, match="waveform missing"):
         ch.read_wave(tmp_path / "wave.txt")
 
 
 def test_garbled_ngspice_waveform_case():
-    with pytest.raises(ch.CharacteriseError, match="unreadable value"):
+    with pytest.raises(WaveError, match="unreadable value"):
         ch.read_wave(CASES / "characterise" / "garbled_wave.txt")
 
 
 def test_truncated_ngspice_waveform_case():
-    with pytest.raises(ch.CharacteriseError):
+    with pytest.raises(WaveError, match="values where"):
         ch.read_wave(CASES / "characterise" / "truncated_wave.txt")
 
 

@@ -5,6 +5,7 @@ import pytest
 
 from flank_quad import phases
 from flank_quad.ngspice import Outcome
+from flank_quad.waves import WaveError, read_wave
 from flank_quad.phases import (
     CORNERS,
     FEEDBACK_NODES,
@@ -15,7 +16,6 @@ from flank_quad.phases import (
     cycle_figures,
     gap,
     load_netlists,
-    read_wave,
     settled_after,
     startup_run,
     startup_states,
@@ -216,12 +216,12 @@ def test_whole_lines_of_a_real_waveform_are_read(tmp_path):
 
 
 def test_garbled_waveform_fails():
-    with pytest.raises(PhasesError, match="41: unreadable value"):
+    with pytest.raises(WaveError, match="41: unreadable value"):
         read_wave(CASES / "garbled_wave.txt")
 
 
 def test_waveform_cut_inside_a_line_fails():
-    with pytest.raises(PhasesError, match="41: 3 values where 8 are named"):
+    with pytest.raises(WaveError, match="41: 3 values where 8 are named"):
         read_wave(CASES / "truncated_wave.txt")
 
 
@@ -229,12 +229,12 @@ def test_waveform_cut_at_a_line_end_fails(tmp_path):
     lines = (CASES / "truncated_wave.txt").read_text().splitlines(keepends=True)[:40]
     path = tmp_path / "wave.txt"
     path.write_text("".join(lines))
-    with pytest.raises(PhasesError, match="before the stop time"):
+    with pytest.raises(WaveError, match="before the stop time"):
         read_wave(path, stop=60e-9)
 
 
 def test_missing_waveform_fails(tmp_path):
-    with pytest.raises(PhasesError, match="waveform missing"):
+    with pytest.raises(WaveError, match="waveform missing"):
         read_wave(tmp_path / "wave.txt")
 
 
