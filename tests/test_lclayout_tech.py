@@ -75,20 +75,15 @@ def test_a_changed_rule_reaches_the_file(tmp_path):
     assert changed.via_size[changed.l_ndiff_contact] == 170
 
 
-def test_garbled_deck_fails(tmp_path):
+@pytest.mark.parametrize("deck, message", [
+    (CASES / "garbled_rules.json", "cannot read drc_rules"),
+    (None, "rule values not found"),
+])
+def test_unreadable_deck_fails(tmp_path, deck, message):
     out = tmp_path / "tech.py"
-    result = generate(out, "--rules", str(CASES / "garbled_rules.json"))
+    result = generate(out, "--rules", str(deck or tmp_path / "none.json"))
     assert result.returncode != 0
-    assert "cannot read drc_rules" in result.stderr
-    assert "Traceback" not in result.stderr
-    assert not out.exists()
-
-
-def test_missing_deck_fails(tmp_path):
-    out = tmp_path / "tech.py"
-    result = generate(out, "--rules", str(tmp_path / "none.json"))
-    assert result.returncode != 0
-    assert "rule values not found" in result.stderr
+    assert message in result.stderr
     assert "Traceback" not in result.stderr
     assert not out.exists()
 
