@@ -1,6 +1,8 @@
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-ROW_CELLS := fq_inv_t1 fq_inv_t3 fq_nand3_t2
+DYNAMIC_CELLS := fq_inv_t1 fq_inv_t3 fq_nand3_t2
+STATIC_CELLS := fq_ss fq_cs_x1
+ROW_CELLS := $(DYNAMIC_CELLS) $(STATIC_CELLS)
 CORNERS := tt ss ss_m40
 NETLISTS := $(foreach c,$(ROW_CELLS),cells/$(c)/$(c).spice)
 WORKERS ?= $(shell getconf _NPROCESSORS_ONLN)
@@ -34,8 +36,11 @@ layout-views: setup $(LEF) $(CDL)
 views: layout-views $(LIBERTY) $(VERILOG)
 
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.slots.toml flank_quad/placer.py flank_quad/slots.py flank_quad/rules.py flank_quad/netlist.py
+$(DYNAMIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.slots.toml flank_quad/placer.py flank_quad/slots.py flank_quad/rules.py flank_quad/netlist.py
 	$(PYTHON) -m flank_quad.placer $< $(word 2,$^) $@
+
+$(STATIC_CELLS:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.spice cells/$$*/$$*.columns.toml flank_quad/static_placer.py flank_quad/placer.py flank_quad/rules.py flank_quad/netlist.py
+	$(PYTHON) -m flank_quad.static_placer $< $(word 2,$^) $@
 
 build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.spice flank_quad/lef.py
 	$(PYTHON) -m flank_quad.lef $< cells/$*/$*.spice $@
@@ -50,7 +55,8 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/fq.toml
 extract: cells $(EXTRACTED)
 
 # the characteriser runs every corner of signoff/fq.toml on the extracted netlists
-$(LIBERTY) &: $(EXTRACTED) $(LEF) signoff/fq.toml flank_quad/characterise.py flank_quad/waves.py
+$(LIBERTY) &: $(EXTRACTED) $(LEF) signoff/fq.toml flank_quad/characterise.py flank_quad/waves.py \
+		flank_quad/logic.py $(foreach c,$(STATIC_CELLS),cells/$(c)/$(c).logic.toml)
 	$(PYTHON) -m flank_quad.characterise --config signoff/fq.toml --netlist-dir build/extracted \
 		--lef-dir build/lef --out build/lib --work build/char --workers $(WORKERS)
 
@@ -61,7 +67,8 @@ crosscheck: $(LIBERTY) $(EXTRACTED)
 	$(PYTHON) -m flank_quad.crosscheck --netlist-dir build/extracted --liberty $(TT_LIBERTY) \
 		--work build/crosscheck --out build/crosscheck/crosscheck.md --workers $(WORKERS)
 
-build/verilog/%.v: cells/$$*/$$*.spice $(TT_LIBERTY) flank_quad/verilog.py flank_quad/liberty.py flank_quad/placer.py
+build/verilog/%.v: cells/$$*/$$*.spice $(TT_LIBERTY) flank_quad/verilog.py flank_quad/liberty.py flank_quad/placer.py \
+		flank_quad/logic.py $$(wildcard cells/$$*/$$*.logic.toml)
 	$(PYTHON) -m flank_quad.verilog $< $(TT_LIBERTY) $@
 
 # copy freshly built views over the committed ones
@@ -75,9 +82,13 @@ update-views: views
 swing: extract
 	$(PYTHON) -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md
 
-# fq_ss and fq_cs_x1 have no layout yet, so the phases bench runs on their schematic netlists
-phases: setup
-	$(PYTHON) -m flank_quad.phases --netlist-dir cells --out build/phases/phases.md --work build/phases --workers $(WORKERS)
+# The start-up case runs on the schematic netlists: its 128 runs take about 25 CPU minutes
+# on the extracted cells, and the feedback states it starts from are the same in both.
+phases: extract
+	$(PYTHON) -m flank_quad.phases --case steady --netlist-dir build/extracted --out build/phases/phases.md \
+		--work build/phases/steady --workers $(WORKERS)
+	$(PYTHON) -m flank_quad.phases --case startup --netlist-dir cells --out build/phases/startup.md \
+		--work build/phases/startup --workers $(WORKERS)
 
 signoff: swing phases views crosscheck
 	signoff run signoff/fq.toml

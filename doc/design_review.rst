@@ -10,16 +10,17 @@ more cases, which we enter here as S1 to S4.
 What is built
 -------------
 
-Three cells exist so far. fq_inv_t1 and fq_inv_t3 are the type 1 and type 3
+Five cells exist so far. fq_inv_t1 and fq_inv_t3 are the type 1 and type 3
 inverters, with the control device at the output, and fq_nand3_t2 is the
-type 2 NAND3, with its control device at the bottom. All three are drawn and
-pass the kit's DRC and LVS. Their logic, Liberty and arcs at tt, ss and
-ss_m40 (ss at -40 C) are checked by ``signoff`` on the extracted netlists.
-The swing bench (``flank_quad.swing``) measures the precharged high, the
-evaluate times and a type 3 and type 1 shift chain on ideal nested phases at
--40, 25 and 125 C. The phase cells fq_ss and fq_cs_x1 exist as netlists, and
-the phases bench (``flank_quad.phases``) runs them on the schematic with a
-stand-in load. Nothing else is covered yet. Where a finding rests on a
+type 2 NAND3, with its control device at the bottom. fq_ss and fq_cs_x1 are
+the static phase cells, with an interim delay chain for w in fq_ss. All five
+are drawn and pass the kit's DRC and LVS. Their logic, Liberty and arcs at
+tt, ss and ss_m40 (ss at -40 C) are checked by ``signoff`` on the extracted
+netlists. The swing bench (``flank_quad.swing``) measures the precharged
+high, the evaluate times and a type 3 and type 1 shift chain on ideal nested
+phases at -40, 25 and 125 C. The phases bench (``flank_quad.phases`` and the
+signoff bench ``phases``) runs the extracted phase cells with 40 fF standing
+in for each phase line. Nothing else is covered yet. Where a finding rests on a
 part that is not built, its row says open and gives the key of the pending
 list that stands for that part.
 
@@ -148,7 +149,7 @@ Findings of the review
      - w is taken from a replica of the slowest short-slot evaluate, t1 and t3
        are budgeted at the phase pins, and the fmax rows run at all three
        temperatures.
-     - Open, ``plan:cell:fq_ss``, ``fq:spec:chain_errors`` and
+     - Open, ``phases:w_interim_chain``, ``fq:spec:chain_errors`` and
        ``fq:spec:fmax_ss``.
    * - R12
      - The gaps measured only the trailing phases, so an overlap of P2 and P4
@@ -159,8 +160,10 @@ Findings of the review
        0.12 V from a held M.
      - Each gap is measured from the falling phase to the first of the two
        phases of the other half to rise.
-     - Open, ``fq:spec:gap23``, ``fq:spec:gap41`` and
-       ``plan:fault:cs_gap``.
+     - Done for the stand-in load. The signoff bench ``phases`` measures both
+       gaps this way on the extracted phase cells, and the planted fault
+       cs_gap (P4 no longer waits for P2 to fall) fails gap23. The far end of
+       the fq_reg4 tracks stays open, ``plan:study:phases``.
    * - R13
      - A hold row of 1000 ns at 125 C cannot be met under its own worst case.
      - medium

@@ -10,6 +10,8 @@ def _um(value):
 def subckt(netlist_path, name=None):
     cell = read_cell(netlist_path, name)
     lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}"]
+    if cell.directions:
+        lines.append("*.PININFO " + " ".join(f"{port}:{cell.directions[port]}" for port in cell.ports if port in cell.directions))
     for device in cell.devices:
         name = "M" + device.name.lstrip("XxMm")
         lines.append(f"{name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} "

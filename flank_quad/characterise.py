@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .logic import (Description, LogicError, description_path, evaluate, input_states, read_description, side_states,
+                    static_arcs, with_port_order)
 from .netlist import NetlistError, read_cell
 from .ngspice import KIT, Deck, SimulationError, run_decks
 from .waves import WaveError, read_wave
@@ -85,10 +87,16 @@ def _load_toml(path):
         raise CharacteriseError(f"{path}: {error}") from None
 
 
-def read_config(path=CONFIG, root=None):
-    """Corners and cells of the sign-off configuration, with its include merged in."""
+def read_config(path=CONFIG, root=None, logic_dir=None):
+    """Corners and dynamic cells of the sign-off configuration, with its include merged in.
+
+    A library cell without a [[cell]] entry is a static cell when logic_dir
+    (by default the cells folder beside signoff/) holds its logic description;
+    static_cells reads those.
+    """
     path = Path(path)
     root = Path(root) if root else path.resolve().parents[1]
+    logic_dir = Path(logic_dir) if logic_dir else root / "cells"
     table = _load_toml(path)
     tables = [table]
     if "include" in table:
@@ -121,9 +129,31 @@ def read_config(path=CONFIG, root=None):
         )
     library = table.get("library", {}).get("cells", [])
     for name in library:
-        if name not in cells:
-            raise CharacteriseError(f"{path}: cell {name} of the library has no [[cell]] entry")
-    return parsed, [cells[name] for name in library]
+        if name in cells:
+            continue
+        if not description_path(logic_dir, name).is_file():
+            raise CharacteriseError(f"{path}: cell {name} of the library has no [[cell]] entry "
+                                    f"and no logic description at {description_path(logic_dir, name)}")
+    return parsed, [cells[name] for name in library if name in cells]
+
+
+def library_cells(path=CONFIG):
+    return list(_load_toml(path).get("library", {}).get("cells", []))
+
+
+def static_cells(path, logic_dir):
+    """Logic descriptions of the library cells that have no [[cell]] entry, in library order."""
+    table = _load_toml(path)
+    dynamic = {entry.get("name") for entry in table.get("cell", [])}
+    found = []
+    for name in table.get("library", {}).get("cells", []):
+        if name in dynamic:
+            continue
+        try:
+            found.append(read_description(description_path(logic_dir, name), name))
+        except LogicError as problem:
+            raise CharacteriseError(str(problem)) from None
+    return found
 
 
 def parse_vector(text, cell="?"):
@@ -813,6 +843,260 @@ def characterise_corner(corner, setups, netlist_dir, lef_dir, schematic_dir, wor
     return results
 
 
+# Static cells
+#
+# Every output carries the arc's table load, as the phase lines of a slice
+# all carry about the same load. In fq_cs_x1 the non-overlap feedback makes
+# P2 rise only after P4 has fallen, so an unloaded neighbour would make the
+# tables too fast for the cell in use.
+
+@dataclass
+class StaticResult:
+    description: Description
+    area: float
+    arcs: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    pin_energy: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+
+
+def static_template(description):
+    return f"{description.name}_edge"
+
+
+def static_instance(description, ports):
+    return "xdut " + " ".join(p.lower() for p in ports) + f" {description.name}"
+
+
+def edge_points(corner, before, after, start, ramp):
+    level = lambda bit: corner.vdd if bit else 0.0
+    if before == after:
+        return [(0.0, level(before))]
+    return [(0.0, level(before)), (start, level(before)), (start + ramp, level(after))]
+
+
+def output_nodesets(description, corner, state):
+    """The settled outputs as a start for the operating point.
+
+    From all nodes at zero, ngspice's gmin stepping fails on the NOR pair of
+    fq_cs_x1 at ss 125 C and only source stepping finds the single steady state.
+    """
+    values = " ".join(f"v({output.lower()})={corner.vdd if evaluate(tree, state) else 0.0:g}"
+                      for output, tree in description.functions.items())
+    return f".nodeset {values}"
+
+
+def static_circuit(name, description, ports, corner, netlist, points, load):
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [static_instance(description, ports), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in description.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points[pin])})")
+    for output in description.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {load:g}f")
+    start = {pin: int(points[pin][0][1] > corner.vdd / 2) for pin in description.inputs}
+    lines.append(output_nodesets(description, corner, start))
+    lines.append(SIMULATOR_OPTIONS)
+    return lines
+
+
+def static_transient(name, description, ports, corner, netlist, points, load, stop, save_from):
+    lines = static_circuit(name, description, ports, corner, netlist, points, load)
+    pins = description.inputs + description.outputs
+    columns = [f"v({p.lower()})" for p in pins] + ["i(vvdd)"] + [f"i(v{p.lower()})" for p in description.inputs]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {stop:.6g}n {save_from:.6g}n {MAX_STEP:g}n",
+        f"wrdata wave.txt {' '.join(columns)}",
+        ".endc",
+        ".end",
+    ]
+    return Deck(name, "\n".join(lines) + "\n", ())
+
+
+def switching_outputs(description, before, after):
+    """Outputs that the functions move between two input states, with the edge of each."""
+    moved = {}
+    for output, tree in description.functions.items():
+        old, new = evaluate(tree, before), evaluate(tree, after)
+        if old != new:
+            moved[output] = "rise" if new else "fall"
+    return moved
+
+
+def static_edge_runs(description):
+    """Each input edge in each side state that moves at least one output."""
+    runs = []
+    for pin in description.inputs:
+        for code, side in enumerate(side_states(description.inputs, pin)):
+            for edge in ("rise", "fall"):
+                before = dict(side, **{pin: 0 if edge == "rise" else 1})
+                after = dict(side, **{pin: 1 if edge == "rise" else 0})
+                moved = switching_outputs(description, before, after)
+                if moved:
+                    runs.append((pin, edge, code, side, before, after, moved))
+    return runs
+
+
+def static_arc_decks(description, ports, corner, netlist, prefix):
+    decks, plan = [], []
+    step = description.step
+    for pin, edge, code, side, before, after, moved in static_edge_runs(description):
+        for i, slew in enumerate(description.slews):
+            for j, load in enumerate(description.loads):
+                name = f"{prefix}.{pin.lower()}_{edge}.c{code}.s{i}.l{j}"
+                points = {p: edge_points(corner, before[p], after[p], step, ramp_of(slew)) for p in description.inputs}
+                stop = 2 * step
+                decks.append(static_transient(name, description, ports, corner, netlist, points, load,
+                                              stop, step - WINDOW_LEAD))
+                plan.append((pin, edge, side, moved, i, j, stop))
+    return decks, plan
+
+
+def measure_static_edge(folder, description, corner, pin, edge, moved, stop):
+    wave = read_wave(Path(folder) / "wave.txt", stop * 1e-9, MAX_STEP * 1e-9)
+    times = [t * 1e9 for t in wave["time"]]
+    figures = {}
+    for output, output_edge in moved.items():
+        try:
+            delay, slew = edge_figures(times, wave[f"v({pin.lower()})"], wave[f"v({output.lower()})"], corner.vdd / 2,
+                                       edge == "rise", output_edge == "rise", description.step, stop)
+        except CharacteriseError as problem:
+            raise CharacteriseError(f"{output}: {problem}") from None
+        figures[output] = {"delay": delay, "slew": slew}
+    return figures
+
+
+def static_capacitance_decks(description, ports, corner, netlist, prefix):
+    """The pin pulsed high and low again at the middle slew, every output on the smallest load."""
+    decks, plan = [], []
+    step = description.step
+    ramp = ramp_of(description.slews[len(description.slews) // 2])
+    for pin in description.inputs:
+        for code, side in enumerate(side_states(description.inputs, pin)):
+            points = {p: [(0.0, corner.vdd if dict(side)[p] else 0.0)] for p in description.inputs if p != pin}
+            points[pin] = [(0.0, 0.0), (step - ramp / 2, 0.0), (step + ramp / 2, corner.vdd),
+                           (2 * step - ramp / 2, corner.vdd), (2 * step + ramp / 2, 0.0)]
+            name = f"{prefix}.cap_{pin.lower()}.{code}"
+            decks.append(static_transient(name, description, ports, corner, netlist, points,
+                                          description.loads[0], 3 * step, 0.0))
+            plan.append((pin, side))
+    return decks, plan
+
+
+def measure_static_capacitance(folder, description, corner, pin, side):
+    wave = read_wave(Path(folder) / "wave.txt")
+    times = [t * 1e9 for t in wave["time"]]
+    step = description.step
+    current = wave[f"i(v{pin.lower()})"]
+    rise = -integral(times, current, step / 2, 3 * step / 2) * 1e-9 / corner.vdd
+    fall = integral(times, current, 3 * step / 2, 5 * step / 2) * 1e-9 / corner.vdd
+
+    # supply energy less leakage, taken as the mean of the settled power before and after the edge
+    supply = [-corner.vdd * i for i in wave["i(vvdd)"]]
+    load_energy = description.loads[0] * 1e-15 * corner.vdd ** 2
+    energies = {}
+    for edge, begin, end, before, after in (("rise", step / 2, 3 * step / 2, 0, 1), ("fall", 3 * step / 2, 5 * step / 2, 1, 0)):
+        leak = (value_at(times, supply, begin) + value_at(times, supply, end)) / 2 * (end - begin)
+        moved = switching_outputs(description, dict(side, **{pin: before}), dict(side, **{pin: after}))
+        charged = sum(1 for output_edge in moved.values() if output_edge == "rise")
+        energies[edge] = (integral(times, supply, begin, end) - leak) * 1e-9 - charged * load_energy
+    return {"rise": rise, "fall": fall, "rise_energy": energies["rise"], "fall_energy": energies["fall"]}
+
+
+def static_leakage_deck(name, description, ports, corner, netlist, state):
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [static_instance(description, ports), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in description.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd if state[pin] else 0.0:g}")
+    lines.append(output_nodesets(description, corner, state))
+    sources = {"vvdd": "vdd", "vvss": "vss"}
+    sources.update({f"v{p.lower()}": p.lower() for p in description.inputs})
+    terms = " + ".join(f"(-v({node})*i({source}))" for source, node in sources.items())
+    lines += [".control", "op", f"let total = {terms}", "print total", ".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", ("total",))
+
+
+def static_when(description, state):
+    return " & ".join(p if state[p] else f"!{p}" for p in description.inputs)
+
+
+def static_tables(description, collected):
+    """The slowest side state at each grid point, for every arc and output edge."""
+    tables = {}
+    for arc in static_arcs(description):
+        for output_edge in ("rise", "fall"):
+            table = {}
+            for case in arc.cases_for(output_edge):
+                for i in range(len(description.slews)):
+                    for j in range(len(description.loads)):
+                        figures = collected.get((arc.output, arc.pin, case.edge, case.side, i, j))
+                        if figures is None:
+                            raise CharacteriseError(f"{description.name}: no run of {arc.pin} {case.edge} "
+                                                    f"with {case.side_text} for {arc.output}")
+                        table.setdefault((i, j), []).append(dict(figures, case=case.side_text))
+            if not table:
+                raise CharacteriseError(f"{description.name}: no side state lets {arc.pin} {output_edge} {arc.output}")
+            tables[(arc, output_edge)] = {point: slowest(cases) for point, cases in table.items()}
+    return tables
+
+
+def characterise_static(corner, descriptions, netlist_dir, lef_dir, schematic_dir, workdir, workers):
+    results, decks, jobs = {}, [], []
+    for written in descriptions:
+        name = written.name
+        netlist = Path(netlist_dir) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"extracted netlist not found: {netlist}")
+        ports = tuple(read_cell(netlist, name).ports)
+        schematic = tuple(read_cell(Path(schematic_dir) / name / f"{name}.spice", name).ports)
+        if sorted(ports) != sorted(schematic):
+            raise CharacteriseError(f"{name}: extracted ports {ports} differ from the schematic's {schematic}")
+        try:
+            description = with_port_order(written, ports)
+        except LogicError as problem:
+            raise CharacteriseError(str(problem)) from None
+        result = results[name] = StaticResult(description, lef_area(Path(lef_dir) / f"{name}.lef"))
+        prefix = f"{corner.name}.{name}"
+
+        arc_decks_, plan = static_arc_decks(description, ports, corner, netlist, prefix)
+        decks += arc_decks_
+        jobs += [("arc", result, entry) for entry in plan]
+        cap_decks, plan = static_capacitance_decks(description, ports, corner, netlist, prefix)
+        decks += cap_decks
+        jobs += [("cap", result, entry) for entry in plan]
+        for n, state in enumerate(input_states(description.inputs)):
+            decks.append(static_leakage_deck(f"{prefix}.leak{n}", description, ports, corner, netlist, state))
+            jobs.append(("leak", result, state))
+
+    collected = {name: {} for name in results}
+    for outcome, (kind, result, entry) in zip(run_all(decks, workdir, workers), jobs):
+        description = result.description
+        if kind == "arc":
+            pin, edge, side, moved, i, j, stop = entry
+            try:
+                figures = measure_static_edge(outcome.folder, description, corner, pin, edge, moved, stop)
+            except (CharacteriseError, WaveError) as problem:
+                raise CharacteriseError(f"{outcome.name}: {problem}") from None
+            for output, values in figures.items():
+                collected[description.name][(output, pin, edge, side, i, j)] = values
+        elif kind == "cap":
+            pin, side = entry
+            try:
+                figures = measure_static_capacitance(outcome.folder, description, corner, pin, side)
+            except WaveError as problem:
+                raise CharacteriseError(f"{outcome.name}: {problem}") from None
+            result.capacitance.setdefault(pin, []).extend([figures["rise"], figures["fall"]])
+            result.pin_energy.setdefault(pin, []).append(figures)
+        else:
+            result.leakage.append((static_when(description, entry), outcome.figures["total"] * 1e12))
+
+    for name, result in results.items():
+        result.arcs = static_tables(result.description, collected[name])
+    return results
+
+
 # Liberty
 
 def table_text(name, template, rows):
@@ -859,8 +1143,15 @@ def liberty_text(corner, results):
                      f'index_1 ("{index}"); index_2 ("{loads}"); }}')
         lines.append(f"  power_lut_template ({template}_energy) {{ variable_1 : input_transition_time; variable_2 : total_output_net_capacitance; "
                      f'index_1 ("{index}"); index_2 ("{loads}"); }}')
+    for result in results.values():
+        if isinstance(result, StaticResult):
+            description = result.description
+            index = ", ".join(f"{s:g}" for s in description.slews)
+            own_loads = ", ".join(f"{c / 1000:.4f}" for c in description.loads)
+            lines.append(f"  lu_table_template ({static_template(description)}) {{ variable_1 : input_net_transition; "
+                         f'variable_2 : total_output_net_capacitance; index_1 ("{index}"); index_2 ("{own_loads}"); }}')
     for name, result in results.items():
-        lines += cell_text(result)
+        lines += static_cell_text(result) if isinstance(result, StaticResult) else cell_text(result)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -943,9 +1234,79 @@ def cell_text(result):
     return lines
 
 
+def static_grid(description, table, field_name):
+    return [[table[(i, j)][field_name] for j in range(len(description.loads))] for i in range(len(description.slews))]
+
+
+def static_cell_text(result):
+    """A combinational cell. The energy of an input edge goes to the input pin, whichever outputs it moves."""
+    description = result.description
+    template = static_template(description)
+    leak = [value for _, value in result.leakage]
+    lines = [
+        f"  cell ({description.name}) {{",
+        f"    area : {result.area:g};",
+        f"    cell_leakage_power : {sum(leak) / len(leak):.6g};",
+        "    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }",
+        "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }",
+    ]
+    for when, value in result.leakage:
+        lines.append(f'    leakage_power () {{ when : "{when}"; value : {value:.6g}; }}')
+    for pin in description.inputs:
+        capacitance = pin_capacitance(result.capacitance[pin])
+        energies = result.pin_energy[pin]
+        rise = sum(e["rise_energy"] for e in energies) / len(energies)
+        fall = sum(e["fall_energy"] for e in energies) / len(energies)
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            f"      capacitance : {capacitance * 1e12:.6f};",
+            f'      internal_power () {{ rise_power (scalar) {{ values ("{rise * 1e12:.6g}"); }} fall_power (scalar) {{ values ("{fall * 1e12:.6g}"); }} }}',
+            "    }",
+        ]
+    arcs = static_arcs(description)
+    for output in description.outputs:
+        lines += [
+            f"    pin ({output}) {{",
+            "      direction : output;",
+            f'      function : "{description.texts[output]}";',
+            f"      max_capacitance : {description.loads[-1] / 1000:.4f};",
+        ]
+        for arc in (a for a in arcs if a.output == output):
+            lines.append(f'      timing () {{ related_pin : "{arc.pin}"; timing_sense : {arc.sense};')
+            for edge in ("rise", "fall"):
+                table = result.arcs[(arc, edge)]
+                lines.append("        " + table_text(f"cell_{edge}", template, static_grid(description, table, "delay")))
+                lines.append("        " + table_text(f"{edge}_transition", template, static_grid(description, table, "slew")))
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def static_summary(result):
+    description = result.description
+    arcs = {}
+    for (arc, edge), table in result.arcs.items():
+        arcs[f"{arc.pin}-{arc.output}/{edge}"] = {f"{i},{j}": figures for (i, j), figures in sorted(table.items())}
+    return {
+        "area_um2": result.area,
+        "slews_ns": description.slews,
+        "loads_ff": description.loads,
+        "capacitance_ff": {p: [v * 1e15 for v in values] for p, values in result.capacitance.items()},
+        "energy_fj": {p: [{k: v * 1e15 for k, v in e.items() if k.endswith("energy")} for e in values]
+                      for p, values in result.pin_energy.items()},
+        "leakage_pw": dict(result.leakage),
+        "arcs": arcs,
+    }
+
+
 def summary(corner, results):
     cells = {}
     for name, result in results.items():
+        if isinstance(result, StaticResult):
+            cells[name] = static_summary(result)
+            continue
         arcs = {}
         for arc, table in result.arcs.items():
             arcs[arc.key] = {f"{i},{j}": table[(i, j)] for i in range(3) for j in range(len(LOADS))}
@@ -961,7 +1322,7 @@ def summary(corner, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Characterise the four-phase gates on their extracted netlists")
+    parser = argparse.ArgumentParser(description="Characterise the library cells on their extracted netlists")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--netlist-dir", default="build/extracted")
     parser.add_argument("--schematic-dir", default="cells")
@@ -976,23 +1337,33 @@ def main(argv=None):
     from .levels import LevelError, stated_swing
     try:
         swing = stated_swing(args.config)
-        corners, setups = read_config(args.config)
+        corners, setups = read_config(args.config, logic_dir=args.schematic_dir)
+        statics = static_cells(args.config, args.schematic_dir)
+        order = library_cells(args.config)
         if args.cells:
             setups = [s for s in setups if s.name in args.cells]
+            statics = [d for d in statics if d.name in args.cells]
         if args.corners:
             corners = [c for c in corners if c.name in args.corners]
-        if not corners or not setups:
+        if not corners or not (setups or statics):
             raise CharacteriseError("nothing to characterise")
         for corner in corners:
             began = time.monotonic()
-            results = characterise_corner(corner, setups, args.netlist_dir, args.lef_dir, args.schematic_dir,
-                                          Path(args.work) / corner.name, args.workers, swing)
+            workdir = Path(args.work) / corner.name
+            results = {}
+            if setups:
+                results.update(characterise_corner(corner, setups, args.netlist_dir, args.lef_dir, args.schematic_dir,
+                                                   workdir, args.workers, swing))
+            if statics:
+                results.update(characterise_static(corner, statics, args.netlist_dir, args.lef_dir, args.schematic_dir,
+                                                   workdir, args.workers))
+            results = {name: results[name] for name in order if name in results}
             out = Path(args.out) / corner.name
             out.mkdir(parents=True, exist_ok=True)
             (out / f"flank_quad_{corner.name}.lib").write_text(liberty_text(corner, results))
-            (Path(args.work) / corner.name / "summary.json").write_text(json.dumps(summary(corner, results), indent=1, default=str))
-            print(f"characterise: {corner.name} {len(setups)} cells in {time.monotonic() - began:.0f} s")
-    except (CharacteriseError, LevelError, NetlistError, SimulationError, WaveError) as problem:
+            (workdir / "summary.json").write_text(json.dumps(summary(corner, results), indent=1, default=str))
+            print(f"characterise: {corner.name} {len(results)} cells in {time.monotonic() - began:.0f} s")
+    except (CharacteriseError, LevelError, LogicError, NetlistError, SimulationError, WaveError) as problem:
         raise SystemExit(f"characterise: {problem}")
 
 

@@ -56,12 +56,16 @@ def obstructions(layout, cell):
     return shapes
 
 
-def direction(port):
+def direction(port, declared=None):
+    if declared == "O":
+        return "OUTPUT", "SIGNAL"
+    if declared == "I":
+        return "INPUT", "SIGNAL"
     if port == "VDD":
         return "INOUT", "POWER"
     if port == "VSS":
         return "INOUT", "GROUND"
-    if port.startswith("Y") or port.startswith("Q") or port.startswith("SS"):
+    if port.startswith("Y") or port.startswith("Q"):
         return "OUTPUT", "SIGNAL"
     return "INPUT", "SIGNAL"
 
@@ -72,7 +76,8 @@ def write_macro(gds_path, netlist_path, name=None):
         raise LefError(f"layout not found: {gds_path}")
     layout = db.Layout()
     layout.read(str(gds_path))
-    ports = read_cell(netlist_path, name).ports
+    netlist = read_cell(netlist_path, name)
+    ports = netlist.ports
     name = name or gds_path.stem
     cell = layout.cell(name)
     if cell is None:
@@ -92,7 +97,7 @@ def write_macro(gds_path, netlist_path, name=None):
     lines = [f"MACRO {name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_um(width)} BY {_um(height)} ;", "  SYMMETRY X Y ;", "  SITE CoreSite ;"]
     for port in ports:
-        kind, use = direction(port)
+        kind, use = direction(port, netlist.directions.get(port))
         lines += [f"  PIN {port}", f"    DIRECTION {kind} ;", f"    USE {use} ;"]
         if use in ("POWER", "GROUND"):
             lines.append("    SHAPE ABUTMENT ;")

@@ -40,12 +40,16 @@ class Subckt:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
 
 
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
+        if line.lstrip().lower().startswith("*.pininfo"):
+            lines.append(line.strip())
+            continue
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.lstrip().startswith("+"):
@@ -77,6 +81,12 @@ def read_subckts(path):
             current = None
         elif current is None:
             continue
+        elif head == "*.pininfo":
+            for word in words[1:]:
+                port, _, kind = word.partition(":")
+                if port not in current.ports or kind.upper() not in ("I", "O", "B"):
+                    raise NetlistError(f"{path}: {current.name}: cannot read pin direction {word!r}")
+                current.directions[port] = kind.upper()
         elif head[0] in "xm":
             current.devices.append(_device(words, path))
         elif head[0] in "rc":

@@ -212,14 +212,8 @@ class Placer:
             element.x0 = self.snap(element.x0 + shift)
         return sites
 
-    def draw(self, cell_netlist, slot_map, layout=None):
+    def frame(self, cell, sites):
         r = self.rules
-        gate = chain_from_slots(cell_netlist, slot_map)
-        self.layout = layout or db.Layout()
-        self.layout.dbu = 0.001
-        self.pins = {}
-        cell = self.layout.create_cell(gate.name)
-        sites = self.place(gate)
         width = sites * SITE_WIDTH
 
         # boundary and rails
@@ -237,6 +231,18 @@ class Placer:
             xc = site * SITE_WIDTH + TIE_CONTACT_OFFSET
             for yc in (0.0, ROW_HEIGHT):
                 self.box(cell, layers.CONT, xc - r["Cnt_a"] / 2, yc - r["Cnt_a"] / 2, xc + r["Cnt_a"] / 2, yc + r["Cnt_a"] / 2)
+
+    def draw(self, cell_netlist, slot_map, layout=None):
+        r = self.rules
+        gate = chain_from_slots(cell_netlist, slot_map)
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.pins = {}
+        cell = self.layout.create_cell(gate.name)
+        sites = self.place(gate)
+        width = sites * SITE_WIDTH
+
+        self.frame(cell, sites)
 
         # diffusion strip
         bottom = self.strip_bottom()

@@ -5,6 +5,7 @@ from conftest import ROOT
 from flank_quad import layers
 from flank_quad.lef import LefError, write_lef, write_macro
 from flank_quad.placer import build
+from flank_quad.static_placer import build as build_static
 
 NETLIST = ROOT / "cells/fq_inv_t1/fq_inv_t1.spice"
 SLOTS = ROOT / "cells/fq_inv_t1/fq_inv_t1.slots.toml"
@@ -70,3 +71,11 @@ def test_missing_boundary_fails(gds, tmp_path):
         cell.shapes(layout.layer(*layers.BOUNDARY)).clear()
     with pytest.raises(LefError, match="no boundary"):
         write_macro(edited(gds, tmp_path, drop_boundary), NETLIST, "fq_inv_t1")
+
+
+def test_static_cell_directions_come_from_the_netlist(tmp_path):
+    netlist = ROOT / "cells/fq_cs_x1/fq_cs_x1.spice"
+    build_static(netlist, tmp_path / "fq_cs_x1.gds", ROOT / "cells/fq_cs_x1/fq_cs_x1.columns.toml")
+    text = write_macro(tmp_path / "fq_cs_x1.gds", netlist, "fq_cs_x1")
+    assert "PIN SS1\n    DIRECTION INPUT ;" in text
+    assert "PIN P2\n    DIRECTION OUTPUT ;" in text

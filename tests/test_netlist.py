@@ -34,3 +34,22 @@ def test_missing_netlist_fails(tmp_path):
 def test_wrong_cell_name_fails():
     with pytest.raises(NetlistError, match="no .subckt fq_inv_t2"):
         read_cell(ROOT / "cells/fq_inv_t1/fq_inv_t1.spice", "fq_inv_t2")
+
+
+def test_pin_directions_are_read():
+    cell = read_cell(ROOT / "cells/fq_cs_x1/fq_cs_x1.spice")
+    assert cell.directions["SS1"] == "I" and cell.directions["P2"] == "O"
+
+
+def test_pin_direction_of_no_port_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\n*.PININFO A:I Z:O\n.ends cell\n")
+    with pytest.raises(NetlistError, match="cannot read pin direction 'Z:O'"):
+        read_cell(path)
+
+
+def test_unknown_pin_direction_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\n*.PININFO A:X\n.ends cell\n")
+    with pytest.raises(NetlistError, match="cannot read pin direction 'A:X'"):
+        read_cell(path)

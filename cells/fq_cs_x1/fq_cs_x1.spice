@@ -2,6 +2,7 @@
 * the non-overlap feedback is taken from the driven P2 and P4 lines
 * each phase driver is two fingers, sized for a 40 fF stand-in phase load
 .subckt fq_cs_x1 SS1 SS2 P1 P2 P3 P4 VDD VSS
+*.PININFO SS1:I SS2:I P1:O P2:O P3:O P4:O VDD:B VSS:B
 * input inverters
 XSS1I_N ss1_inverted SS1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XSS1I_P ss1_inverted SS1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1

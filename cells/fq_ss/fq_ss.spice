@@ -1,6 +1,7 @@
 * fq_ss: synchronous-signal source, SS1 = CLK buffered, SS2 = CLK delayed by the short slot w
 * interim delay: a chain of long-channel inverters in place of the evaluate replica
 .subckt fq_ss CLK SS1 SS2 VDD VSS
+*.PININFO CLK:I SS1:O SS2:O VDD:B VSS:B
 * input inverter
 XIN_N clk_inverted CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 XIN_P clk_inverted CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1

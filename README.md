@@ -2,7 +2,7 @@
 
 flank-quad is a cell library for IHP SG13G2 built on nMOS four-phase dynamic logic and its Array Cell layout, run at 1.2 V. Its cells are meant for pitch-matched register slices in control logic beside RF and analog blocks, where a quiet supply matters more than area. Each gate is made only of `sg13_lv_nmos` devices and is powered from its own clock phase, so it draws no current from VDD.
 
-Every cell starts from a SPICE netlist in `cells/`, written from its gate type. Our own `klayout.db` placer draws the layout from that netlist and its slot map. LEF and CDL are written from the layout and the netlist. Our characteriser runs ngspice on the netlists that `signoff extract` writes and gives Liberty at three corners, and the Verilog models take their path delays from it. The kit's DRC and LVS, extraction and the re-simulation of every view are run by `signoff`.
+Every cell starts from a SPICE netlist in `cells/`, written from the four gate types of the plan or, for the phase cells, from its clocking. Our own `klayout.db` placers draw the layout from that netlist and its slot map or column plan. LEF and CDL are written from the layout and the netlist. Our characteriser runs ngspice on the netlists that `signoff extract` writes and gives Liberty at three corners, and the Verilog models take their path delays from it. The kit's DRC and LVS, extraction and the re-simulation of every view are run by `signoff`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ Two commands do all set-up on a fresh machine. Both make a Python environment in
 
 | command | what it does |
 |---|---|
-| `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations and the swing bench on the extracted netlists and the phases bench on the schematic phase cells, and runs `signoff run signoff/fq.toml` |
+| `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations, the swing bench and the phases bench on the extracted netlists, and runs `signoff run signoff/fq.toml` |
 | `make test` | runs the tests |
 
 `.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them.
@@ -36,21 +36,26 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 | fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
 | fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
 | fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 7 sites, 3.36 um by 3.78 um |
+| fq_ss | static CMOS | SS1 = CLK, SS2 = CLK delayed by w | CLK, SS1, SS2, VDD, VSS | 20 sites, 9.60 um by 3.78 um |
+| fq_cs_x1 | static CMOS | P1 = SS1 & !SS2, P2 = SS1, P3 = !SS1 & SS2, P4 = !SS1 | SS1, SS2, P1, P2, P3, P4, VDD, VSS | 38 sites, 18.24 um by 3.78 um |
 
 A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge and logic devices are 0.3 um long and the control device 0.13 um.
 
 fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
 
-The phase cells fq_ss and fq_cs_x1 exist so far only as netlists. fq_ss buffers CLK into SS1 and delays it into SS2 through an interim chain of long-channel inverters, and fq_cs_x1 decodes SS1 and SS2 into P1 to P4 with a non-overlap generator whose feedback is taken from the driven P2 and P4 lines. `make phases` runs them together on their schematic netlists, with 40 fF on each phase line standing in for a four-bit slice, and measures the gaps, the slot widths and w at tt and ss at -40, 25 and 125 C, and starts fq_cs_x1 from every state of its feedback nodes. Their layouts are open, since lclayout has not made either of them yet (see `signoff/pending`).
+The phase cells are static CMOS. fq_ss buffers CLK into SS1 and delays it into SS2 through an interim chain of four inverters with 0.9 um gates. fq_cs_x1 decodes SS1 and SS2 into P1 to P4. Its non-overlap generator is a pair of NOR gates, each of which waits for the other half's driven phase line to fall, so the gaps follow the real load. P1 is P2 while SS2 is still low, and P3 is P4 while SS2 is still high. Each phase driver has two fingers and is sized for about 40 fF, the estimated load of a four-bit slice. The functions in the table are those of the settled outputs, and the Liberty gives them as combinational cells.
 
-| figure (schematic, 40 fF per phase) | tt 25 C | ss 125 C |
-|---|---|---|
-| gap from P2 falling to P3 or P4 rising | 208 ps | 331 ps |
-| gap from P4 falling to P1 or P2 rising | 208 ps | 331 ps |
-| w, SS1 rising to SS2 rising | 1.49 ns | 2.37 ns |
-| t1 and t3 | 1.11 and 0.95 ns | 1.76 and 1.56 ns |
+`make phases` runs fq_ss driving fq_cs_x1 on their extracted netlists with 40 fF on each phase line, at tt and ss at -40, 25 and 125 C, and measures the gaps, the slot widths and w. A start-up case starts fq_cs_x1 from every state of its six feedback nodes, with CLK low and high, on the schematic netlists. The signoff bench `benches/phases.spice` measures gap23 and gap41 for the specification rows at each signoff corner.
 
-These figures are from `make phases` on the netlists of this change. All 128 start-up runs (64 states of the feedback nodes, each with CLK low and high) reached the phase sequence within the first cycle.
+| figure (extracted, 40 fF per phase) | tt -40 C | tt 25 C | ss -40 C | ss 125 C |
+|---|---|---|---|---|
+| gap23, P2 falling to P3 or P4 rising | 220 ps | 225 ps | 369 ps | 362 ps |
+| gap41, P4 falling to P1 or P2 rising | 216 ps | 221 ps | 362 ps | 355 ps |
+| w, SS1 rising to SS2 rising | 1.40 ns | 1.67 ns | 1.85 ns | 2.69 ns |
+| t1 and t3 | 1.00 and 0.85 ns | 1.26 and 1.09 ns | 1.19 and 0.98 ns | 2.04 and 1.81 ns |
+| t2 and t4 | 3.63 and 3.72 ns | 3.37 and 3.47 ns | 8.20 and 8.29 ns | 7.36 and 7.48 ns |
+
+CLK runs at 100 MHz at tt and 50 MHz at ss. These figures are from `make phases` in the CI run of this change, and all 128 start-up runs reached the phase sequence within the first cycle. A run of the start-up case on the extracted cells gave the same. The plain delay chain makes w shortest at -40 C, where a dynamic stack is slowest, which is why the plan replaces it with a replica of the slowest short-slot evaluate (`phases:w_interim_chain` in `signoff/pending`). The phase outputs of fq_cs_x1 are Metal1 pins, not Metal2 like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -93,11 +98,20 @@ The Liberty's internal power counts only what VDD and VSS deliver, which for the
 
 The method, the figures and the second simulations are in the report "Characterisation of the dynamic gates". `signoff` simulates the arcs again. Constraints, energies and the arcs that the configured vectors do not show are compared with second simulations by `make crosscheck`.
 
-## Static cells and lclayout
+## Static cells
 
-`tech/make_lclayout_tech.py` writes the lclayout technology file `tech/sg13g2_lclayout.py` from the kit's rule deck (`make tech`), and a test holds the committed file to a fresh copy. With it, lclayout 0.0.18 draws a CMOS inverter and a NAND2 that the kit's DRC passes. lclayout reads only `M` device lines whose model name starts with n or p, so a cell netlist is rewritten that way before it goes in. Its gate pitch is two sites, because it puts a contact on every net between gates.
+`flank_quad/static_placer.py` draws the static cells from the netlist and a column plan, `CELL.columns.toml`, which lists the gate columns from left to right, each an nMOS and a pMOS on one gate net. The placer picks the source and drain side of every device so that neighbouring columns share diffusion wherever both rows allow it, and leaves a node between two series devices uncontacted when nothing else reads it. Every gate has a contact between the rows and a vertical Metal1 wire, every contacted diffusion node a vertical Metal1 wire, and each signal net with more than one wire gets one horizontal Metal2 track across the cell. Pins are the Metal1 wires of the port nets. The wires sit at least one via pitch apart, so any wire can take a via on any track, and the placer fails when a net finds no free track.
 
-The four-phase gates stay with our own placer. lclayout's default placer stops on the empty pMOS graph of an nMOS-only netlist, a case kept in `tests/cases/lclayout_nmos_only`. Its SMT placer does place and route fq_inv_t1, but it puts every pin on Metal1, has no slot maps and takes 8 sites where our placer takes 5.
+```toml
+columns = [
+  ["XIN_N", "XIN_P"],
+  ["XSS1_N", "XSS1_P"],
+]
+```
+
+The plan of the layout flow was to draw these cells with lclayout. `tech/make_lclayout_tech.py` writes the lclayout technology file `tech/sg13g2_lclayout.py` from the kit's rule deck (`make tech`), a test holds the committed file to a fresh copy, and with it lclayout 0.0.18 draws a CMOS inverter and a NAND2 that the kit's DRC passes. It did not make either phase cell. For fq_ss its default placer found no placement in 1200 s, and its SMT placer routed the cell but failed its own LVS, since it puts two 0.9 um gates one two-site pitch apart with no room for the contact between them. For fq_cs_x1 neither placer placed the 40 devices. So the `klayout.db` placer takes both.
+
+The four-phase gates stay with the slot-map placer too. lclayout's default placer stops on the empty pMOS graph of an nMOS-only netlist, a case kept in `tests/cases/lclayout_nmos_only`. Its SMT placer does place and route fq_inv_t1, but it puts every pin on Metal1, has no slot maps and takes 8 sites where our placer takes 5.
 
 ## Physical numbers
 
@@ -130,12 +144,13 @@ The chain misses the 50 mV margin of the specification at ss and -40 C, where it
 
 ## Planted faults
 
-Two faults are planted by `signoff` in a copy of the project, each a patch in `tests/faults`. Each must be caught by the check named.
+Three faults are planted by `signoff` in a copy of the project, each a patch in `tests/faults`. Each must be caught by the check named.
 
 | fault | patch | caught by |
 |---|---|---|
 | a type 1 gate fed P2 in place of P1 | type1_fed_p2.patch | logic |
 | the precharge device's only contact removed | precharge_contact.patch | lvs |
+| the P4 middle stage of fq_cs_x1 fed from ss1_inverted, so P4 no longer waits for P2 to fall | cs_gap.patch | the gap23 row |
 
 ## Open items
 

@@ -52,6 +52,23 @@ A pin's capacitance is the charge its source delivers over its swing, in every s
 
 Internal power is the energy that VDD and VSS deliver per edge, less leakage. The gates have no device on VDD, so this is only the coupling of the phase wiring to the VDD rail and the well. The charge that a phase passes into a dynamic node is not in Liberty power at all. A power tool that reads this Liberty therefore sees only the phase nets' pin capacitance, and the supply study has to measure the rest.
 
+### Static cells
+
+The phase cells fq_ss and fq_cs_x1 are written into the same Liberty files as ordinary combinational cells. A library cell without a `[[cell]]` entry in `signoff/fq.toml` is taken as static, and its folder then holds a logic description, `CELL.logic.toml`, with the settled function of each output, the cell's own slew and load axes and the time left for each edge. The characteriser and the Verilog writer both read it.
+
+| cell | input slews | loads | step |
+|---|---|---|---|
+| fq_ss | 0.05, 0.15, 0.5 ns | 5, 20, 60 fF | 20 ns |
+| fq_cs_x1 | 0.05, 0.15, 0.5 ns | 10, 40, 100 fF | 10 ns |
+
+Each fq_cs_x1 puts about 7 fF on SS1 and on SS2 at tt, so the middle load of fq_ss is about three of them, and each phase line of fq_cs_x1 drives a four-bit slice of about 40 fF. SS2 follows CLK only after the short slot w, which is why fq_ss gets the longer step.
+
+Every input that an output's function depends on gets one timing group with both edges, and its sense follows from the function. The side states are all values of the other inputs that let the input through, and each table entry is that of the slowest of them. P2 and P4 therefore take the worse of SS2 low and high, while P1 from SS1 has only SS2 low. Thresholds are those of the dynamic tables, with the middle of the output's own excursion for delays and 20 to 80 % of it for slews.
+
+Every output carries the table's load in each run, not only the one measured. The phase lines of a slice all carry about the same load, and in fq_cs_x1 P2 rises only after P4 has fallen, and P4 rises only after P2 has fallen. With the other phases unloaded, P2 rising from SS1 at 0.15 ns and 40 fF came out 331 ps on the schematic at tt, against 404 ps with all four loaded.
+
+The energy of an input edge goes to the input pin's internal power, whichever outputs it moves, since one SS1 edge moves three phases and their drivers share the supply current. It is measured at the middle slew with the smallest load on every output, less leakage and the CV2 of each load that the edge charges, and averaged over the side states. Leakage is given for every input state. The operating points start from the settled outputs, because from all nodes at zero ngspice's gmin stepping failed on the NOR pair of fq_cs_x1 at ss and 125 C.
+
 ## Results
 
 All figures below are from `make characterise` on the extracted netlists of this change (`build/char/CORNER/summary.json`). CI builds the same tables, and the [[rebuilt]] check holds the committed Liberty to them within 1 %. Each corner took about 40 s with 8 workers.

@@ -32,3 +32,9 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | crosscheck/fq_tt.lib | nothing is wrong; a copy of the tt Liberty that the characteriser wrote, used where a test needs a Liberty with fq_nand3_t2 and no netlists |
 | lclayout_nmos_only/fq_inv_t1.spice | nothing is wrong; a copy of fq_inv_t1's netlist, whose X lines lclayout reads as calls of an unknown subcircuit, so both of its placers fail on a cell without devices |
 | lclayout_nmos_only/fq_inv_t1_mos.spice | nothing is wrong; the same cell in M lines with the model name nmos, as lclayout reads devices; its default placer fails on the empty pMOS graph |
+| static/crossing.spice, static/crossing.columns.toml | nothing is wrong in the netlist; eight nets cross one point, one more than the Metal2 tracks of a row |
+| static/dangling.spice, static/dangling.columns.toml | a second inverter whose output reaches nothing |
+| static/garbled.columns.toml | the list of columns is not closed |
+| static/mixed_gates.columns.toml | a column pairs two devices on different gate nets |
+| static/left_out.columns.toml | the SS2 driver of fq_ss is in no column |
+| static/twice.columns.toml | one delay stage is in two columns |
