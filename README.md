@@ -55,7 +55,7 @@ The phase cells are static CMOS. fq_ss buffers CLK into SS1 and delays it into S
 | t1 and t3 | 1.00 and 0.85 ns | 1.26 and 1.09 ns | 1.19 and 0.98 ns | 2.04 and 1.81 ns |
 | t2 and t4 | 3.63 and 3.72 ns | 3.37 and 3.47 ns | 8.20 and 8.29 ns | 7.36 and 7.48 ns |
 
-CLK runs at 100 MHz at tt and 50 MHz at ss. These figures are from `make phases` in the CI run of this change, and all 128 start-up runs reached the phase sequence within the first cycle. A run of the start-up case on the extracted cells gave the same. The plain delay chain makes w shortest at -40 C, where a dynamic stack is slowest, which is why the plan replaces it with a replica of the slowest short-slot evaluate (`phases:w_interim_chain` in `signoff/pending`). The phase outputs of fq_cs_x1 are Metal1 pins, not Metal2 like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
+CLK runs at 100 MHz at tt and 50 MHz at ss. These figures are from `make phases` in the CI run of this change, and all 128 start-up runs reached the phase sequence within the first cycle. A run of the start-up case on the extracted cells gave the same. Two figures were taken a second way. The signoff bench gives the same gaps as `make phases` (224.80 ps for gap23 at tt 25 C in both), and w agrees with the fq_ss Liberty at tt, whose CLK to SS2 delay less its CLK to SS1 delay at a 50 ps edge and the pin loads of one fq_cs_x1 (7.2 fF on SS1, 10.4 fF on SS2) is 1.666 ns rising and 1.532 ns falling, against 1.669 and 1.534 ns. The plain delay chain makes w shortest at -40 C, where a dynamic stack is slowest, which is why the plan replaces it with a replica of the slowest short-slot evaluate (`phases:w_interim_chain` in `signoff/pending`). The phase outputs of fq_cs_x1 are Metal1 pins, not Metal2 like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
