@@ -7,7 +7,8 @@ import klayout.db as db
 
 from . import layers
 from .netlist import NetlistError, read_cell
-from .placer import ROW_HEIGHT, SITE_WIDTH, NWELL_BOTTOM, RAIL_WIDTH, TIE_ACTIV_HALF, TIE_PSD_OVERHANG, Placer
+from .placer import (NWELL_BOTTOM, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_ACTIV_HALF, TIE_PSD_OVERHANG, Placer,
+                     count_devices)
 from .rules import read_rules
 
 NMOS = "sg13_lv_nmos"
@@ -224,14 +225,10 @@ class StaticPlacer(Placer):
             return self.n_bottom, self.n_bottom + width
         return self.p_top - width, self.p_top
 
-    def gap(self, left, right):
+    def contact_gap(self, gate):
+        """Centre distance from a gate column to a contacted diffusion slot."""
         r = self.rules
-        if isinstance(left, Slot) or isinstance(right, Slot):
-            slot, gate = (left, right) if isinstance(left, Slot) else (right, left)
-            if not slot.is_contacted:
-                return None
-            return max(r["Cnt_a"] / 2 + r["Cnt_f"] + gate.pair.length / 2, self.line_pitch)
-        return None
+        return max(r["Cnt_a"] / 2 + r["Cnt_f"] + gate.pair.length / 2, self.line_pitch)
 
     def place(self, elements):
         r = self.rules
@@ -253,7 +250,8 @@ class StaticPlacer(Placer):
                 elif isinstance(element, Slot) and not element.is_contacted:
                     x = previous.x
                 else:
-                    x = previous.x + self.gap(previous, element)
+                    gate = element if isinstance(element, GateColumn) else previous
+                    x = previous.x + self.contact_gap(gate)
             element.x = self.up(x)
             previous = element
         width = elements[-1].x + EDGE_MARGIN
@@ -345,8 +343,8 @@ class StaticPlacer(Placer):
             lines.append(Line(net, slot.x, [low, high], room))
         return lines
 
-    def route(self, lines, ports):
-        """One Metal2 track per net, left-edge order, every terminal line reaching down with a via."""
+    def route(self, lines):
+        """One Metal2 track per net, longest first, every terminal line reaching it with a via."""
         r = self.rules
         by_net = {}
         for line in lines:
@@ -462,7 +460,7 @@ class StaticPlacer(Placer):
         for net in {line.net for line in lines}:
             if net not in ports and sum(1 for line in lines if line.net == net) < 2:
                 raise ColumnPlanError(f"{cell_netlist.name}: net {net} has one terminal")
-        wires = self.route(lines, ports)
+        wires = self.route(lines)
         self.draw_lines(lines, ports)
         half = r["Mn_a"] / 2
         for net, y, x0, x1 in wires:
@@ -480,7 +478,6 @@ def build(netlist_path, gds_path, plan_path, name=None):
     plan = read_columns(plan_path)
     placer = StaticPlacer()
     cell = placer.draw(cell_netlist, plan)
-    from .placer import count_devices
     drawn = count_devices(placer.layout, cell)
     if not drawn == len(cell_netlist.devices) == placer.device_count:
         raise ColumnPlanError(f"{cell.name}: layout has {drawn} devices, netlist {len(cell_netlist.devices)}")
