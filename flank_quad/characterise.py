@@ -423,6 +423,8 @@ def transient_deck(name, gate, setup, corner, netlist, states, load, measured, s
     lines += [
         ".control",
         "set wr_singlescale",
+        # wrdata keeps six digits by default, which repeats time points past 1 us
+        "set numdgt=12",
         "set wr_vecnames",
         f"tran 1p {stop:.6g}n {save_from:.6g}n {MAX_STEP:g}n",
         f"wrdata wave.txt {' '.join(columns)}",
@@ -906,6 +908,8 @@ def static_transient(name, description, ports, corner, netlist, points, load, st
     lines += [
         ".control",
         "set wr_singlescale",
+        # wrdata keeps six digits by default, which repeats time points past 1 us
+        "set numdgt=12",
         "set wr_vecnames",
         f"tran 1p {stop:.6g}n {save_from:.6g}n {MAX_STEP:g}n",
         f"wrdata wave.txt {' '.join(columns)}",

@@ -169,6 +169,8 @@ def deck_text(title, corner, temp, netlists, cycles, initial=(), starts_high=Fal
         *(f".ic v({node})={volts:g}" for node, volts in initial),
         ".control",
         "set wr_singlescale",
+        # wrdata keeps six digits by default, which repeats time points past 1 us
+        "set numdgt=12",
         "set wr_vecnames",
         f"tran {STEP:.3e} {stop:.6e} {save_from:.6e} {max_step:.3e}",
         f"wrdata wave.txt {columns}",

@@ -49,6 +49,7 @@ class Column:
     net: str
     x0: float = 0.0
     contacts: list = field(default_factory=list)
+    extra: float = 0.0
 
 
 @dataclass
@@ -140,6 +141,8 @@ def chain_from_slots(cell, slot_map):
     if order != slots:
         raise PlacementError(f"{cell.name}: the netlist's series path from Y has the inputs {order}, "
                              f"but the slot map has {slots}")
+    output = next(e for e in gate.elements if isinstance(e, Column) and e.net == gate.output)
+    output.extra = slot_map.node_length
     return gate
 
 
@@ -188,7 +191,7 @@ class Placer:
                 if previous is not None:
                     x = previous.x1 + r["Cnt_f"]
                 element.x0 = self.up(x)
-                x = element.x0 + r["Cnt_a"]
+                x = element.x0 + r["Cnt_a"] + element.extra
             else:
                 length = element.device.l * 1e6
                 overhang = max(0.0, (pad - length) / 2)
@@ -232,6 +235,38 @@ class Placer:
             for yc in (0.0, ROW_HEIGHT):
                 self.box(cell, layers.CONT, xc - r["Cnt_a"] / 2, yc - r["Cnt_a"] / 2, xc + r["Cnt_a"] / 2, yc + r["Cnt_a"] / 2)
 
+    def node_diffusion(self, cell, gate, output, width, bottom, strip_top):
+        """Diffusion on Y between its two gates, reaching up to the well tie.
+
+        The NWell is cut back over it and kept at the kit's height at the cell sides, so the cell
+        still abuts kit cells. The gate pads sit beside it, kept Gat.d clear.
+        """
+        r = self.rules
+        pad = r["Cnt_a"] + 2 * r["Cnt_d"]
+        index = gate.elements.index(output)
+        left, right = gate.elements[index - 1], gate.elements[index + 1]
+        x0 = left.center + max(left.device.l * 1e6, pad) / 2 + r["Gat_d"]
+        x1 = right.center - max(right.device.l * 1e6, pad) / 2 - r["Gat_d"]
+        well_bottom = ROW_HEIGHT - TIE_ACTIV_HALF - r["NW_e"]
+        top = self.snap(well_bottom - r["NW_d"])
+        if x1 - x0 < r["Act_a"] or top <= strip_top:
+            raise PlacementError(f"{gate.name}: no room for the node diffusion")
+        self.box(cell, layers.ACTIV, x0, bottom, x1, top)
+        self.node_box = (self.snap(x0), bottom, self.snap(x1), top)
+
+        notch_left, notch_right = x0 - r["NW_d"], x1 + r["NW_d"]
+        if notch_right - notch_left < r["NW_b"]:
+            grow = (r["NW_b"] - (notch_right - notch_left)) / 2
+            notch_left, notch_right = notch_left - grow, notch_right + grow
+        if notch_left + r["NW_e"] < r["NW_a"] or width + r["NW_e"] - notch_right < r["NW_a"]:
+            raise PlacementError(f"{gate.name}: the node diffusion leaves the NWell at the sides narrower than NW.a")
+        index = self.layout.layer(*layers.NWELL)
+        well = db.Region(cell.shapes(index))
+        cut = db.DBox(self.snap(notch_left), 0, self.snap(notch_right), well_bottom)
+        well -= db.Region(cut.to_itype(self.layout.dbu))
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(well)
+
     def draw(self, cell_netlist, slot_map, layout=None):
         r = self.rules
         gate = chain_from_slots(cell_netlist, slot_map)
@@ -263,7 +298,7 @@ class Placer:
                 neighbours = [elements[i] for i in (index - 1, index + 1) if 0 <= i < len(elements)]
                 span = min(g.device.w for g in neighbours) * 1e6
                 x0 = element.x0 - (r["Cnt_c"] if index == 0 else 0)
-                x1 = element.x0 + r["Cnt_a"] + (r["Cnt_c"] if index == len(elements) - 1 else 0)
+                x1 = element.x0 + r["Cnt_a"] + element.extra + (r["Cnt_c"] if index == len(elements) - 1 else 0)
                 self.box(cell, layers.ACTIV, x0, bottom, x1, bottom + span)
                 pitch = r["Cnt_a"] + r["Cnt_b"]
                 count = int((span - 2 * r["Cnt_c"] + r["Cnt_b"]) / pitch + 1e-6)
@@ -291,6 +326,10 @@ class Placer:
         # gate contacts above the bar
         pad = r["Cnt_a"] + 2 * r["Cnt_d"]
         pad_bottom = self.up(bar_top + r["M1_b"])
+
+        # node diffusion between the gates beside the output
+        if output.extra > 0:
+            self.node_diffusion(cell, gate, output, width, bottom, strip_top)
         contact_bottom = pad_bottom + r["Cnt_d"]
         control_x = None
         for element in gate.gates:

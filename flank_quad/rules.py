@@ -6,7 +6,7 @@ DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.jso
 
 NEEDED = (
     "grid", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Cnt_a", "Cnt_b", "Cnt_c",
-    "Cnt_d", "Cnt_f", "M1_b", "M1_c1", "V1_a", "V1_c", "V1_c1", "Mn_a", "Mn_b", "NW_c", "NW_e",
+    "Cnt_d", "Cnt_f", "M1_b", "M1_c1", "V1_a", "V1_c", "V1_c1", "Mn_a", "Mn_b", "NW_a", "NW_b", "NW_c", "NW_d", "NW_e",
     "pSD_d", "pSD_j",
 )
 

@@ -2,7 +2,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-KEYS = {"strips", "bridges"}
+KEYS = {"strips", "bridges", "node_length"}
 
 
 class SlotMapError(ValueError):
@@ -13,6 +13,7 @@ class SlotMapError(ValueError):
 class SlotMap:
     strips: tuple
     bridges: tuple = ()
+    node_length: float = 0.0
 
     @property
     def m(self):
@@ -68,4 +69,9 @@ def read_slots(path):
     if bridges:
         raise SlotMapError(f"{path}: bridges are not supported by the placer yet ({len(bridges)} given)")
 
-    return SlotMap(tuple(tuple(strip) for strip in strips))
+    # extra output diffusion, in um along the row, for node capacitance
+    node_length = table.get("node_length", 0.0)
+    if not isinstance(node_length, (int, float)) or isinstance(node_length, bool) or node_length < 0:
+        raise SlotMapError(f"{path}: node_length must be a length in um, not {node_length!r}")
+
+    return SlotMap(tuple(tuple(strip) for strip in strips), node_length=float(node_length))

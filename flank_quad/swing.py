@@ -1,4 +1,5 @@
 import argparse
+import math
 import random
 import sys
 from dataclasses import dataclass, field
@@ -33,20 +34,74 @@ CHAIN_MHZ = {"tt": 100, "ss": 50}
 class Gate:
     kind: str
     cell: str
+    type: int
     precharge: str
     control: str
+    inputs: tuple = ("A",)
 
     @property
     def ports(self):
-        return ("A", self.precharge, self.control, "Y", "VDD", "VSS")
+        return (*self.inputs, self.precharge, self.control, "Y", "VDD", "VSS")
 
 
 GATES = {
-    "t1": Gate("t1", "fq_inv_t1", "P1", "P2"),
-    "t3": Gate("t3", "fq_inv_t3", "P3", "P4"),
+    "t1": Gate("t1", "fq_inv_t1", 1, "P1", "P2"),
+    "t2": Gate("t2", "fq_nand3_t2", 2, "P2", "P3", ("A", "B", "C")),
+    "t3": Gate("t3", "fq_inv_t3", 3, "P3", "P4"),
 }
+INVERTERS = ("t1", "t3")
 RECEIVER = {"t1": "t3", "t3": "t1"}
 PHASES = ("P1", "P2", "P3", "P4")
+
+
+# Type sequencing
+#
+# Slots t1 to t4 are numbered 0 to 3. Each gate type evaluates in one slot and
+# its output is valid in the slots after it until its next precharge, as in
+# the table of gate types of the architecture. A gate may drive a type that
+# evaluates in one of those slots. The bench source moves like a type 1
+# output.
+EVALUATE_SLOT = {1: 1, 2: 2, 3: 3, 4: 0}
+VALID_SLOTS = {1: (2, 3), 2: (3,), 3: (0, 1), 4: (1,)}
+SOURCE_TYPE = 1
+
+
+def may_drive(driver, reader):
+    return EVALUATE_SLOT[reader] in VALID_SLOTS[driver]
+
+
+def check_chain(kinds):
+    driver = SOURCE_TYPE
+    for kind in kinds:
+        reader = GATES[kind].type
+        if not may_drive(driver, reader):
+            raise ValueError(f"a type {driver} output may not drive the type {reader} gate {GATES[kind].cell}")
+        driver = reader
+
+
+def next_evaluate(slot, gate_type):
+    return slot + 1 + (EVALUATE_SLOT[gate_type] - slot - 1) % 4
+
+
+@dataclass(frozen=True)
+class Chain:
+    name: str
+    prefix: str
+    kinds: tuple
+
+    @property
+    def reads_per_bit(self):
+        return len(self.kinds) - 1
+
+    def describe(self):
+        return ", ".join(GATES[kind].cell for kind in self.kinds)
+
+
+# The last gate of each chain is only the load of the node before it
+CHAINS = {
+    "inverters": Chain("inverters", "chain", ("t3", "t1", "t3", "t1", "t3")),
+    "nand3": Chain("nand3", "chain_nand3", ("t3", "t1", "t2", "t3", "t1", "t2", "t3")),
+}
 
 
 # Edge times
@@ -65,6 +120,7 @@ SOURCE_RAMP = 0.5e-9
 EVALUATE_WINDOW = 30e-9
 CAP_RAMP = (1e-9, 3e-9)
 STEP = 10e-12
+TOLERANCE = 1e-12
 
 
 @dataclass(frozen=True)
@@ -121,6 +177,10 @@ def phase_windows(timing, phase, cycles):
     return [(timing.cycle_start(k) + rise, timing.cycle_start(k) + fall) for k in range(cycles)]
 
 
+def cycle_of(timing, time):
+    return math.floor((time - timing.start) / timing.period)
+
+
 def source_points(timing, bits, highest_0, lowest_1):
     level = highest_0
     points = [(0.0, highest_0)]
@@ -172,8 +232,10 @@ def load_netlists(directory):
 
 # Decks
 
-def instance(name, gate, a, y, phases):
-    return f"X{name} {a} {phases[gate.precharge]} {phases[gate.control]} {y} vdd 0 {gate.cell}"
+def instance(name, gate, inputs, y, phases):
+    if len(inputs) != len(gate.inputs):
+        raise ValueError(f"{gate.cell} takes {len(gate.inputs)} inputs, got {len(inputs)}")
+    return f"X{name} {' '.join(inputs)} {phases[gate.precharge]} {phases[gate.control]} {y} vdd 0 {gate.cell}"
 
 
 def deck_text(title, corner, temp, netlists, body, stop, measures):
@@ -181,8 +243,7 @@ def deck_text(title, corner, temp, netlists, body, stop, measures):
         f"* {title}",
         f".lib cornerMOSlv.lib {corner.models}",
         f".temp {temp:g}",
-        netlists["t1"],
-        netlists["t3"],
+        *(netlists[kind] for kind in GATES),
         f"Vdd vdd 0 {corner.vdd:g}",
         *body,
         ".control",
@@ -210,9 +271,9 @@ def single_cell_body(gate, corner, a_volts, wire_cap):
     body = [waveform(phase, phase.lower(), pulse_points(windows.get(phase, []), corner.vdd)) for phase in PHASES]
     body += [
         f"Va a 0 {a_volts:.6g}",
-        instance("dut", gate, "a", "y", phases),
+        instance("dut", gate, ("a",), "y", phases),
         f"Cy y 0 {wire_cap:.6e}",
-        instance("load", receiver, "y", "yload", phases),
+        instance("load", receiver, ("y",), "yload", phases),
         f"Cyload yload 0 {wire_cap:.6e}",
     ]
     return body
@@ -237,6 +298,36 @@ def evaluate_deck(gate, corner, netlists, label, a_volts, highest_0, wire_cap):
     return Deck(name, text, ("tev",))
 
 
+def nand3_evaluate_deck(corner, temp, netlists, label, a_volts, side_volts, highest_0, wire_cap):
+    # One cycle of the chain clock, with P3 and P4 held high past the short
+    # slot so that a slow evaluate still ends inside the run
+    gate = GATES["t2"]
+    receiver = GATES["t3"]
+    timing = Timing(1e-6 / CHAIN_MHZ[corner.name])
+    edges = timing.phase_edges()
+    precharge = (timing.start + edges["P2"][0], timing.start + edges["P2"][1])
+    opens = timing.start + edges["P3"][0]
+    windows = {
+        "P2": [precharge],
+        "P3": [(opens, opens + EVALUATE_WINDOW)],
+        "P4": [(opens, opens + EVALUATE_WINDOW + timing.short_slot)],
+    }
+    phases = {phase: phase.lower() for phase in PHASES}
+    body = [waveform(phase, phase.lower(), pulse_points(windows.get(phase, []), corner.vdd)) for phase in PHASES]
+    body += [
+        f"Va a 0 {a_volts:.6g}",
+        f"Vside side 0 {side_volts:.6g}",
+        instance("dut", gate, ("a", "side", "side"), "y", phases),
+        f"Cy y 0 {wire_cap:.6e}",
+        instance("load", receiver, ("y",), "yload", phases),
+        f"Cyload yload 0 {wire_cap:.6e}",
+    ]
+    name = f"evaluate_t2_{corner.name}_{temp_label(temp)}_{label}"
+    measures = [f"meas tran tev trig at={opens:.6e} targ v(y) val={highest_0:.6g} fall=1 td={opens:.6e}"]
+    text = deck_text(name, corner, temp, netlists, body, opens + EVALUATE_WINDOW, measures)
+    return Deck(name, text, ("tev",))
+
+
 def capacitance_deck(corner, netlists, highest_0, lowest_1, wire_cap):
     # Each dynamic net is split into its driver holding (both of its phases
     # low) and its receiver evaluating (bottom terminal low, control device
@@ -246,15 +337,16 @@ def capacitance_deck(corner, netlists, highest_0, lowest_1, wire_cap):
     body = [f"Von on 0 {corner.vdd:g}", waveform("ramp", "ramp", ramp)]
     measures = []
     figures = []
-    for kind, gate in GATES.items():
+    for kind in INVERTERS:
+        gate = GATES[kind]
         receiver = GATES[RECEIVER[kind]]
         held = {phase: "0" for phase in PHASES}
         evaluating = dict(held, **{receiver.control: "on"})
         body += [
             f"Vdriver_{kind} ydriver_{kind} ramp 0",
-            instance(f"driver_{kind}", gate, "0", f"ydriver_{kind}", held),
+            instance(f"driver_{kind}", gate, ("0",), f"ydriver_{kind}", held),
             f"Vreceiver_{kind} yreceiver_{kind} ramp 0",
-            instance(f"receiver_{kind}", receiver, f"yreceiver_{kind}", f"yreceived_{kind}", evaluating),
+            instance(f"receiver_{kind}", receiver, (f"yreceiver_{kind}",), f"yreceived_{kind}", evaluating),
             f"Creceived_{kind} yreceived_{kind} 0 {wire_cap:.6e}",
         ]
         for part in ("driver", "receiver"):
@@ -274,47 +366,107 @@ class Read:
     bit: int
     expected: int
     time: float
+    reader: str = ""
 
     @property
     def figure(self):
         return f"{self.node}_{self.bit:02d}"
 
 
-CHAIN = (("y1", "t3"), ("y2", "t1"), ("y3", "t3"), ("y4", "t1"))
-
-
-def chain_reads(timing, bits):
-    # y1 to y4 each hold bit k (inverted at y1 and y3) and are read by the
-    # next gate at the end of its evaluate, one half cycle after they formed
+def chain_reads(timing, kinds, bits):
+    # Node y(n) is the output of gate n and holds bit k, inverted at odd n. It
+    # is read when gate n + 1 stops evaluating, in the first of that gate's
+    # evaluate slots after gate n evaluated.
+    check_chain(kinds)
     reads = []
     for k, bit in enumerate(bits):
-        for position, (node, driver) in enumerate(CHAIN):
-            reader = GATES[RECEIVER[driver]]
-            cycle = k + 1 + position // 2
-            expected = bit if position % 2 else 1 - bit
-            reads.append(Read(node, k, expected, timing.evaluate_end(reader, cycle)))
+        slot = 4 * k + EVALUATE_SLOT[SOURCE_TYPE]
+        for position, kind in enumerate(kinds):
+            gate = GATES[kind]
+            slot = next_evaluate(slot, gate.type)
+            if position:
+                expected = bit if position % 2 == 0 else 1 - bit
+                time = timing.evaluate_end(gate, slot // 4)
+                reads.append(Read(f"y{position}", k, expected, time, kind))
     return reads
 
 
-def chain_deck(corner, temp, netlists, bits, highest_0, lowest_1, wire_cap):
+def evaluate_windows(timing, gate, cycles):
+    # A gate evaluates while its control phase is high and its top phase low
+    tops = phase_windows(timing, gate.precharge, cycles)
+    windows = []
+    for rise, fall in phase_windows(timing, gate.control, cycles):
+        opens = max([rise] + [top_fall for top_rise, top_fall in tops if top_rise < fall and top_fall <= fall])
+        if opens < fall - TOLERANCE:
+            windows.append((opens, fall))
+    return windows
+
+
+def check_reads(timing, kinds, reads):
+    # Each read is checked against the phase windows, independently of the
+    # slot arithmetic of chain_reads. The reader must stop evaluating at the
+    # read, and the driver must hold, with its top and control phases low,
+    # from the end of the evaluate that formed the bit until the read.
+    cycles = cycle_of(timing, max(read.time for read in reads)) + 2
+    phases = {phase: phase_windows(timing, phase, cycles) for phase in PHASES}
+    evaluates = {kind: evaluate_windows(timing, GATES[kind], cycles) for kind in set(kinds)}
+
+    def high_within(phase, begin, end):
+        return any(rise < end - TOLERANCE and fall > begin + TOLERANCE for rise, fall in phases[phase])
+
+    paths = {}
+    for read in reads:
+        paths.setdefault(read.bit, {})[read.node] = read
+    for bit, path in paths.items():
+        settled = timing.cycle_start(bit) + timing.short_slot + SOURCE_RAMP
+        first = [end for opens, end in evaluates[kinds[0]] if opens >= settled and end <= timing.cycle_start(bit + 1)]
+        if len(first) != 1:
+            raise ValueError(f"bit {bit}: {GATES[kinds[0]].cell} does not evaluate once while the source holds it")
+        formed = first[0]
+        for position in range(1, len(kinds)):
+            read = path.get(f"y{position}")
+            if read is None:
+                raise ValueError(f"bit {bit}: y{position} is not read")
+            driver = GATES[kinds[position - 1]]
+            reader = GATES[kinds[position]]
+            if read.reader != kinds[position]:
+                raise ValueError(f"{read.figure}: read by {read.reader}, but y{position} drives {reader.cell}")
+            if not any(abs(end - read.time) < TOLERANCE for _, end in evaluates[kinds[position]]):
+                raise ValueError(f"{read.figure}: {reader.cell} does not stop evaluating at {read.time * 1e9:.3f} ns")
+            if read.time <= formed:
+                raise ValueError(f"{read.figure}: read before {driver.cell} formed it")
+            for phase in (driver.precharge, driver.control):
+                if high_within(phase, formed, read.time):
+                    raise ValueError(f"{read.figure}: {phase} of {driver.cell} rises before the read")
+            formed = read.time
+
+
+def chain_deck(corner, temp, netlists, chain, bits, highest_0, lowest_1, wire_cap):
     timing = Timing(1e-6 / CHAIN_MHZ[corner.name])
-    cycles = len(bits) + 2
+    reads = chain_reads(timing, chain.kinds, bits)
+    check_reads(timing, chain.kinds, reads)
+    cycles = cycle_of(timing, max(read.time for read in reads)) + 1
     phases = {phase: phase.lower() for phase in PHASES}
     body = [
         waveform(phase, phase.lower(), pulse_points(phase_windows(timing, phase, cycles), corner.vdd)) for phase in PHASES
     ]
     body.append(waveform("source", "source", source_points(timing, bits, highest_0, lowest_1)))
 
-    driven = "source"
-    for index, (node, kind) in enumerate(CHAIN, start=1):
-        body += [instance(f"g{index}", GATES[kind], driven, node, phases), f"C{node} {node} 0 {wire_cap:.6e}"]
-        driven = node
-    tail = GATES[RECEIVER[CHAIN[-1][1]]]
-    body += [instance("g5", tail, driven, "y5", phases), f"Cy5 y5 0 {wire_cap:.6e}"]
+    # The other inputs of a NAND3 stand for type 1 outputs that hold a 1 and
+    # are driven at the lowest 1
+    if any(len(GATES[kind].inputs) > 1 for kind in chain.kinds):
+        body.append(f"Vside side 0 {lowest_1:.6g}")
 
-    reads = chain_reads(timing, bits)
+    driven = "source"
+    for index, kind in enumerate(chain.kinds, start=1):
+        gate = GATES[kind]
+        node = f"y{index}"
+        inputs = (driven, *("side" for _ in gate.inputs[1:]))
+        body += [instance(f"g{index}", gate, inputs, node, phases), f"C{node} {node} 0 {wire_cap:.6e}"]
+        driven = node
+
     measures = [f"meas tran {read.figure} find v({read.node}) at={read.time:.6e}" for read in reads]
-    name = f"chain_{corner.name}_{temp_label(temp)}"
+    name = f"{chain.prefix}_{corner.name}_{temp_label(temp)}"
     stop = timing.cycle_start(cycles)
     text = deck_text(name, corner, temp, netlists, body, stop, measures)
     return Deck(name, text, tuple(read.figure for read in reads)), reads
@@ -336,6 +488,7 @@ class ChainFigures:
     lowest_high: float
     highest_low: float
     margin: float
+    wrong: tuple = ()
 
 
 def judge_chain(reads, figures, highest_0, lowest_1):
@@ -343,17 +496,27 @@ def judge_chain(reads, figures, highest_0, lowest_1):
     lows = [figures[read.figure] for read in reads if not read.expected]
     if not highs or not lows:
         raise ValueError("the chain must read both values to be judged")
-    errors = sum(is_wrong(read.expected, figures[read.figure], highest_0, lowest_1) for read in reads)
+    wrong = {}
+    for read in reads:
+        if is_wrong(read.expected, figures[read.figure], highest_0, lowest_1):
+            wrong[read.node] = wrong.get(read.node, 0) + 1
     lowest_high = min(highs)
     highest_low = max(lows)
     margin = min(lowest_high - lowest_1, highest_0 - highest_low)
-    return ChainFigures(errors, lowest_high, highest_low, margin)
+    return ChainFigures(sum(wrong.values()), lowest_high, highest_low, margin, tuple(sorted(wrong.items())))
+
+
+def lowest_high_read_by(reads, figures, kind):
+    highs = [figures[read.figure] for read in reads if read.expected and read.reader == kind]
+    if not highs:
+        raise ValueError(f"no gate of kind {kind} reads a 1 in the chain")
+    return min(highs)
 
 
 def capacitances(figures, highest_0, lowest_1, wire_cap):
     swing = lowest_1 - highest_0
     table = {}
-    for kind in GATES:
+    for kind in INVERTERS:
         # The ramp source delivers the charge, so its current is negative
         driver = -figures[f"qdriver_{kind}"] / swing
         receiver = -figures[f"qreceiver_{kind}"] / swing
@@ -381,6 +544,7 @@ class Results:
     chains: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     measured: dict = field(default_factory=dict)
+    nand3_inputs: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
     def figure(self, name, figure):
@@ -394,19 +558,57 @@ def first_round(settings, netlists):
     decks = []
     chains = {}
     for corner in CORNERS.values():
-        for gate in GATES.values():
+        for kind in INVERTERS:
+            gate = GATES[kind]
             decks.append(precharge_deck(gate, corner, netlists, settings.highest_0, settings.wire_cap))
             decks.append(
                 evaluate_deck(gate, corner, netlists, "stated", settings.lowest_1, settings.highest_0, settings.wire_cap)
             )
         decks.append(capacitance_deck(corner, netlists, settings.highest_0, settings.lowest_1, settings.wire_cap))
         for temp in CHAIN_TEMPS:
-            deck, reads = chain_deck(
-                corner, temp, netlists, settings.bits, settings.highest_0, settings.lowest_1, settings.wire_cap
+            for chain in CHAINS.values():
+                levels = (settings.highest_0, settings.lowest_1)
+                deck, reads = chain_deck(corner, temp, netlists, chain, settings.bits, *levels, settings.wire_cap)
+                decks.append(deck)
+                chains[(chain.name, corner.name, temp)] = (deck.name, reads)
+            decks.append(
+                nand3_evaluate_deck(
+                    corner, temp, netlists, "stated", settings.lowest_1, settings.lowest_1, settings.highest_0,
+                    settings.wire_cap,
+                )
             )
-            decks.append(deck)
-            chains[(corner.name, temp)] = (deck.name, reads)
     return decks, chains
+
+
+def second_round(settings, netlists, results):
+    # Evaluate once more at the lowest held high that a chain saw: the
+    # inverters at the corner's own temperature, the NAND3 at every point
+    decks = []
+    for corner in CORNERS.values():
+        chain = results.chains.get(("inverters", corner.name, corner.temp))
+        for kind in INVERTERS:
+            gate = GATES[kind]
+            if chain is None:
+                results.failures.append(f"evaluate_{kind}_{corner.name}_measured: not run, its chain run failed")
+                continue
+            results.measured[corner.name] = chain.lowest_high
+            decks.append(
+                evaluate_deck(
+                    gate, corner, netlists, "measured", chain.lowest_high, settings.highest_0, settings.wire_cap
+                )
+            )
+        for temp in CHAIN_TEMPS:
+            level = results.nand3_inputs.get((corner.name, temp))
+            if level is None:
+                name = f"evaluate_t2_{corner.name}_{temp_label(temp)}_measured"
+                results.failures.append(f"{name}: not run, its chain run failed")
+                continue
+            decks.append(
+                nand3_evaluate_deck(
+                    corner, temp, netlists, "measured", level, settings.lowest_1, settings.highest_0, settings.wire_cap
+                )
+            )
+    return decks
 
 
 def run_bench(settings, workdir, workers):
@@ -418,10 +620,14 @@ def run_bench(settings, workdir, workers):
         if not outcome.ok:
             results.failures.append(outcome.error)
 
-    for key, (name, reads) in chains.items():
-        outcome = results.outcomes[name]
-        if outcome.ok:
-            results.chains[key] = judge_chain(reads, outcome.figures, settings.highest_0, settings.lowest_1)
+    for (name, corner, temp), (deck_name, reads) in chains.items():
+        outcome = results.outcomes[deck_name]
+        if not outcome.ok:
+            continue
+        levels = (settings.highest_0, settings.lowest_1)
+        results.chains[(name, corner, temp)] = judge_chain(reads, outcome.figures, *levels)
+        if "t2" in CHAINS[name].kinds:
+            results.nand3_inputs[(corner, temp)] = lowest_high_read_by(reads, outcome.figures, "t2")
 
     for corner in CORNERS.values():
         outcome = results.outcomes[f"capacitance_{corner.name}"]
@@ -434,22 +640,7 @@ def run_bench(settings, workdir, workers):
         except ValueError as problem:
             results.failures.append(f"{outcome.name}: {problem}")
 
-    # Evaluate once more at the lowest held high that the chain saw at the
-    # corner's own temperature
-    second = []
-    for corner in CORNERS.values():
-        chain = results.chains.get((corner.name, corner.temp))
-        for gate in GATES.values():
-            if chain is None:
-                results.failures.append(f"evaluate_{gate.kind}_{corner.name}_measured: not run, its chain run failed")
-                continue
-            results.measured[corner.name] = chain.lowest_high
-            second.append(
-                evaluate_deck(
-                    gate, corner, netlists, "measured", chain.lowest_high, settings.highest_0, settings.wire_cap
-                )
-            )
-    for outcome in run_decks(second, workdir, workers):
+    for outcome in run_decks(second_round(settings, netlists, results), workdir, workers):
         results.outcomes[outcome.name] = outcome
         if not outcome.ok:
             results.failures.append(outcome.error)
@@ -471,6 +662,30 @@ def long_slot(corner):
     return timing.period / 2 - timing.gap - timing.short_slot
 
 
+def chain_rows(results, chain):
+    rows = [
+        "| corner | VDD (V) | temp (C) | clock (MHz) | reads | errors | lowest held high (V) "
+        "| highest held low (V) | margin (mV) | wrong reads by node |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS.values():
+        for temp in CHAIN_TEMPS:
+            figures = results.chains.get((chain.name, corner.name, temp))
+            head = (
+                f"| {corner.name} | {corner.vdd:g} | {temp:g} | {CHAIN_MHZ[corner.name]} "
+                f"| {len(results.settings.bits) * chain.reads_per_bit}"
+            )
+            if figures is None:
+                rows.append(f"{head} | failed | failed | failed | failed | failed |")
+                continue
+            wrong = ", ".join(f"{node} {count}" for node, count in figures.wrong) or "none"
+            rows.append(
+                f"{head} | {figures.errors} | {volts(figures.lowest_high)} | {volts(figures.highest_low)} "
+                f"| {figures.margin * 1e3:.0f} | {wrong} |"
+            )
+    return rows
+
+
 def results_text(results, command):
     settings = results.settings
     lines = [
@@ -486,6 +701,7 @@ def results_text(results, command):
         f"| w, gaps, phase edges (0 to 100 %) | {SHORT_SLOT * 1e9:g} ns, {GAP * 1e9:g} ns, {EDGE * 1e12:g} ps |",
         f"| source ramp | {SOURCE_RAMP * 1e9:g} ns |",
         f"| chain bits, seed | {len(settings.bits)}, {SEED} |",
+        f"| B and C of fq_nand3_t2 | the lowest 1, {settings.lowest_1:g} V |",
         "",
         "## Precharged high",
         "",
@@ -495,8 +711,9 @@ def results_text(results, command):
         "|---|---|---|---|---|",
     ]
     for corner in CORNERS.values():
-        for gate in GATES.values():
-            value = results.figure(f"precharge_{gate.kind}_{corner.name}", "vpre")
+        for kind in INVERTERS:
+            gate = GATES[kind]
+            value = results.figure(f"precharge_{kind}_{corner.name}", "vpre")
             lines.append(f"| {gate.cell} | {corner.name} | {corner.vdd:g} | {corner.temp:g} | {volts(value)} |")
 
     lines += [
@@ -511,12 +728,34 @@ def results_text(results, command):
         "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS.values():
-        for gate in GATES.values():
+        for kind in INVERTERS:
+            gate = GATES[kind]
             for label, level in (("stated", settings.lowest_1), ("measured", results.measured.get(corner.name))):
-                value = results.figure(f"evaluate_{gate.kind}_{corner.name}_{label}", "tev")
+                value = results.figure(f"evaluate_{kind}_{corner.name}_{label}", "tev")
                 lines.append(
                     f"| {gate.cell} | {corner.name} | {corner.vdd:g} | {corner.temp:g} | {volts(level)} "
                     f"| {nanoseconds(value)} | {long_slot(corner) * 1e9:.2f} |"
+                )
+
+    lines += [
+        "",
+        "## Evaluate time of fq_nand3_t2",
+        "",
+        "From the 50 % rise of P3, which opens evaluate after P2 has precharged Y for t1 and t2 at the chain clock, "
+        "to Y falling through the highest 0. The measured A is the lowest held high that the chain with "
+        "fq_nand3_t2 delivered to a NAND3 input at the same point. The gate must finish within t3.",
+        "",
+        "| corner | VDD (V) | temp (C) | A (V) | B and C (V) | evaluate (ns) | t3 (ns) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS.values():
+        for temp in CHAIN_TEMPS:
+            measured = results.nand3_inputs.get((corner.name, temp))
+            for label, level in (("stated", settings.lowest_1), ("measured", measured)):
+                value = results.figure(f"evaluate_t2_{corner.name}_{temp_label(temp)}_{label}", "tev")
+                lines.append(
+                    f"| {corner.name} | {corner.vdd:g} | {temp:g} | {volts(level)} | {volts(settings.lowest_1)} "
+                    f"| {nanoseconds(value)} | {SHORT_SLOT * 1e9:.2f} |"
                 )
 
     lines += [
@@ -531,8 +770,8 @@ def results_text(results, command):
     ]
     for corner in CORNERS.values():
         table = results.capacitance.get(corner.name)
-        for kind, gate in GATES.items():
-            net = f"{gate.cell} Y to {GATES[RECEIVER[kind]].cell} A"
+        for kind in INVERTERS:
+            net = f"{GATES[kind].cell} Y to {GATES[RECEIVER[kind]].cell} A"
             if table is None:
                 lines.append(f"| {net} | {corner.name} | failed | failed | failed | failed | failed |")
                 continue
@@ -542,32 +781,27 @@ def results_text(results, command):
                 f"| {total * 1e15:.2f} | {(wire + driver) / receiver:.2f} |"
             )
 
+    inverters = CHAINS["inverters"]
+    nand3 = CHAINS["nand3"]
     lines += [
         "",
         "## Shift chain",
         "",
-        "Type 3, type 1, type 3, type 1 and a type 3 load on ideal nested phases. Each of y1 to y4 is read when "
-        "its reader's evaluate ends (50 % fall of the reader's control phase). A read is wrong when a 1 lies below "
-        "the lowest 1 or a 0 above the highest 0, and the margin is the least distance of a read from its level.",
+        f"{inverters.describe()} (the last one only a load) on ideal nested phases. Each of y1 to "
+        f"y{inverters.reads_per_bit} is read when its reader's evaluate ends (50 % fall of the reader's control "
+        "phase). A read is wrong when a 1 lies below the lowest 1 or a 0 above the highest 0, and the margin is the "
+        "least distance of a read from its level.",
         "",
-        "| corner | VDD (V) | temp (C) | clock (MHz) | reads | errors | lowest held high (V) "
-        "| highest held low (V) | margin (mV) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        *chain_rows(results, inverters),
+        "",
+        "## Chain with fq_nand3_t2",
+        "",
+        f"{nand3.describe()} (the last one only a load), read and judged as the shift chain. Each fq_nand3_t2 takes "
+        "the chain on A, evaluates in t3 and is read by the type 3 gate after it when t4 ends. Its B and C are held "
+        "at the lowest 1.",
+        "",
+        *chain_rows(results, nand3),
     ]
-    for corner in CORNERS.values():
-        for temp in CHAIN_TEMPS:
-            chain = results.chains.get((corner.name, temp))
-            head = (
-                f"| {corner.name} | {corner.vdd:g} | {temp:g} | {CHAIN_MHZ[corner.name]} "
-                f"| {len(settings.bits) * len(CHAIN)}"
-            )
-            if chain is None:
-                lines.append(f"{head} | failed | failed | failed | failed |")
-            else:
-                lines.append(
-                    f"{head} | {chain.errors} | {volts(chain.lowest_high)} | {volts(chain.highest_low)} "
-                    f"| {chain.margin * 1e3:.0f} |"
-                )
 
     if results.failures:
         lines += ["", "## Runs that failed", ""]
@@ -578,10 +812,10 @@ def results_text(results, command):
 
 def parse_arguments(arguments):
     parser = argparse.ArgumentParser(
-        prog="python -m flank_quad.swing", description="Swing bench of the type 1 and type 3 inverters"
+        prog="python -m flank_quad.swing", description="Swing bench of the type 1 and type 3 inverters and fq_nand3_t2"
     )
     parser.add_argument(
-        "--netlist-dir", required=True, type=Path, help="folder holding fq_inv_t1.spice and fq_inv_t3.spice"
+        "--netlist-dir", required=True, type=Path, help="folder holding the netlists of the bench's cells"
     )
     parser.add_argument("--out", required=True, type=Path, help="results file (Markdown)")
     parser.add_argument("--work", type=Path, default=Path("build/swing"), help="folder for the run folders")

@@ -41,3 +41,17 @@ def test_report_marks_a_failure():
     text = cc.report(results)
     assert "| a | 1 ns | 2 ns | within 15% | FAIL |" in text
     assert "| b | 1 ns | 1 ns | within 15% | pass |" in text
+
+
+def test_listed_miss_is_printed_and_does_not_fail():
+    results = [cc.Comparison("a", 1.0, 2.0, "ns", "within 15%", False), cc.Comparison("c", 1.0, 2.0, "ns", "within 15%", False)]
+    misses = {"a": "a known spread"}
+    text = cc.report(results, misses)
+    assert "| a | 1 ns | 2 ns | within 15% | listed miss |" in text
+    assert "- a: a known spread" in text
+    assert cc.unlisted_failures(results, misses) == ["c"]
+
+
+def test_listed_miss_that_passes_is_a_pass():
+    result = cc.Comparison("a", 1.0, 1.0, "ns", "within 15%", True)
+    assert cc.verdict(result, {"a": "a known spread"}) == "pass"

@@ -166,3 +166,31 @@ def test_stepped_strip_keeps_drain_extension(tmp_path, widths):
     extension = int(round(placer.rules["Act_c"] / layout.dbu))
     assert poly.enclosed_check(activ, extension, False, db.Metrics.Projection).count() == 0
     assert poly.enclosed_check(activ, extension + 20, False, db.Metrics.Projection).count() > 0
+
+
+def test_node_diffusion_widens_the_cell_and_cuts_the_well(tmp_path):
+    netlist, slots = sources("fq_inv_t1")
+    plain_map = tmp_path / "plain.slots.toml"
+    plain_map.write_text('strips = [["A"]]\n')
+    plain, plain_cell = build(netlist, tmp_path / "plain.gds", plain_map)
+    longer = tmp_path / "node.slots.toml"
+    longer.write_text('strips = [["A"]]\nnode_length = 2.0\n')
+    placer, cell = build(netlist, tmp_path / "node.gds", longer)
+    assert placer.sites == plain.sites + 4
+    assert count_devices(placer.layout, cell) == 3
+
+    # diffusion inside the rails grows by the node's width times its height
+    inside = db.Region(db.Box(0, 300, 100000, 3400))
+    activ = db.Region(cell.begin_shapes_rec(placer.layout.layer(*layers.ACTIV))).merged() & inside
+    plain_activ = db.Region(plain_cell.begin_shapes_rec(plain.layout.layer(*layers.ACTIV))).merged() & inside
+    x0, y0, x1, y1 = placer.node_box
+    assert y1 - y0 > 2.5
+    grown = (activ.area() - plain_activ.area()) * 1e-6
+    assert (x1 - x0) * (y1 - y0) - 1.0 < grown <= (x1 - x0) * (y1 - y0)
+
+    # the NWell is cut back over the node and kept at the kit's height at both sides
+    well = db.Region(cell.shapes(placer.layout.layer(*layers.NWELL)))
+    width = placer.sites * SITE_WIDTH
+    at = lambda x, y: not (well & db.Region(db.Box(int(x * 1000), int(y * 1000), int(x * 1000) + 1, int(y * 1000) + 1))).is_empty()
+    assert at(0.1, 1.8) and at(width - 0.1, 1.8)
+    assert not at((x0 + x1) / 2, 1.8) and not at((x0 + x1) / 2, y1 + 0.2)

@@ -41,3 +41,17 @@ def test_map_with_no_strips_fails(tmp_path):
     path.write_text("strips = []\n")
     with pytest.raises(SlotMapError, match="list of strips"):
         read_slots(path)
+
+
+def test_node_length_is_read(tmp_path):
+    path = tmp_path / "map.slots.toml"
+    path.write_text('strips = [["A"]]\nnode_length = 1.5\n')
+    assert read_slots(path).node_length == 1.5
+
+
+@pytest.mark.parametrize("value", ["-0.5", '"long"', "true"])
+def test_node_length_must_be_a_length(tmp_path, value):
+    path = tmp_path / "map.slots.toml"
+    path.write_text(f'strips = [["A"]]\nnode_length = {value}\n')
+    with pytest.raises(SlotMapError, match="node_length must be a length"):
+        read_slots(path)

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -5,16 +6,24 @@ import pytest
 from flank_quad import swing
 from flank_quad.ngspice import Outcome, run_deck
 from flank_quad.swing import (
+    CHAINS,
     CORNERS,
     GATES,
     NetlistError,
     Read,
     Timing,
     capacitances,
+    chain_deck,
     chain_reads,
+    check_chain,
+    check_reads,
+    instance,
     is_wrong,
     judge_chain,
     load_netlist,
+    lowest_high_read_by,
+    may_drive,
+    nand3_evaluate_deck,
     random_bits,
     source_points,
 )
@@ -42,6 +51,13 @@ def judge(pairs):
     reads = [Read(f"y{index}", 0, expected, 0.0) for index, (expected, _) in enumerate(pairs)]
     figures = {read.figure: volts for read, (_, volts) in zip(reads, pairs)}
     return judge_chain(reads, figures, H0, L1)
+
+
+def section(text, heading):
+    lines = text.splitlines()
+    start = lines.index(heading) + 1
+    end = next((index for index in range(start, len(lines)) if lines[index].startswith("## ")), len(lines))
+    return lines[start:end]
 
 
 # Levels
@@ -92,6 +108,49 @@ def test_margin_is_negative_past_a_level():
 def test_chain_without_both_values_is_not_judged():
     with pytest.raises(ValueError):
         judge([(1, 0.6), (1, 0.7)])
+
+
+def nand3_chain_figures(timing, bits):
+    reads = chain_reads(timing, CHAINS["nand3"].kinds, bits)
+    figures = {read.figure: 0.60 if read.expected else 0.0 for read in reads}
+    return reads, figures
+
+
+def pick(reads, bit, node):
+    return next(read for read in reads if read.bit == bit and read.node == node)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_nand3_chain_judging_picks_the_worst_reads_in_either_order(worst_first):
+    reads, figures = nand3_chain_figures(Timing(20e-9), [1, 1, 0, 0])
+    # A 1 at a NAND3 input and a 0 at a NAND3 output, each worse in one bit
+    # than in the other, with the worse read coming first or last
+    highs = (0.44, 0.47) if worst_first else (0.47, 0.44)
+    lows = (0.30, 0.05) if worst_first else (0.05, 0.30)
+    figures[pick(reads, 0, "y2").figure], figures[pick(reads, 1, "y2").figure] = highs
+    figures[pick(reads, 0, "y3").figure], figures[pick(reads, 1, "y3").figure] = lows
+    result = judge_chain(reads, figures, H0, L1)
+    assert result.lowest_high == 0.44
+    assert result.highest_low == 0.30
+    assert result.margin == pytest.approx(-0.18)
+    assert dict(result.wrong) == {"y2": 1, "y3": 1}
+    assert lowest_high_read_by(reads, figures, "t2") == 0.44
+
+
+@pytest.mark.parametrize("order", [(0.52, 0.49), (0.49, 0.52)])
+def test_lowest_high_at_the_nand3_inputs_ignores_other_readers(order):
+    reads, figures = nand3_chain_figures(Timing(20e-9), [1, 0])
+    figures[pick(reads, 0, "y2").figure], figures[pick(reads, 1, "y5").figure] = order
+    figures[pick(reads, 0, "y4").figure] = 0.30
+    assert lowest_high_read_by(reads, figures, "t2") == 0.49
+    assert judge_chain(reads, figures, H0, L1).lowest_high == 0.30
+
+
+def test_chain_that_reads_no_nand3_has_no_nand3_input_level():
+    reads = chain_reads(Timing(20e-9), CHAINS["inverters"].kinds, [1, 0])
+    figures = {read.figure: 0.6 for read in reads}
+    with pytest.raises(ValueError, match="no gate of kind t2"):
+        lowest_high_read_by(reads, figures, "t2")
 
 
 # Capacitance
@@ -168,12 +227,143 @@ def test_source_moves_only_in_t1_and_t2():
 
 def test_reads_follow_the_bit_through_the_chain():
     timing = Timing(10e-9)
-    reads = chain_reads(timing, [1, 0])
+    reads = chain_reads(timing, CHAINS["inverters"].kinds, [1, 0])
     first = {read.node: read for read in reads if read.bit == 0}
     assert [first[node].expected for node in ("y1", "y2", "y3", "y4")] == [0, 1, 0, 1]
     end_of_t2 = timing.cycle_start(1) + timing.period / 2 - timing.gap
     assert first["y1"].time == pytest.approx(end_of_t2)
     assert first["y2"].time == pytest.approx(timing.cycle_start(2) - timing.gap)
+
+
+# Type sequencing
+
+def test_type_sequencing_is_that_of_the_architecture():
+    drives = {driver: {reader for reader in range(1, 5) if may_drive(driver, reader)} for driver in range(1, 5)}
+    assert drives == {1: {2, 3}, 2: {3}, 3: {4, 1}, 4: {1}}
+
+
+@pytest.mark.parametrize("name", CHAINS)
+def test_bench_chains_follow_the_type_sequencing(name):
+    kinds = CHAINS[name].kinds
+    check_chain(kinds)
+    types = [1] + [GATES[kind].type for kind in kinds]
+    assert all(may_drive(driver, reader) for driver, reader in zip(types, types[1:]))
+
+
+def test_nand3_chain_takes_its_data_from_type_1_into_type_3():
+    kinds = CHAINS["nand3"].kinds
+    places = [index for index, kind in enumerate(kinds) if kind == "t2"]
+    assert len(places) == 2
+    assert all(kinds[index - 1] == "t1" and kinds[index + 1] == "t3" for index in places)
+
+
+@pytest.mark.parametrize(
+    "kinds, message",
+    [
+        (("t3", "t2", "t3"), "type 3 output may not drive the type 2"),
+        (("t3", "t1", "t2", "t1"), "type 2 output may not drive the type 1"),
+        (("t3", "t1", "t2", "t2"), "type 2 output may not drive the type 2"),
+        (("t3", "t3"), "type 3 output may not drive the type 3"),
+    ],
+)
+def test_chain_against_the_type_sequencing_is_refused(kinds, message):
+    with pytest.raises(ValueError, match=message):
+        chain_reads(Timing(20e-9), kinds, [1, 0])
+
+
+def test_nand3_reads_end_its_evaluate_and_that_of_its_reader():
+    timing = Timing(20e-9)
+    half = timing.period / 2
+    reads = chain_reads(timing, CHAINS["nand3"].kinds, [1, 0, 1])
+    for read in reads:
+        if read.reader == "t2":
+            offset = half + timing.short_slot
+        elif read.reader == "t3":
+            offset = timing.period - timing.gap
+        else:
+            offset = half - timing.gap
+        assert (read.time - timing.start) % timing.period == pytest.approx(offset)
+    first = {read.node: read for read in reads if read.bit == 0}
+    assert first["y2"].time == pytest.approx(timing.cycle_start(1) + half + timing.short_slot)
+    assert first["y3"].time == pytest.approx(timing.cycle_start(1) + timing.period - timing.gap)
+    assert [first[node].expected for node in ("y1", "y2", "y3", "y4", "y5", "y6")] == [0, 1, 0, 1, 0, 1]
+
+
+@pytest.mark.parametrize("name", CHAINS)
+@pytest.mark.parametrize("period", [10e-9, 20e-9])
+def test_bench_reads_pass_the_phase_check(name, period):
+    timing = Timing(period)
+    kinds = CHAINS[name].kinds
+    check_reads(timing, kinds, chain_reads(timing, kinds, random_bits()))
+
+
+def offset_in(timing, name):
+    half = timing.period / 2
+    return {
+        "back to the end of t3": -(half - timing.gap - timing.short_slot),
+        "on to the end of t4": half - timing.gap - timing.short_slot,
+        "back to the end of t2": -(timing.gap + timing.short_slot),
+        "a cycle late": timing.period,
+        "a cycle early": -timing.period,
+    }[name]
+
+
+@pytest.mark.parametrize(
+    "node, move, message",
+    [
+        # the NAND3 output, read while the NAND3 still evaluates
+        ("y3", "back to the end of t3", "does not stop evaluating"),
+        # the NAND3 output, read after P2 has precharged it again
+        ("y3", "a cycle late", "P2 of fq_nand3_t2 rises before the read"),
+        # the NAND3 input, read when the type 3 gate after it stops evaluating
+        ("y2", "on to the end of t4", "does not stop evaluating"),
+        # the NAND3 input, read while the NAND3 still precharges
+        ("y2", "back to the end of t2", "does not stop evaluating"),
+        # the NAND3 input, read before its driver formed the bit
+        ("y2", "a cycle early", "read before fq_inv_t1 formed it"),
+    ],
+)
+def test_nand3_read_at_the_wrong_slot_is_caught(node, move, message):
+    timing = Timing(20e-9)
+    kinds = CHAINS["nand3"].kinds
+    reads = chain_reads(timing, kinds, [1, 0, 1])
+    offset = offset_in(timing, move)
+    moved = [replace(read, time=read.time + offset) if (read.bit, read.node) == (1, node) else read for read in reads]
+    check_reads(timing, kinds, reads)
+    with pytest.raises(ValueError, match=message):
+        check_reads(timing, kinds, moved)
+
+
+def test_read_by_the_wrong_gate_is_caught():
+    timing = Timing(20e-9)
+    kinds = CHAINS["nand3"].kinds
+    reads = [replace(read, reader="t3") if read.node == "y2" else read for read in chain_reads(timing, kinds, [1, 0])]
+    with pytest.raises(ValueError, match="y2 drives fq_nand3_t2"):
+        check_reads(timing, kinds, reads)
+
+
+def test_nand3_chain_deck_drives_b_and_c_at_the_lowest_1():
+    netlists = swing.load_netlists(CELLS)
+    deck, reads = chain_deck(CORNERS["ss"], -40, netlists, CHAINS["nand3"], (1, 0), H0, L1, 1e-15)
+    lines = deck.text.splitlines()
+    assert f"Vside side 0 {L1:g}" in lines
+    assert "Xg3 y2 side side p2 p3 y3 vdd 0 fq_nand3_t2" in lines
+    assert "Xg6 y5 side side p2 p3 y6 vdd 0 fq_nand3_t2" in lines
+    assert "Xg7 y6 p3 p4 y7 vdd 0 fq_inv_t3" in lines
+    assert deck.name == "chain_nand3_ss_m40" and len(reads) == 2 * 6
+
+
+def test_inverter_chain_deck_has_no_side_source():
+    netlists = swing.load_netlists(CELLS)
+    deck, reads = chain_deck(CORNERS["tt"], 25, netlists, CHAINS["inverters"], (1, 0), H0, L1, 1e-15)
+    assert "Vside" not in deck.text and "Xg5 y4 p3 p4 y5 vdd 0 fq_inv_t3" in deck.text.splitlines()
+    assert deck.name == "chain_tt_25" and len(reads) == 2 * 4
+
+
+def test_instance_with_the_wrong_number_of_inputs_is_refused():
+    phases = {phase: phase.lower() for phase in swing.PHASES}
+    with pytest.raises(ValueError, match="takes 3 inputs"):
+        instance("g", GATES["t2"], ("a",), "y", phases)
 
 
 # Netlists
@@ -187,6 +377,12 @@ def test_wrong_port_order_fails(tmp_path):
     (tmp_path / "fq_inv_t1.spice").write_text(".subckt fq_inv_t1 A P2 P1 Y VDD VSS\n.ends\n")
     with pytest.raises(NetlistError, match="expected A P1 P2 Y VDD VSS"):
         load_netlist(tmp_path, GATES["t1"])
+
+
+def test_nand3_with_its_phases_swapped_fails(tmp_path):
+    (tmp_path / "fq_nand3_t2.spice").write_text(".subckt fq_nand3_t2 A B C P3 P2 Y VDD VSS\n.ends\n")
+    with pytest.raises(NetlistError, match="expected A B C P2 P3 Y VDD VSS"):
+        load_netlist(tmp_path, GATES["t2"])
 
 
 def test_netlist_without_the_cell_fails(tmp_path):
@@ -223,9 +419,14 @@ def test_failed_runs_are_reported_as_failed(tmp_path, monkeypatch):
     code = swing.main(["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)])
     text = out.read_text()
     assert code == 1
-    chain_rows = [line for line in text.splitlines() if line.startswith(("| tt | 1.2 | -40", "| ss |"))]
-    assert chain_rows and all(line.endswith("| failed | failed | failed | failed |") for line in chain_rows)
-    assert "chain_ss_m40: broken" in text and "not run, its chain run failed" in text
+    for heading in ("## Shift chain", "## Chain with fq_nand3_t2"):
+        rows = [line for line in section(text, heading) if line.startswith(("| tt |", "| ss |"))]
+        assert len(rows) == 6 and all(line.endswith("| failed | failed | failed | failed | failed |") for line in rows)
+    nand3_section = section(text, "## Evaluate time of fq_nand3_t2")
+    nand3_rows = [line for line in nand3_section if line.startswith(("| tt |", "| ss |"))]
+    assert len(nand3_rows) == 12 and all(line.split(" | ")[5] == "failed" for line in nand3_rows)
+    assert "chain_ss_m40: broken" in text and "chain_nand3_ss_m40: broken" in text
+    assert "evaluate_t2_ss_m40_measured: not run, its chain run failed" in text
 
 
 # Simulation
@@ -242,3 +443,11 @@ def test_precharge_on_schematic_and_extracted_netlists(tmp_path):
 
     assert 0.6 < schematic["vpre"] < 0.85
     assert extracted["vpre"] == pytest.approx(schematic["vpre"], abs=0.03)
+
+
+def test_nand3_evaluate_follows_its_input_level(tmp_path):
+    netlists = swing.load_netlists(CELLS)
+    corner = CORNERS["tt"]
+    stated = run_deck(nand3_evaluate_deck(corner, 25, netlists, "stated", L1, L1, H0, 1e-15), tmp_path)
+    higher = run_deck(nand3_evaluate_deck(corner, 25, netlists, "higher", 0.6, L1, H0, 1e-15), tmp_path)
+    assert 0 < higher["tev"] < stated["tev"] < swing.EVALUATE_WINDOW

@@ -31,15 +31,17 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 
 ## Cells
 
-| cell | type | function | pins | size |
-|---|---|---|---|---|
-| fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
-| fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 5 sites, 2.40 um by 3.78 um |
-| fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 7 sites, 3.36 um by 3.78 um |
-| fq_ss | static CMOS | SS1 = CLK, SS2 = CLK delayed by w | CLK, SS1, SS2, VDD, VSS | 20 sites, 9.60 um by 3.78 um |
-| fq_cs_x1 | static CMOS | P1 = SS1 & !SS2, P2 = SS1, P3 = !SS1 & SS2, P4 = !SS1 | SS1, SS2, P1, P2, P3, P4, VDD, VSS | 38 sites, 18.24 um by 3.78 um |
+| cell | type | function | pins | size | fanout limit |
+|---|---|---|---|---|---|
+| fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 10 sites, 4.80 um by 3.78 um | 1 dynamic input |
+| fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 10 sites, 4.80 um by 3.78 um | 1 dynamic input |
+| fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 7 sites, 3.36 um by 3.78 um | none stated, its chain fails |
+| fq_ss | static CMOS | SS1 = CLK, SS2 = CLK delayed by w | CLK, SS1, SS2, VDD, VSS | 20 sites, 9.60 um by 3.78 um | 60 fF, five fq_cs_x1 |
+| fq_cs_x1 | static CMOS | P1 = SS1 & !SS2, P2 = SS1, P3 = !SS1 & SS2, P4 = !SS1 | SS1, SS2, P1, P2, P3, P4, VDD, VSS | 38 sites, 18.24 um by 3.78 um | 100 fF on each phase line |
 
-A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge and logic devices are 0.3 um long and the control device 0.13 um.
+The fanout limit of a dynamic output comes from its capacitance ratio, the capacitance of the driver's own node and wiring over the gate capacitance of one receiver. The swing bench measures it at 1.96 at tt (2.14 at ss) for one type 1 or type 3 receiver with 1 fF of wiring, where the type 3 and type 1 chain keeps 88 mV at every corner and temperature. With two receivers the ratio halves to 0.98, and the same chain keeps 68 mV at ss -40 C but only 22 mV at tt 25 C, where the slower evaluate leaves its held 0 at 58 mV, so the limit is one dynamic input. These two-receiver figures are from a probe that adds receivers to the chain deck of the swing bench on the extracted cells, not from a committed bench. The static cells' limits are the largest loads of their Liberty tables.
+
+A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge device is 0.8 um wide and 0.5 um long, the control device 0.3 by 0.13 um and the logic device 0.5 by 0.8 um, and Y carries 1.5 um of extra diffusion (`node_length`). The driver's own share of a dynamic net is then 5.1 fF at tt, against 0.7 fF before (`make swing`, capacitance table). These sizes come from the sizing sweep (report "Sizing of the gate types"): the long logic device evaluates a 1 at the lowest 1 several times faster per square than a 0.3 um one, and the node capacitance divides the steps that the falling precharge and control phases couple onto a held 1.
 
 fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
 
@@ -62,6 +64,8 @@ The other cells of the plan are listed in `signoff/pending` until they are built
 ## Slot maps
 
 Each cell folder holds a slot map, `CELL.slots.toml`, beside the netlist. It describes the cell as an Array Cell. `strips` lists the M strips, and each strip lists its N slots by the input that drives them, from the slot next to Y toward the bottom terminal. An unused slot is an empty string, which compaction deletes. `bridges` lists the bridges between strips.
+
+An optional `node_length`, in um along the row, widens the output's diffusion between the precharge gate and the next gate and draws it up to just below the VDD tie, to give Y more capacitance to the substrate. The NWell is cut back over that diffusion and stays at the kit's height at the cell sides, so the cell still abuts kit cells. The cell grows by that length, rounded up to whole sites.
 
 ```toml
 strips = [["A", "B", "C"]]
@@ -123,7 +127,7 @@ The four-phase gates stay with the slot-map placer too. lclayout's default place
 | signal pins | Metal1 |
 | phase pins | Metal2, vertical, 0.20 um wide, from 0.30 um to 3.48 um, never on a cell side |
 | ties | a ptap1 strip under VSS and an ntap1 strip under VDD in every cell |
-| NWell | from 1.75 um to the top of the cell, as in the kit's cells, so the cells abut kit cells in every flip |
+| NWell | from 1.75 um to the top of the cell, as in the kit's cells, so the cells abut kit cells in every flip; over a node diffusion it starts at 3.39 um, and at both cell sides it keeps 1.75 um |
 
 The slice height, the slice width and the metals and widths of the phase tracks in a slice are fixed once the first slice (`fq_reg4`) is drawn.
 
@@ -136,11 +140,11 @@ Every dynamic output is held either below the highest 0 or above the lowest 1, a
 | highest 0 | 0.08 V |
 | lowest 1 | 0.45 V |
 
-The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check, the characteriser and the swing bench all read them there. They were fixed from `make swing`, the swing bench on the netlists that `signoff extract` writes, whose figures are in the report "Swing of the type 1 and type 3 inverters". In that run no held low of the type 3 and type 1 chain rose above 4 mV at tt or ss at -40, 25 or 125 C, and the lowest held high was 0.476 V, at ss and -40 C.
+The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check, the characteriser and the swing bench all read them there. They were first fixed from `make swing`, the swing bench on the netlists that `signoff extract` writes, whose figures are in the report "Swing of the type 1 and type 3 inverters". In that run no held low of the type 3 and type 1 chain rose above 4 mV at tt or ss at -40, 25 or 125 C, and the lowest held high was 0.476 V, at ss and -40 C.
 
 We set the highest 0 to 0.08 V rather than the first target of 0.12 V because of the hold row. With the input of a held node at 0.12 V, a probe on the extracted fq_inv_t1 at ss and 125 C held its 1 for only 107 ns, and at 0.08 V for 258 ns, against the 200 ns of the row. The price is a smaller tolerance to coupling from full-swing neighbours, which the routed block has to respect.
 
-The chain misses the 50 mV margin of the specification at ss and -40 C, where it keeps 26 mV. The lowest CLK frequency and the Verilog maximum period wait for the hold bench.
+With the sizes of the sizing sweep the extracted type 3 and type 1 chain keeps 88 mV at every point, its lowest held high being 0.547 V at ss and -40 C and its highest held low -8 mV (`make swing` on the cells of this change), where the earlier sizes kept 26 mV. We set the levels again from that run and kept them. Raising the lowest 1 toward the chain's 0.547 V, less the 50 mV margin, would speed up every evaluate at the stated level, but the chain with fq_nand3_t2 in t3 still fails at five of its six points, and its inputs sit closest to the lowest 1, so the levels wait until the short slot is settled. A probe on the extracted fq_inv_t1 at ss and 125 C, with its input at 0.08 V, the control phase high, a type 3 receiver and 1 fF of wiring, held its 1 above 0.45 V for 258 ns after precharge and above 0.468 V, which counts the 18 mV step of the falling control phase, for about 233 ns. The earlier sizes held 202 ns to 0.45 V in the same probe, and their control-phase step was 46 mV. The lowest CLK frequency and the Verilog maximum period wait for the hold bench.
 
 ## Planted faults
 

@@ -125,5 +125,5 @@ Three figures were also compared with hand calculations, using the currents and 
 
 - With P2 rising while P1 is still low, a held 0 of fq_inv_t1 at tt with 1 fF is lifted to 0.095 V, above the 0.08 V highest 0. This was seen in a `signoff` logic run on an earlier set of vectors that held that state for a whole step. In the clocking the output is no longer read by then, and the vectors now leave the state out. It stands in `signoff/pending` as `char:held_low_control_edge`.
 - At ss and 125 C, a rising A of fq_nand3_t2 more than 2.8 ns before the next precharge pulls a held 1 below the lowest 1 by charge sharing. The Liberty states it as the hold of A to P2 rising. Inputs of a type 2 gate come from type 1 gates, which move only while P2 precharges. A static input must respect this hold.
-- At ss and -40 C with only 1 fF on Y, fq_inv_t1 holds a 1 at 0.439 V once P1 and P2 have fallen, below the 0.45 V lowest 1, whatever its input does. This is why the constraints are taken at 3 fF. It stands in `signoff/pending` as `char:held_high_1ff_ss_m40`, and the cold sizing belongs to the cold-corner issue.
+- At ss and -40 C with only 1 fF on Y, fq_inv_t1 with its earlier sizes held a 1 at 0.439 V once P1 and P2 had fallen, below the 0.45 V lowest 1, whatever its input did. This is why the constraints are taken at 3 fF. With the sized cells, a probe of the extracted fq_inv_t1 (input at 0.08 V, P1 high for 1.5 ns and P2 for 31.5 ns, 1 fF on Y) holds 0.506 V after both phases have fallen, so the pending row was removed.
 - The Liberty's setup of a falling input uses non_seq_setup checks. `signoff` reads them but does not simulate them, and whether the block's timing applies them waits for the routed block (`review:s1_static_input_setup`).

@@ -10,6 +10,8 @@ fq_inv_t1 and fq_inv_t3 have the same three devices. The precharge device is dio
 
 The stated swing is a highest 0 of 0.08 V and a lowest 1 of 0.45 V. It is given once, as the `levels` of the cells in `signoff/fq.toml`, and the bench reads it from there.
 
+The bench also runs the type 2 gate fq_nand3_t2, so that the short slot t3 is tried on extracted cells. Its precharge device is 0.4/0.3 um, its three logic devices are 0.8/0.3 um and its control device at the bottom is 0.8/0.13 um. The NAND3 has a chain of its own, described in the section "Chain with fq_nand3_t2", and the inverter chain is kept as it was.
+
 ## Bench
 
 `flank_quad.swing` drives ngspice, one thread per run and one folder per run. The phases are ideal and nested, as in "flank-quad architecture", section Clocking. Each phase edge is a 50 ps ramp, w is 1.5 ns and both gaps are 0.1 ns, all between 50 % points. Every dynamic net carries a 1 fF wire capacitance plus the gate of its receiver.
@@ -17,10 +19,46 @@ The stated swing is a highest 0 of 0.08 V and a lowest 1 of 0.45 V. It is given 
 - The precharged high is Y once the precharge phase has fully fallen, with A at the highest 0.
 - The evaluate time runs from the 50 % fall of the precharge phase, which opens evaluate, to Y falling through the highest 0.
 - The chain is type 3, type 1, type 3, type 1 with a type 3 load, at 100 MHz at tt and 50 MHz at ss. Its first input moves like a type 1 output at the stated levels. A fixed-seed sequence of 24 bits gives 96 reads per row, each taken when the reader's evaluate ends. A read is wrong when a 1 lies below the lowest 1 or a 0 above the highest 0. The margin is the least distance of a read from its level.
+- The evaluate time of fq_nand3_t2 runs from the 50 % rise of P3, which opens its evaluate, to Y falling through the highest 0. P2 first precharges Y for t1 and t2 at the chain clock, and P3 and P4 then stay high, so that an evaluate longer than t3 still ends inside the run. It is taken at all six chain points, once with A, B and C at the lowest 1 and once with A at the lowest held high that the chain with fq_nand3_t2 delivered to a NAND3 input at that point.
 
-## Results on the extracted netlists
+The bench builds every chain from the type sequencing of the architecture (a type 1 gate drives types 2 and 3, a type 2 gate drives type 3, a type 3 gate drives types 4 and 1) and refuses a chain that breaks it. Before a chain runs, each of its reads is checked against the phases alone. The reader must stop evaluating at the read, and the driver must not have precharged or evaluated again since it formed the bit.
 
-These figures come from `make swing`, which runs `python -m flank_quad.swing --netlist-dir build/extracted` on the netlists that `signoff extract` wrote from the layouts of the cells as committed with this report. CI runs the same bench and prints its table.
+## Results with the sized cells
+
+The sizing sweep (report "Sizing of the gate types") gave fq_inv_t1 and fq_inv_t3 a 0.8/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 1.5 um of extra diffusion on Y. These figures come from `python -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md --workers 4` on the netlists that `signoff extract` wrote from the layouts committed with the sized cells. fq_nand3_t2 keeps its sizes.
+
+| corner | VDD (V) | temp (C) | clock (MHz) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) | wrong reads by node |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | -40 | 100 | 96 | 0 | 0.699 | -0.008 | 88 | none |
+| tt | 1.2 | 25 | 100 | 96 | 0 | 0.731 | -0.009 | 89 | none |
+| tt | 1.2 | 125 | 100 | 96 | 0 | 0.765 | -0.008 | 88 | none |
+| ss | 1.08 | -40 | 50 | 96 | 0 | 0.547 | -0.008 | 88 | none |
+| ss | 1.08 | 25 | 50 | 96 | 0 | 0.580 | -0.009 | 89 | none |
+| ss | 1.08 | 125 | 50 | 96 | 0 | 0.623 | -0.009 | 89 | none |
+
+| corner | VDD (V) | temp (C) | clock (MHz) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) | wrong reads by node |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.2 | -40 | 100 | 144 | 51 | 0.186 | 0.639 | -559 | y3 9, y4 9, y5 9, y6 24 |
+| tt | 1.2 | 25 | 100 | 144 | 24 | 0.640 | 0.160 | -80 | y3 9, y6 15 |
+| tt | 1.2 | 125 | 100 | 144 | 0 | 0.626 | 0.017 | 63 | none |
+| ss | 1.08 | -40 | 50 | 144 | 51 | -0.011 | 0.523 | -461 | y3 9, y4 9, y5 9, y6 24 |
+| ss | 1.08 | 25 | 50 | 144 | 51 | -0.010 | 0.560 | -480 | y3 9, y4 9, y5 9, y6 24 |
+| ss | 1.08 | 125 | 50 | 144 | 24 | 0.560 | 0.156 | -76 | y3 9, y6 15 |
+
+| net | corner | wire (fF) | driver (fF) | receiver gate (fF) | total (fF) | (wire + driver) / receiver |
+|---|---|---|---|---|---|---|
+| fq_inv_t1 Y to fq_inv_t3 A | tt | 1.00 | 5.09 | 3.11 | 9.20 | 1.96 |
+| fq_inv_t3 Y to fq_inv_t1 A | tt | 1.00 | 5.09 | 3.11 | 9.20 | 1.96 |
+| fq_inv_t1 Y to fq_inv_t3 A | ss | 1.00 | 5.72 | 3.14 | 9.85 | 2.14 |
+| fq_inv_t3 Y to fq_inv_t1 A | ss | 1.00 | 5.72 | 3.14 | 9.85 | 2.14 |
+
+The type 3 and type 1 chain now keeps 88 mV at every point, against 26 mV at ss -40 C before. The driver's own share of the net grew from 0.67 fF to 5.09 fF at tt, mostly the node diffusion, and the ratio of wire and driver to receiver from 1.20 to 1.96. The chain with fq_nand3_t2 reads no wrong value only at tt 125 C. Elsewhere the NAND3 output is not discharged within the 1.5 ns short slot, since the NAND3 evaluates a 1 at the lowest 1 in 2.0 ns at tt 125 C up to 11 ns at ss -40 C, and the larger logic gate of the sized inverter that reads it slows it further.
+
+The sections below give the figures of the earlier sizes, as they were measured before the sweep.
+
+## Results on the extracted netlists with the earlier sizes
+
+These figures come from `python -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md --workers 2`, the command of `make swing` with two workers, on the netlists that `signoff extract` wrote from the layouts of the dynamic cells as committed with this report. CI runs the same bench through `make swing` and prints its tables.
 
 | cell | corner | temp (C) | precharged high (V) | evaluate, A = 0.45 V (ns) | long slot (ns) |
 |---|---|---|---|---|---|
@@ -38,7 +76,52 @@ These figures come from `make swing`, which runs `python -m flank_quad.swing --n
 
 The chain reads no wrong value at any corner or temperature. Its margin at ss -40 C is 26 mV, below the 50 mV of the chain_margin row of the specification. That row judges the four-type chain on the real phases, which is not built yet, but on this evidence the cold ss rows will miss with the present sizes. The levels close on themselves: an input at 0.45 V gives held highs of at least 0.476 V after four gates.
 
-The dynamic net from one inverter to the next carries 3.08 fF at tt (1.00 fF wire, 0.66 fF of the driver and 1.42 fF of the receiver's gate), a ratio of wire and driver to receiver of 1.17.
+The dynamic net from one inverter to the next carries 3.05 fF at tt (1.00 fF wire, 0.67 fF of the driver and 1.39 fF of the receiver's gate), a ratio of wire and driver to receiver of 1.20. This report quoted 3.08 fF and a ratio of 1.17 from an earlier run, 0.03 fF more than the present one.
+
+## Chain with fq_nand3_t2
+
+A type 2 gate evaluates in the short slot t3, which the inverter chain never uses. The second chain takes fq_nand3_t2 in on A.
+
+| position | gate | type | evaluates in | its output is read when |
+|---|---|---|---|---|
+| source | bench source | moves like type 1 | t2 | P4 falls |
+| 1 | fq_inv_t3 | 3 | t4 | P2 falls |
+| 2 | fq_inv_t1 | 1 | t2 | P3 falls |
+| 3 | fq_nand3_t2 | 2 | t3 | P4 falls |
+| 4 | fq_inv_t3 | 3 | t4 | P2 falls |
+| 5 | fq_inv_t1 | 1 | t2 | P3 falls |
+| 6 | fq_nand3_t2 | 2 | t3 | P4 falls |
+| 7 | fq_inv_t3 | 3 | t4 | not read, a load only |
+
+The source moves like a type 1 output, as in the inverter chain, so a type 3 gate takes it first. From there the chain is type 1, type 2, type 3, repeated, and the data passes through a NAND3 once per cycle. Each NAND3 input is read when P3 falls, where the NAND3 stops evaluating, and each NAND3 output when P4 falls, where the type 3 gate after it stops. The same 24 bits give 144 reads per row.
+
+B and C of each NAND3 stand for type 1 outputs that hold a 1. They are driven from one source at the lowest 1, 0.45 V, the weakest 1 that a type 1 output may hold. That source is stiff, so the loss that a floating B or C takes by coupling when the stack under it falls is not in this chain. A probe in "flank-quad architecture", section Voltage levels and sizing, saw that loss fail the gate at its bottom input.
+
+| corner | temp (C) | clock (MHz) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) | wrong reads by node |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 100 | 144 | 0 | 0.461 | 0.066 | 11 | none |
+| tt | 25 | 100 | 144 | 24 | 0.442 | 0.006 | -8 | y2 9, y5 15 |
+| tt | 125 | 100 | 144 | 24 | 0.408 | 0.001 | -42 | y2 9, y5 15 |
+| ss | -40 | 50 | 144 | 75 | -0.019 | 0.398 | -469 | y2 9, y3 9, y4 9, y5 24, y6 24 |
+| ss | 25 | 50 | 144 | 57 | 0.323 | 0.205 | -127 | y2 9, y3 9, y4 9, y5 15, y6 15 |
+| ss | 125 | 50 | 144 | 24 | 0.410 | 0.013 | -40 | y2 9, y5 15 |
+
+| corner | temp (C) | evaluate, A B C = 0.45 V (ns) | lowest held high at a NAND3 input (V) | evaluate at that A (ns) | t3 (ns) |
+|---|---|---|---|---|---|
+| tt 1.2 V | -40 | 2.894 | 0.461 | 2.747 | 1.50 |
+| tt 1.2 V | 25 | 1.922 | 0.442 | 1.982 | 1.50 |
+| tt 1.2 V | 125 | 1.389 | 0.408 | 1.576 | 1.50 |
+| ss 1.08 V | -40 | 8.031 | 0.392 | 17.945 | 1.50 |
+| ss 1.08 V | 25 | 3.747 | 0.407 | 5.111 | 1.50 |
+| ss 1.08 V | 125 | 2.041 | 0.410 | 2.376 | 1.50 |
+
+Only the row at tt -40 C reads no wrong value, and its margin is 11 mV, set by a NAND3 input at 0.461 V and a NAND3 output at 0.066 V.
+
+At tt 25 C, tt 125 C and ss 125 C the wrong reads are all at the NAND3 inputs. Every 1 that reaches y2 or y5 (9 and 15 of the 24 bits) lies below the lowest 1 when P3 falls, down to 0.408 V, while the NAND3 still discharges its output and nothing wrong reaches y3 or y6. A probe on a copy of the chain deck at tt 125 C found a held 1 on y2 at 0.791 V at the end of t2, 0.687 V once P1 and P2 had fallen and 0.409 V at the end of t3. At tt -40 C the same steps gave 0.677 V, 0.579 V and 0.461 V. Most of the loss therefore comes in t3, while the NAND3 evaluates. Its Y and stack nodes fall under the floating A and pull it down through the gate capacitance, and the faster the evaluate, the further A falls by the read. The type 3 reader of the inverter chain reads at the end of t4 instead, after the edges of its own P3 have lifted the node, and the NAND3 gets no such lift.
+
+At ss 25 C and ss -40 C the NAND3 also fails to discharge its output within t3. Every 0 expected at a NAND3 output is wrong, at up to 0.205 V at ss 25 C and 0.381 V at ss -40 C, and the wrong values at y3 run on through y4 to y6. At ss -40 C the gate fails outright in the 1.5 ns short slot of the ideal phases. The lowest held high of -0.019 V and the margin of -469 mV in that row belong to a 1 at y4 that a wrong 1 at y3 had already discharged.
+
+With A, B and C at the lowest 1 the NAND3 evaluates within t3 only at tt 125 C (1.389 ns). It needs 2.894 ns at tt -40 C and 8.031 ns at ss -40 C, and 17.9 ns at ss -40 C with A at the 0.392 V that the chain delivered. The chain at tt -40 C still reads right 0s at y3 and y6 because they are read at the end of t4, after the type 3 reader's P3 edges and channel have pulled them down. The same probe at tt -40 C found y3 at 0.400 V when P3 fell, and the bench read it at 0.064 V when P4 fell. The single-cell evaluate time is therefore the stricter of the two figures.
 
 ## Why the highest 0 is 0.08 V
 
@@ -89,14 +172,20 @@ With dV = 0.747 V - 0.08 V = 0.667 V, t = 4.3 fF x 0.667 V / 3.9 uA = 0.74 ns, a
 
 The precharged high was compared with a second simulation, the case 1 deck of "Probes of the second review", which was written apart from the bench. Its reference copy of the extracted fq_inv_t1, with A held at the highest 0 and 3 fF on Y, ends t2 at 0.745 V at tt, after P1 has fallen. The bench gives 0.730 V for the same moment with 1 fF on Y. The heavier load of the probe takes a smaller share of the kick when P1 falls, which accounts for the 15 mV.
 
-The driver's share of the net capacitance, 0.66 fF on the extracted net at tt, matches the 0.7 fF of junctions and overlaps at Y in the hand estimate above. The receiver's gate, 1.42 fF, lies between the 0.5 fF of its overlaps alone and the 2.3 fF of a fully inverted channel with overlaps, as it should for a gate swept from 0.08 V to 0.45 V.
+The driver's share of the net capacitance, 0.67 fF on the extracted net at tt, matches the 0.7 fF of junctions and overlaps at Y in the hand estimate above. The receiver's gate, 1.39 fF, lies between the 0.5 fF of its overlaps alone and the 2.3 fF of a fully inverted channel with overlaps, as it should for a gate swept from 0.08 V to 0.45 V.
 
 ## Misses
 
 | case | figure | against |
 |---|---|---|
-| extracted chain, ss -40 C | 26 mV margin | 50 mV of chain_margin |
+| extracted chain, ss -40 C, earlier sizes | 26 mV margin | 50 mV of chain_margin |
 | schematic chain, ss -40 C | 2 mV margin | 50 mV of chain_margin |
 | schematic chain, ss 25 C | 51 mV margin, 1 mV clear | 50 mV of chain_margin |
+| extracted chain with fq_nand3_t2, tt -40 C | 11 mV margin | 50 mV of chain_margin |
+| extracted chain with fq_nand3_t2, tt 25 C, tt 125 C, ss 125 C | 24 wrong reads of 144, all at the NAND3 inputs | no wrong read, as in chain_errors |
+| extracted chain with fq_nand3_t2, ss 25 C | 57 wrong reads of 144, the NAND3 output not discharged | no wrong read, as in chain_errors |
+| extracted chain with fq_nand3_t2, ss -40 C | 75 wrong reads of 144, the NAND3 fails in t3 | no wrong read, as in chain_errors |
+| fq_nand3_t2 evaluate with A, B and C at 0.45 V | longer than t3 at five of the six points, 8.031 ns at ss -40 C | 1.5 ns of t3 |
+| extracted chain with fq_nand3_t2 and the sized inverters | 24 to 51 wrong reads of 144 at every point but tt 125 C | no wrong read, as in chain_errors |
 
 All sources in the decks are B sources on `pwl(time)`. With PWL voltage sources, ngspice 45 sometimes ended a step a rounding error short of a phase edge and stopped with a timestep too small.
