@@ -15,7 +15,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(foreach c,$(CORNERS),build/lib/$(c)/flank_quad_$(c).lib)
 TT_LIBERTY := build/lib/tt/flank_quad_tt.lib
 
-.PHONY: all setup tech cells layout-views views update-views extract characterise crosscheck swing phases signoff test clean
+.PHONY: all setup tech cells layout-views views update-views extract characterise crosscheck swing phases sizing signoff test clean
 all: signoff
 
 setup: $(VENV)/installed
@@ -89,6 +89,10 @@ phases: extract
 		--work build/phases/steady --workers $(WORKERS)
 	$(PYTHON) -m flank_quad.phases --case startup --netlist-dir cells --out build/phases/startup.md \
 		--work build/phases/startup --workers $(WORKERS)
+
+# The sizing sweep takes about an hour on six workers, so it stays out of signoff and CI
+sizing: extract
+	$(PYTHON) -m flank_quad.sizing --extracted build/extracted --out build/sizing/sizing.md --work build/sizing/runs --workers $(WORKERS)
 
 signoff: swing phases views crosscheck
 	signoff run signoff/fq.toml

@@ -138,7 +138,11 @@ Findings of the review
        fell, and the gate failed until its input node carried about 3 fF.
      - The ratio of each dynamic node's capacitance to its receivers' gates is
        stated as a fanout limit in the datasheets.
-     - Open, ``fq:spec:chain_margin`` and ``plan:view:datasheets``.
+     - Partly done. fq_inv_t1 and fq_inv_t3 carry 1.5 um of node diffusion
+       on Y, and the README states a fanout limit of one dynamic input from
+       the measured ratio (1.96 at tt). The chain through fq_nand3_t2 still
+       fails, ``swing:nand3_chain``, and the datasheets are open,
+       ``plan:view:datasheets``.
    * - R11
      - A delay chain for w is shortest at -40 C, where a dynamic stack at the
        lowest 1 is slowest, and t1 and t3 at the pins are shorter than w.

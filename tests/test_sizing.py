@@ -1,0 +1,421 @@
+import stat
+from pathlib import Path
+
+import pytest
+
+from flank_quad import sizing
+from flank_quad.netlist import read_cell
+from flank_quad.ngspice import SimulationError, parse_figures, run_deck, run_decks
+from flank_quad.placer import Placer
+from flank_quad.slots import SlotMap, read_slots
+from flank_quad.sizing import (
+    COLD,
+    CORNER_POINTS,
+    FAMILIES,
+    GATE_TYPES,
+    HOLD_ROW,
+    MARGIN,
+    CornerFigures,
+    Device,
+    Hold,
+    HoldDeck,
+    Point,
+    Result,
+    Sizes,
+    SizingError,
+    Width,
+    best,
+    chain_margin,
+    constraint_misses,
+    corner_figures,
+    cycle_deck,
+    held_low_windows,
+    hold_figures,
+    input_points,
+    marks,
+    misses,
+    placed_width,
+    read_wiring,
+    slot,
+    subckt_text,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+CONFIG = ROOT / "signoff" / "fq.toml"
+CASES = ROOT / "tests" / "cases" / "sizing"
+H0 = 0.08
+L1 = 0.45
+
+EXTRACTED = {
+    "fq_inv_t1": """* fq_inv_t1, extracted
+.subckt fq_inv_t1 A P1 P2 Y VDD VSS
+X0 Y__label2xt0 P1__label4xt0 P1__label4xt1 VSS sg13_lv_nmos w=0.4u l=0.3u
+X1 P1__label4xt2 A n1 VSS sg13_lv_nmos w=0.5u l=0.3u
+X2 n1 P2 Y__label2xt0 VSS sg13_lv_nmos w=0.3u l=0.13u
+Rw0 Y Y__label2xt0 17.1518
+Cw0 A Y__label2xt0 4.81e-18
+Cw1 P1__label4xn0 Y__label2xt0 5.827e-17
+Cw2 P1__label4xt0 Y__label2xt0
++ 2.9135e-17
+Cw3 P2 Y__label2xt0 0.01464f
+Cw4 VSS Y__label2xt0 3.248e-17
+Cw5 Y__label2xt0 n1 3.53e-18
+Cw6 Y Y__label2xt0 1e-16
+Cw7 P1__label4xn0 VSS 2.365e-16
+Cw8 Y__label2xt0 a_12_34# 1e-18
+.ends fq_inv_t1
+""",
+    "fq_inv_t3": """.subckt fq_inv_t3 A P3 P4 Y VDD VSS
+Cw0 P3 Y 0.1f
+.ends fq_inv_t3
+""",
+    "fq_nand3_t2": """.subckt fq_nand3_t2 A B C P2 P3 Y VDD VSS
+Cw0 P2 Y 0.1f
+Cw1 n2 Y 0.01f
+.ends fq_nand3_t2
+""",
+}
+
+
+def plain_wiring():
+    return {kind: sizing.Wiring(gate.cell, {"VSS": 0.17e-15}) for kind, gate in GATE_TYPES.items()}
+
+
+def extracted_folder(folder):
+    folder.mkdir(exist_ok=True)
+    for cell, text in EXTRACTED.items():
+        (folder / f"{cell}.spice").write_text(text)
+    return folder
+
+
+def figures(**changes):
+    values = dict(
+        precharged_high=0.60,
+        held_high=0.56,
+        held_high_state="0",
+        held_low=0.0,
+        lifted_low=0.1,
+        evaluate=1e-9,
+        evaluate_start=0.6,
+        total_cap=5e-15,
+        receiver_cap=1e-15,
+        precharge_step=0.05,
+        control_step=0.03,
+    )
+    values.update(changes)
+    return CornerFigures(**values)
+
+
+def result(family="inverter", cold=None, hold=300e-9, sites=5, sizes=None, refusal=None):
+    point = Point(FAMILIES[family], sizes or FAMILIES[family].present)
+    corners = {corner.name: figures() for corner in CORNER_POINTS}
+    corners[COLD.name] = figures(**(cold or {}))
+    return Result(point, Width(sites, refusal), corners, Hold(hold, "0", 0.03))
+
+
+def resized(logic_width):
+    present = FAMILIES["inverter"].present
+    return Sizes(present.precharge, present.control, Device(logic_width, 0.3))
+
+
+# Levels
+
+def test_point_at_every_level_passes():
+    assert misses(result(), H0, L1) == []
+
+
+def test_held_high_1_mv_under_the_margin_fails():
+    assert misses(result(cold={"held_high": L1 + MARGIN}), H0, L1) == []
+    found = misses(result(cold={"held_high": L1 + MARGIN - 0.001}), H0, L1)
+    assert len(found) == 1 and found[0].startswith("held high at ss_m40")
+
+
+def test_held_low_1_mv_over_the_margin_fails():
+    assert misses(result(cold={"held_low": H0 - MARGIN}), H0, L1) == []
+    found = misses(result(cold={"held_low": H0 - MARGIN + 0.001}), H0, L1)
+    assert len(found) == 1 and found[0].startswith("held low at ss_m40")
+
+
+def test_hold_1_ns_under_the_row_fails():
+    assert misses(result(hold=HOLD_ROW), H0, L1) == []
+    assert misses(result(hold=HOLD_ROW - 1e-9), H0, L1) == ["hold 199 ns"]
+
+
+def test_hold_beyond_its_window_passes():
+    assert misses(result(hold=None), H0, L1) == []
+
+
+@pytest.mark.parametrize("family", ["inverter", "nand3"])
+def test_evaluate_just_over_the_slot_fails(family):
+    limit = slot(FAMILIES[family], COLD)
+    assert misses(result(family, cold={"evaluate": limit}), H0, L1) == []
+    found = misses(result(family, cold={"evaluate": limit + 1e-12}), H0, L1)
+    assert len(found) == 1 and found[0].startswith("evaluate at ss_m40")
+
+
+def test_slots_are_the_long_and_the_short_slot():
+    assert slot(FAMILIES["inverter"], COLD) == pytest.approx(8.4e-9)
+    assert slot(FAMILIES["inverter"], CORNER_POINTS[3]) == pytest.approx(3.4e-9)
+    assert slot(FAMILIES["nand3"], COLD) == pytest.approx(1.5e-9)
+
+
+def test_evaluate_beyond_its_window_fails():
+    assert constraint_misses(result(cold={"evaluate": None}), H0)
+
+
+def test_point_the_placer_refuses_fails():
+    assert misses(result(refusal="too wide"), H0, L1) == ["not drawn by the placer"]
+
+
+def test_failed_run_fails_the_point():
+    broken = result()
+    broken.failures.append("deck: broken")
+    assert constraint_misses(broken, H0) == ["run failed: deck: broken"]
+
+
+def test_chain_margin_is_the_least_over_corners_and_levels():
+    point = result(cold={"held_high": 0.49, "held_low": 0.0})
+    assert chain_margin(point, H0, L1) == pytest.approx(0.04)
+    point = result(cold={"held_high": 0.60, "held_low": 0.05})
+    assert chain_margin(point, H0, L1) == pytest.approx(0.03)
+
+
+# Best point
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_point_in_either_order(reverse):
+    low = result(cold={"held_high": 0.51}, sizes=resized(0.3))
+    high = result(cold={"held_high": 0.52}, sizes=resized(0.4))
+    pair = [high, low][::-1] if reverse else [high, low]
+    assert best(pair, H0, L1) is high
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_equal_margins_go_to_the_narrower_point(reverse):
+    wide = result(sites=6, sizes=resized(0.3))
+    narrow = result(sites=5, sizes=resized(0.4))
+    pair = [wide, narrow][::-1] if reverse else [wide, narrow]
+    assert best(pair, H0, L1) is narrow
+
+
+def test_best_point_skips_a_larger_margin_that_does_not_hold():
+    short = result(cold={"held_high": 0.60}, hold=150e-9, sizes=resized(0.3))
+    holds = result(cold={"held_high": 0.52}, sizes=resized(0.4))
+    assert best([short, holds], H0, L1) is holds
+    assert best([short], H0, L1) is None
+
+
+# Figures from a run
+
+def test_whole_log_of_a_real_run_is_read():
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
+    values = parse_figures((CASES / "cycle_ss_m40.txt").read_text(), built.deck.figures)
+    found = corner_figures(built, values, H0, L1)
+    assert found.precharged_high == pytest.approx(0.4682872)
+    assert found.held_high == pytest.approx(0.361838)
+    assert found.held_low == pytest.approx(-0.03053184)
+    assert found.evaluate == pytest.approx(2.011787e-9)
+    assert found.total_cap == pytest.approx((3.24519e-16 + 3.32465e-16) / (L1 - H0))
+
+
+def test_garbled_log_fails():
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
+    with pytest.raises(SimulationError, match="held_high has an unparsable value"):
+        parse_figures((CASES / "garbled_ss_m40.txt").read_text(), built.deck.figures)
+
+
+def test_garbled_ngspice_output_fails_the_sweep(tmp_path, monkeypatch):
+    program = tmp_path / "fake-ngspice"
+    program.write_text(f"#!/bin/sh\ncat {CASES / 'garbled_ss_m40.txt'}\n")
+    program.chmod(program.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setattr(sizing, "run_decks", lambda decks, work, workers: run_decks(decks, work, workers, str(program)))
+    out = tmp_path / "sizing.md"
+    code = sizing.main([
+        "--extracted", str(extracted_folder(tmp_path / "extracted")), "--out", str(out), "--work", str(tmp_path / "runs"),
+        "--family", "nand3", "--grid", "present", "--config", str(CONFIG), "--cells", str(CELLS), "--workers", "2",
+    ])
+    text = out.read_text()
+    assert code == 1
+    assert "No point holds" in text and "unparsable" in text
+
+
+def test_crossing_at_the_end_of_its_window_is_none():
+    assert sizing.crossing(5e-9, 10e-9, 40e-9) == 5e-9
+    assert sizing.crossing(30e-9 - sizing.LIMIT_GUARD / 2, 10e-9, 40e-9) is None
+
+
+def test_hold_takes_the_worst_state_and_a_start_below_the_threshold():
+    built = HoldDeck(None, None, ("011", "110"), 10e-9, 510e-9)
+    values = {"start_011": 0.7, "step_011": 0.1, "hold_011": 300e-9, "start_110": 0.7, "step_110": 0.1,
+              "hold_110": 250e-9}
+    assert hold_figures(built, values, L1) == Hold(250e-9, "110", 0.1)
+    values["start_011"] = 0.54
+    assert hold_figures(built, values, L1).time == 0.0
+    values["start_011"], values["hold_110"] = 0.7, 500e-9 - sizing.LIMIT_GUARD / 2
+    assert hold_figures(built, values, L1) == Hold(300e-9, "011", 0.1)
+
+
+def test_share_state_is_kept_when_it_holds_less():
+    point = Point(FAMILIES["nand3"], FAMILIES["nand3"].present)
+    built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
+    values = dict.fromkeys(built.deck.figures, 0.5)
+    values.update(qdriver=-1e-15, qreceiver=-1e-15, evaluate=2e-9, held_high=0.53, held_high_share=0.49)
+    found = corner_figures(built, values, H0, L1)
+    assert (found.held_high_state, found.held_high) == ("110", 0.49)
+
+
+# Wiring
+
+def test_wiring_sums_the_y_pieces_by_the_net_they_reach(tmp_path):
+    wiring = read_wiring(extracted_folder(tmp_path), GATE_TYPES["t1"])
+    assert wiring.coupling["P1"] == pytest.approx(5.827e-17 + 2.9135e-17)
+    assert wiring.coupling["P2"] == pytest.approx(14.64e-18)
+    assert wiring.coupling["VSS"] == pytest.approx(3.248e-17 + 1e-18)
+    assert wiring.coupling["n1"] == pytest.approx(3.53e-18)
+    assert wiring.total == pytest.approx(4.81e-18 + 5.827e-17 + 2.9135e-17 + 14.64e-18 + 3.248e-17 + 3.53e-18 + 1e-18)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(SizingError, match="signoff extract"):
+        read_wiring(tmp_path, GATE_TYPES["t1"])
+
+
+def test_main_reports_a_missing_extracted_netlist(tmp_path, capsys):
+    out = tmp_path / "sizing.md"
+    code = sizing.main(["--extracted", str(tmp_path), "--out", str(out), "--config", str(CONFIG), "--grid", "present"])
+    assert code == 2
+    assert "fq_inv_t1.spice is missing" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_extracted_netlist_without_the_cell_fails(tmp_path):
+    (tmp_path / "fq_inv_t1.spice").write_text(EXTRACTED["fq_inv_t3"])
+    with pytest.raises(SizingError, match="no .subckt fq_inv_t1"):
+        read_wiring(tmp_path, GATE_TYPES["t1"])
+
+
+# Templates and width
+
+def cell_sizes(cell):
+    devices = {device.name: device for device in cell.devices}
+    device = lambda name: Device(round(devices[name].w * 1e6, 3), round(devices[name].l * 1e6, 3))
+    return Sizes(device("XPRE"), device("XCTL"), device("XA"))
+
+
+@pytest.mark.parametrize("kind", ["t1", "t3", "t2"])
+def test_template_is_the_cell_at_its_own_sizes(tmp_path, kind):
+    gate = GATE_TYPES[kind]
+    cell = read_cell(CELLS / gate.cell / f"{gate.cell}.spice", gate.cell)
+    path = tmp_path / f"{gate.cell}.spice"
+    path.write_text(subckt_text(gate, cell_sizes(cell)) + "\n")
+    written = read_cell(path, gate.cell)
+    assert written.ports == cell.ports
+    assert len(written.devices) == len(gate.inputs) + 2
+    shape = lambda d: (d.name, d.drain, d.gate, d.source, d.bulk, d.model, round(d.w * 1e9), round(d.l * 1e9))
+    assert sorted(map(shape, written.devices)) == sorted(map(shape, cell.devices))
+
+
+def test_present_sizes_are_those_the_sweep_was_asked_to_compare():
+    assert FAMILIES["inverter"].present == Sizes(Device(0.4, 0.3), Device(0.3, 0.13), Device(0.5, 0.3))
+    assert FAMILIES["nand3"].present == Sizes(Device(0.4, 0.3), Device(0.8, 0.13), Device(0.8, 0.3))
+
+
+def test_node_capacitor_and_wiring_are_written_on_y():
+    text = subckt_text(GATE_TYPES["t1"], Sizes(*FAMILIES["inverter"].present.devices, 2.0),
+                       sizing.Wiring("fq_inv_t1", {"P1": 1e-16}))
+    assert "Cwire_P1 Y P1 1.000000e-16" in text and "Cnode Y VSS 2.000000e-15" in text
+
+
+@pytest.mark.parametrize("kind", ["t1", "t2"])
+def test_width_is_that_of_the_cell_without_extra_node_diffusion(kind):
+    gate = GATE_TYPES[kind]
+    cell = read_cell(CELLS / gate.cell / f"{gate.cell}.spice", gate.cell)
+    slot_map = read_slots(CELLS / gate.cell / f"{gate.cell}.slots.toml")
+    placer = Placer()
+    placer.draw(cell, SlotMap(slot_map.strips, slot_map.bridges))
+    assert placed_width(gate, cell_sizes(cell), CELLS) == Width(placer.sites)
+
+
+def test_present_widths():
+    assert placed_width(GATE_TYPES["t1"], FAMILIES["inverter"].present, CELLS) == Width(5)
+    assert placed_width(GATE_TYPES["t2"], FAMILIES["nand3"].present, CELLS) == Width(7)
+
+
+def test_device_too_wide_for_the_strip_is_refused_with_its_width():
+    sizes = Sizes(Device(0.4, 0.3), Device(1.6, 0.13), Device(1.6, 0.3))
+    width = placed_width(GATE_TYPES["t2"], sizes, CELLS)
+    assert not width.drawn and "NWell" in width.refusal and width.sites >= 7
+
+
+def test_grid_holds_the_present_sizes():
+    for family in FAMILIES.values():
+        points = sizing.grid_points(family)
+        assert sum(point.is_present for point in points) == 1
+    assert len(sizing.grid_points(FAMILIES["inverter"])) == 288
+    assert len(sizing.grid_points(FAMILIES["nand3"])) == 192
+
+
+# Timing
+
+def test_held_low_leaves_out_the_reader_precharge_of_a_type_1_gate():
+    timing = COLD.timing
+    at = marks(GATE_TYPES["t1"], timing, 1)
+    edge = timing.edge
+    half = timing.period / 2
+    start = timing.cycle_start(1)
+    assert held_low_windows(at, edge) == [
+        pytest.approx((start + half - timing.gap - edge / 2, start + half - edge / 2)),
+        pytest.approx((start + half + timing.short_slot + edge / 2, start + timing.period - edge / 2)),
+    ]
+
+
+def test_type_2_gate_is_read_after_its_own_evaluate():
+    timing = COLD.timing
+    at = marks(GATE_TYPES["t2"], timing, 1)
+    start = timing.cycle_start(1)
+    half = timing.period / 2
+    assert at.opens == pytest.approx(start + half)
+    assert at.control_fall == pytest.approx(start + half + timing.short_slot)
+    assert at.reader_end == pytest.approx(start + timing.period - timing.gap)
+    assert at.reader_precharge is None
+
+
+@pytest.mark.parametrize("kind", ["t1", "t2", "t3"])
+def test_input_holds_its_bit_through_each_evaluate(kind):
+    gate = GATE_TYPES[kind]
+    timing = CORNER_POINTS[3].timing
+    bits = (1, 0, 1)
+    points = input_points(gate, timing, bits, H0, L1)
+
+    def level(time):
+        earlier = [volts for at, volts in points if at <= time]
+        return earlier[-1]
+
+    for cycle, bit in enumerate(bits):
+        at = marks(gate, timing, cycle)
+        for time in (at.opens, at.control_fall):
+            assert level(time) == (L1 if bit else H0)
+
+
+# Simulation
+
+def test_evaluate_agrees_with_the_stack_estimate(tmp_path):
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    wiring = plain_wiring()
+    built = cycle_deck(point, COLD, wiring, H0, L1)
+    found = corner_figures(built, run_deck(built.deck, tmp_path), H0, L1)
+    stack = sizing.stack_deck(point, COLD, wiring, H0, L1, found.evaluate_start)
+    values = run_deck(stack, tmp_path)
+    estimate = -values["charge"] / (found.evaluate_start - H0) * values["seconds_per_farad"]
+    assert estimate == pytest.approx(found.evaluate, rel=0.15)
+
+
+def test_node_that_cannot_hold_has_a_hold_of_zero_and_not_a_failed_run(tmp_path):
+    sizes = Sizes(Device(0.8, 0.5), Device(0.6, 0.13), Device(0.3, 0.3))
+    built = sizing.hold_deck(Point(FAMILIES["inverter"], sizes), plain_wiring(), H0, L1)
+    values = run_deck(built.deck, tmp_path)
+    assert values["start_0"] < L1 + values["step_0"]
+    assert hold_figures(built, values, L1).time == 0.0

@@ -41,7 +41,7 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 
 The fanout limit of a dynamic output comes from its capacitance ratio, the capacitance of the driver's own node and wiring over the gate capacitance of one receiver. The swing bench measures it at 1.96 at tt (2.14 at ss) for one type 1 or type 3 receiver with 1 fF of wiring, where the type 3 and type 1 chain keeps 88 mV at every corner and temperature. With two receivers the ratio halves to 0.98, and the same chain keeps 68 mV at ss -40 C but only 22 mV at tt 25 C, where the slower evaluate leaves its held 0 at 58 mV, so the limit is one dynamic input. These two-receiver figures are from a probe that adds receivers to the chain deck of the swing bench on the extracted cells, not from a committed bench. The static cells' limits are the largest loads of their Liberty tables.
 
-A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge device is 0.8 um wide and 0.5 um long, the control device 0.3 by 0.13 um and the logic device 0.5 by 0.8 um, and Y carries 1.5 um of extra diffusion (`node_length`). The driver's own share of a dynamic net is then 5.1 fF at tt, against 0.7 fF before (`make swing`, capacitance table). These sizes come from the sizing sweep (report "Sizing of the gate types"): the long logic device evaluates a 1 at the lowest 1 several times faster per square than a 0.3 um one, and the node capacitance divides the steps that the falling precharge and control phases couple onto a held 1.
+A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge device is 0.8 um wide and 0.5 um long, the control device 0.3 by 0.13 um and the logic device 0.5 by 0.8 um, and Y carries 1.5 um of extra diffusion (`node_length`). The driver's own share of a dynamic net is then 5.1 fF at tt, against 0.7 fF before (`make swing`, capacitance table). These sizes come from the sizing sweep (`make sizing`, about an hour on six workers, report "Sizing of the four-phase gates"): the long logic device evaluates a 1 at the lowest 1 several times faster per square than a 0.3 um one, and the node capacitance divides the steps that the falling precharge and control phases couple onto a held 1.
 
 fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
 

@@ -25,7 +25,7 @@ The bench builds every chain from the type sequencing of the architecture (a typ
 
 ## Results with the sized cells
 
-The sizing sweep (report "Sizing of the gate types") gave fq_inv_t1 and fq_inv_t3 a 0.8/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 1.5 um of extra diffusion on Y. These figures come from `python -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md --workers 4` on the netlists that `signoff extract` wrote from the layouts committed with the sized cells. fq_nand3_t2 keeps its sizes.
+The sizing sweep (report "Sizing of the four-phase gates") gave fq_inv_t1 and fq_inv_t3 a 0.8/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 1.5 um of extra diffusion on Y. These figures come from `python -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md --workers 4` on the netlists that `signoff extract` wrote from the layouts committed with the sized cells. fq_nand3_t2 keeps its sizes.
 
 | corner | VDD (V) | temp (C) | clock (MHz) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) | wrong reads by node |
 |---|---|---|---|---|---|---|---|---|---|

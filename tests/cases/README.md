@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The two files in `sizing/` hold the whole ngspice output of one deck of the sizing sweep. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken.
 
 | file | what is wrong |
 |---|---|
@@ -38,3 +38,5 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | static/mixed_gates.columns.toml | a column pairs two devices on different gate nets |
 | static/left_out.columns.toml | the SS2 driver of fq_ss is in no column |
 | static/twice.columns.toml | one delay stage is in two columns |
+| sizing/cycle_ss_m40.txt | nothing is wrong; the output of the sizing deck of the present inverter at ss -40 C with no node capacitor |
+| sizing/garbled_ss_m40.txt | the same output with a letter inside the value of held_high on line 81 |
