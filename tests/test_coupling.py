@@ -14,7 +14,7 @@ def limit():
 
 
 def edge_shares():
-    return cp.shares(cp.read_spef(HERE / "edge.spef"), cp.dynamic_nets(HERE / "edge.v"))
+    return cp.shares(cp.read_spef(HERE / "edge.spef.txt"), cp.dynamic_nets(HERE / "edge.v"))
 
 
 def test_project_limit_is_the_held_1_budget(limit):
@@ -41,7 +41,7 @@ def test_net_just_past_the_limit_fails_and_one_just_under_passes(limit):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_worst_net_is_found_in_either_order(tmp_path, limit, reverse):
-    spef = (HERE / "edge.spef").read_text()
+    spef = (HERE / "edge.spef.txt").read_text()
     netlist = (HERE / "edge.v").read_text()
     if reverse:
         head, under, past, clock = re.split(r"\n(?=\*D_NET )", spef)
@@ -49,15 +49,15 @@ def test_worst_net_is_found_in_either_order(tmp_path, limit, reverse):
         lines = netlist.splitlines()
         lines[4], lines[5] = lines[5], lines[4]
         netlist = "\n".join(lines) + "\n"
-    (tmp_path / "block.spef").write_text(spef)
+    (tmp_path / "block.spef.txt").write_text(spef)
     (tmp_path / "block.v").write_text(netlist)
-    results = cp.shares(cp.read_spef(tmp_path / "block.spef"), cp.dynamic_nets(tmp_path / "block.v"))
+    results = cp.shares(cp.read_spef(tmp_path / "block.spef.txt"), cp.dynamic_nets(tmp_path / "block.v"))
     assert results[0].net == "past"
     assert results[0].aggressor == "CLK"
 
 
 def test_hand_calculation_of_a_share():
-    results = {r.net: r for r in cp.shares(cp.read_spef(HERE / "block.spef"), cp.dynamic_nets(HERE / "block.v"))}
+    results = {r.net: r for r in cp.shares(cp.read_spef(HERE / "block.spef.txt"), cp.dynamic_nets(HERE / "block.v"))}
     y1 = results["y1"]
     # 1.0 + 1.5 fF to ground, 0.08 fF to P1, 0.04 fF to n1 and 0.1 fF to VSS
     assert y1.total == pytest.approx(2.72)
@@ -68,7 +68,7 @@ def test_hand_calculation_of_a_share():
 
 
 def test_coupling_listed_in_both_sections_counts_once():
-    results = {r.net: r for r in cp.shares(cp.read_spef(HERE / "block.spef"), cp.dynamic_nets(HERE / "block.v"))}
+    results = {r.net: r for r in cp.shares(cp.read_spef(HERE / "block.spef.txt"), cp.dynamic_nets(HERE / "block.v"))}
     assert results["pipe.y[0]"].total == pytest.approx(3.05)
     assert results["pipe.y[0]"].coupled == pytest.approx(0.05)
     assert results["pipe.y[0]"].aggressor == "P3"
@@ -79,22 +79,22 @@ def test_kit_cells_are_not_dynamic():
 
 
 def test_differing_values_in_the_two_sections_fail(tmp_path):
-    spef = tmp_path / "block.spef"
-    spef.write_text((HERE / "block.spef").read_text().replace("2 *8:1 *2:1 5e-05", "2 *8:1 *2:1 6e-05"))
+    spef = tmp_path / "block.spef.txt"
+    spef.write_text((HERE / "block.spef.txt").read_text().replace("2 *8:1 *2:1 5e-05", "2 *8:1 *2:1 6e-05"))
     with pytest.raises(cp.CouplingError, match="differs between their sections"):
         cp.read_spef(spef)
 
 
 def test_garbled_and_missing_spef_fail(tmp_path):
-    with pytest.raises(cp.CouplingError, match=r"garbled.spef:29: the \*CAP entry has no value"):
-        cp.read_spef(HERE / "garbled.spef")
+    with pytest.raises(cp.CouplingError, match=r"garbled.spef.txt:29: the \*CAP entry has no value"):
+        cp.read_spef(HERE / "garbled.spef.txt")
     with pytest.raises(cp.CouplingError, match="SPEF not found"):
-        cp.read_spef(tmp_path / "none.spef")
+        cp.read_spef(tmp_path / "none.spef.txt")
 
 
 def test_dynamic_net_absent_from_the_spef_fails():
     with pytest.raises(cp.CouplingError, match="dynamic nets missing from the SPEF: lost"):
-        cp.shares(cp.read_spef(HERE / "edge.spef"), cp.dynamic_nets(HERE / "absent.v"))
+        cp.shares(cp.read_spef(HERE / "edge.spef.txt"), cp.dynamic_nets(HERE / "absent.v"))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -106,7 +106,7 @@ def test_command_writes_the_report_and_fails_above_the_limit(tmp_path, monkeypat
     monkeypatch.chdir(ROOT)
     out = tmp_path / "coupling.md"
     with pytest.raises(SystemExit, match="1 of 2 dynamic nets above 4.63%: past"):
-        cp.main(["--spef", str(HERE / "edge.spef"), "--netlist", str(HERE / "edge.v"), "--out", str(out)])
+        cp.main(["--spef", str(HERE / "edge.spef.txt"), "--netlist", str(HERE / "edge.v"), "--out", str(out)])
     text = out.read_text()
     assert "| past | fq_nand3_t2 u2 | 1.0000 | 0.0464 | 4.64% | CLK (0.0464 fF) | FAIL |" in text
     assert "| under | fq_inv_t1 u1 | 1.0000 | 0.0462 | 4.62% | CLK (0.0462 fF) | pass |" in text
@@ -116,5 +116,5 @@ def test_command_writes_the_report_and_fails_above_the_limit(tmp_path, monkeypat
 def test_command_passes_within_the_limit(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     out = tmp_path / "coupling.md"
-    cp.main(["--spef", str(HERE / "block.spef"), "--netlist", str(HERE / "block.v"), "--out", str(out)])
+    cp.main(["--spef", str(HERE / "block.spef.txt"), "--netlist", str(HERE / "block.v"), "--out", str(out)])
     assert "All 2 dynamic nets are within the limit; the worst is y1 at 4.41%." in out.read_text()

@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The two files in `sizing/` hold the whole ngspice output of one deck of the sizing sweep. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken. The files in `coupling/` are written by hand, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The two files in `sizing/` hold the whole ngspice output of one deck of the sizing sweep. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken. The files in `coupling/` are written by hand, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files.
 
 | file | what is wrong |
 |---|---|
@@ -40,7 +40,7 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | static/twice.columns.toml | one delay stage is in two columns |
 | sizing/cycle_ss_m40.txt | nothing is wrong; the output of the sizing deck of the present inverter at ss -40 C with no node capacitor |
 | sizing/garbled_ss_m40.txt | the same output with a letter inside the value of held_high on line 81 |
-| coupling/block.spef, coupling/block.v | nothing is wrong; a name-mapped extraction in OpenRCX's shape of two dynamic nets beside P1, P3 and a kit inverter's output, with escaped names, couplings listed in both nets' sections and one listed only in the aggressor's section |
-| coupling/edge.spef, coupling/edge.v | nothing is wrong in the files; two dynamic nets of 1 fF that couple 4.62 % and 4.64 % to CLK, just under and just past the coupling limit |
-| coupling/garbled.spef | edge.spef with the value of a *CAP entry left out on line 29 |
-| coupling/absent.v | edge.v with a third dynamic gate whose output net is not in edge.spef |
+| coupling/block.spef.txt, coupling/block.v | nothing is wrong; a name-mapped extraction in OpenRCX's shape of two dynamic nets beside P1, P3 and a kit inverter's output, with escaped names, couplings listed in both nets' sections and one listed only in the aggressor's section |
+| coupling/edge.spef.txt, coupling/edge.v | nothing is wrong in the files; two dynamic nets of 1 fF that couple 4.62 % and 4.64 % to CLK, just under and just past the coupling limit |
+| coupling/garbled.spef.txt | edge.spef.txt with the value of a *CAP entry left out on line 29 |
+| coupling/absent.v | edge.v with a third dynamic gate whose output net is not in edge.spef.txt |
