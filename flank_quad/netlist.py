@@ -43,7 +43,7 @@ class Subckt:
     directions: dict = field(default_factory=dict)
 
 
-def _logical_lines(text):
+def logical_lines(text):
     lines = []
     for raw in text.splitlines():
         line = raw.split(";")[0].rstrip()
@@ -67,7 +67,7 @@ def read_subckts(path):
         raise NetlistError(f"netlist not found: {path}")
     subckts = {}
     current = None
-    for line in _logical_lines(path.read_text()):
+    for line in logical_lines(path.read_text()):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":

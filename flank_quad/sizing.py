@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from flank_quad.levels import CONFIG, LevelError, stated_swing
-from flank_quad.netlist import NetlistError, parse_value, read_cell
+from flank_quad.netlist import NetlistError, logical_lines, parse_value, read_cell
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
 from flank_quad.placer import PlacementError, Placer, chain_from_slots
 from flank_quad.slots import SlotMap, SlotMapError, read_slots
@@ -248,19 +248,6 @@ class Wiring:
         return sum(self.coupling.values())
 
 
-def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def base_net(net):
     return net.split("__")[0]
 
@@ -274,7 +261,11 @@ def read_wiring(directory, gate):
     inside = False
     seen = False
     coupling = {}
-    for line in joined_lines(path.read_text()):
+    try:
+        lines = logical_lines(path.read_text())
+    except NetlistError as problem:
+        raise SizingError(f"{path}: {problem}") from None
+    for line in lines:
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
