@@ -15,7 +15,7 @@ EXTRACTED := $(ROW_CELLS:%=build/extracted/%.spice)
 LIBERTY := $(foreach c,$(CORNERS),build/lib/$(c)/flank_quad_$(c).lib)
 TT_LIBERTY := build/lib/tt/flank_quad_tt.lib
 
-.PHONY: all setup tech cells layout-views views update-views extract characterise crosscheck swing phases sizing block blocksim blocksta coupling signoff test clean
+.PHONY: all setup tech vectors cells layout-views views update-views extract characterise crosscheck swing phases sizing block blocksim blocksta coupling signoff test clean
 all: signoff
 
 setup: $(VENV)/installed
@@ -30,6 +30,10 @@ cells: setup $(GDS)
 # the lclayout technology file is committed; this rewrites it from the kit's rule deck
 tech: setup
 	$(PYTHON) tech/make_lclayout_tech.py tech/sg13g2_lclayout.py
+
+# the logic vectors of the dynamic gates in signoff/fq.toml are written by flank_quad/vectors.py
+vectors: setup
+	$(PYTHON) -m flank_quad.vectors
 
 layout-views: setup $(LEF) $(CDL)
 

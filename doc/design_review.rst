@@ -260,10 +260,11 @@ Cases from the second reading
        as a share of the total node capacitance and checked on the extracted
        routed block.
      - The routed block gives its dynamic nets twice the minimum spacing
-       and fixes the gates in one row beside the phase cells. The
-       coupling-share check on its OpenRCX extraction finds 0.00 % on all
-       five dynamic nets, against the limit of 4.63 %, but only because the
-       platform's rules give no coupling from 0.42 um on. From the routed
+       and fixes the gates in one row beside the phase cells. On its OpenRCX
+       extraction every coupling entry of the five dynamic nets is 0 fF,
+       because the platform's rules give no coupling from 0.42 um on, so
+       the coupling-share check finds all five undecided and carries them as
+       a listed miss against the limit of 4.63 %. From the routed
        geometry dyn_c couples roughly 2 % to 8 % of its whole node, so S3
        stays open, ``review:s3_dynamic_coupling`` and
        ``block:coupling_rules``. Routes over a dynamic node inside a cell

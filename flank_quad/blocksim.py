@@ -3,7 +3,7 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 BENCH = Path("block/sim/fq_block_tb.v")
@@ -12,23 +12,37 @@ VIEWS = Path("views/verilog")
 KIT = "ihp-sg13g2"
 KIT_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 SIGNALS = ("random", "parity", "dyn_a", "dyn_b", "dyn_c", "dyn_nand", "dyn_back")
-SUMMARY_KEYS = ("cycles", "seed") + SIGNALS + ("x", "result")
+BITS = SIGNALS[1:]
+LOW_KEYS = tuple(f"{signal}_low" for signal in BITS)
+SUMMARY_KEYS = ("cycles", "seed") + SIGNALS + LOW_KEYS + ("x", "result")
+DIRECTIONS = ("low", "high")
 REPORT = "blocksim.md"
 
-# Signals that mismatch and stay in, each with its reason. Their mismatches do not fail the run, but
-# any other mismatch, any unknown value and a listed signal that matches again all do. The type 2
-# gate's evaluate in the short slot t3 is the weak spot that the report "Swing of the type 1 and
-# type 3 inverters", section Chain with fq_nand3_t2, finds at five of its six points.
+@dataclass(frozen=True)
+class ListedMiss:
+    reason: str
+    seed: int
+    cycles: int
+    count: int
+    direction: str
+
+    @property
+    def bound(self):
+        return f"{self.count} mismatches at seed {self.seed} in {self.cycles} cycles, every one reading {self.direction}"
+
+
+# Signals that mismatch and stay in, each with its reason and the bound of what it excuses: the count at
+# the bench's own seed and cycle count, and the direction of every mismatch (low reads 0 where 1 is
+# expected). Any other mismatch, any unknown value, a listed signal outside its bound and a listed
+# signal that matches again all fail. The type 2 gate's evaluate in the short slot t3 is the weak spot
+# that the report "Swing of the type 1 and type 3 inverters", section Chain with fq_nand3_t2, finds at
+# five of its six points.
 LISTED_MISSES = {
-    "dyn_back": (
+    "dyn_back": ListedMiss(
         "In the cell models fq_nand3_t2 pulls dyn_nand low 1.142 ns after P3 rises, but fq_ss and fq_cs_x1 hold P3 "
         "high for only 1.079 ns, so gate_back opens its evaluate as P3 falls on a dyn_nand that is still "
-        "precharged and discharges dyn_back in every cycle."
-    ),
-    "dyn_c": "gate_c reads dyn_back, which is low in every cycle, so dyn_c stays high where the reference has it low.",
-    "dyn_nand": (
-        "gate_nand reads dyn_c, which is wrongly high, so dyn_nand is discharged whenever dyn_a and dyn_b are "
-        "high, also in cycles where the reference keeps it high."
+        "precharged and discharges dyn_back in every cycle. It reads low wherever dyn_nand ends low.",
+        seed=1, cycles=200, count=49, direction="low",
     ),
 }
 
@@ -64,6 +78,7 @@ class Summary:
     unknown: int
     passed: bool
     printed: tuple = ()
+    low: dict = field(default_factory=dict)
 
 
 # inputs
@@ -180,6 +195,10 @@ def parse_summary(text):
 
     # The result is recounted from the fields, and a line that contradicts itself is not read.
     mismatches = {signal: counts[signal] for signal in SIGNALS}
+    low = {signal: counts[f"{signal}_low"] for signal in BITS}
+    for signal, count in low.items():
+        if count > mismatches[signal]:
+            raise BlockSimError(f"summary counts {count} low mismatches of {signal} among {mismatches[signal]}")
     passed = counts["x"] == 0 and not any(mismatches.values())
     if passed != (fields["result"] == "PASS"):
         raise BlockSimError(f"summary result {fields['result']} disagrees with its counts")
@@ -193,30 +212,59 @@ def parse_summary(text):
             printed.append(Mismatch(int(match.group(1)), match.group(2), match.group(3), match.group(4)))
     if printed and passed:
         raise BlockSimError("the simulation printed mismatches under a passing summary")
-    return Summary(counts["cycles"], counts["seed"], mismatches, counts["x"], passed, tuple(printed))
+    return Summary(counts["cycles"], counts["seed"], mismatches, counts["x"], passed, tuple(printed), low)
 
 
 # verdict
 
-def verdict(signal, count, misses=LISTED_MISSES):
-    if signal in misses:
-        return "listed miss" if count else "FAIL, listed but matches"
-    return "FAIL" if count else "pass"
+def outside_bound(signal, summary, miss):
+    """Why a listed signal's mismatches are outside its bound, or None when they are within it."""
+    count = summary.mismatches[signal]
+    low = summary.low.get(signal, 0)
+    if miss.direction not in DIRECTIONS:
+        return f"{signal} is listed with direction {miss.direction!r}, not low or high"
+    if miss.direction == "low" and low != count:
+        return f"{signal} has {count - low} mismatches that do not read low"
+    if miss.direction == "high" and low:
+        return f"{signal} has {low} mismatches that read low"
+    if (summary.seed, summary.cycles) == (miss.seed, miss.cycles) and count != miss.count:
+        return f"{signal} has {count} mismatches where its bound is {miss.count}"
+    return None
+
+
+def count_judged(summary, miss):
+    return (summary.seed, summary.cycles) == (miss.seed, miss.cycles)
+
+
+def verdict(signal, summary, misses=LISTED_MISSES):
+    count = summary.mismatches[signal]
+    if signal not in misses:
+        return "FAIL" if count else "pass"
+    if not count:
+        return "FAIL, listed but matches"
+    if outside_bound(signal, summary, misses[signal]):
+        return "FAIL, outside its bound"
+    return "listed miss"
 
 
 def failures(summary, misses=LISTED_MISSES):
     """Everything that fails the run, in words. An empty list is a pass."""
     problems = []
-    unknown_names = sorted(set(misses) - set(SIGNALS))
+    unknown_names = sorted(set(misses) - set(BITS))
     if unknown_names:
-        problems.append(f"listed signals {', '.join(unknown_names)} are not checked by the bench")
+        problems.append(f"listed signals {', '.join(unknown_names)} are not one-bit signals checked by the bench")
     unlisted = [s for s in SIGNALS if summary.mismatches[s] and s not in misses]
     if unlisted:
         counts = ", ".join(f"{s} {summary.mismatches[s]}" for s in unlisted)
         problems.append(f"mismatches outside the listed misses: {counts}")
-    stale = [s for s in SIGNALS if s in misses and not summary.mismatches[s]]
+    stale = [s for s in BITS if s in misses and not summary.mismatches[s]]
     if stale:
         problems.append(f"listed misses that no longer mismatch: {', '.join(stale)}")
+    for signal in BITS:
+        if signal in misses and summary.mismatches[signal]:
+            problem = outside_bound(signal, summary, misses[signal])
+            if problem:
+                problems.append(f"listed miss outside its bound: {problem}")
     if summary.unknown:
         problems.append(f"{summary.unknown} unknown values")
     return problems
@@ -254,12 +302,17 @@ def report(netlist, summary=None, error=None, views=VIEWS, misses=LISTED_MISSES)
         lines += ["## Failures", ""]
         lines += [f"- {problem[0].upper()}{problem[1:]}." for problem in problems]
         lines += [""]
-    lines += ["## Mismatches per signal", "", "| signal | mismatches | result |", "|---|---|---|"]
+    lines += ["## Mismatches per signal", "", "| signal | mismatches | reading low | result |", "|---|---|---|---|"]
     for signal, count in summary.mismatches.items():
-        lines.append(f"| {signal} | {count} | {verdict(signal, count, misses)} |")
+        low = summary.low.get(signal, "")
+        lines.append(f"| {signal} | {count} | {low} | {verdict(signal, summary, misses)} |")
     if listed:
-        lines += ["", "## Listed misses", "", "| signal | mismatches | reason |", "|---|---|---|"]
-        lines += [f"| {signal} | {summary.mismatches[signal]} | {misses[signal]} |" for signal in listed]
+        lines += ["", "## Listed misses", "", "| signal | mismatches | bound | reason |", "|---|---|---|---|"]
+        for signal in listed:
+            miss = misses[signal]
+            bound = miss.bound if count_judged(summary, miss) else (
+                f"{miss.bound}; at seed {summary.seed} in {summary.cycles} cycles only the direction is judged")
+            lines.append(f"| {signal} | {summary.mismatches[signal]} | {bound} | {miss.reason} |")
     if summary.printed:
         lines += ["", "## First mismatches", "", "| cycle | signal | seen | expected |", "|---|---|---|---|"]
         lines += [f"| {m.cycle} | {m.signal} | {m.seen} | {m.expected} |" for m in summary.printed]

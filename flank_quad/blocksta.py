@@ -10,6 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 STA_SCRIPT = ROOT / "block" / "sta.tcl"
 CORNERS = ("tt", "ss", "ss_m40")
 CLOCKS = ("clk", "p1", "p2", "p3", "p4")
+
+# OpenSTA makes a path group of each capturing clock and one of the reset flops' recovery and removal.
+# P1 opens only the non_seq_setup of the type 1 gates, which the runner replaces by its own checks, so
+# p1 has no worst line and is left out here.
+PATH_GROUPS = ("clk", "p2", "p3", "p4", "asynchronous")
 KINDS = ("setup", "hold")
 ASYNCHRONOUS_ROLES = {"setup": "recovery", "hold": "removal"}
 EDGES = ("^", "v")
@@ -29,21 +34,54 @@ GATE_INPUTS = {
 # The summary prints times to 0.1 ps, so sums of printed figures may be off by a few of those.
 ROUNDING = 0.0003
 
-# Checks that fail and stay in, each with its reason, keyed as failures() keys them. They are printed
-# as listed misses and do not fail the run, but one that no longer fails does.
-LISTED_MISSES = {
-    "ss_m40 gate_back/A": (
-        "At ss -40 C fq_nand3_t2 takes 5.03 ns from P3 rising to pull dyn_nand down, and P3 is high for only "
-        "1.22 ns at the pins. dyn_nand therefore falls 3.81 ns after gate_back opens its evaluate, where the "
-        "type 3 input's non_seq_setup allows 1.15 ns. This is the failure of the chain with fq_nand3_t2 in the "
-        "report \"Swing of the type 1 and type 3 inverters\" and of finding R11 of the design review, which "
-        "stays open until w is taken from a replica of the slowest short-slot evaluate."
-    ),
-}
-
 
 class BlockStaError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class LaunchBound:
+    clock: str
+    edge: str
+    launch_pin: str
+    floor: float
+
+    def text(self):
+        return f"{edge_name(self.clock, self.edge)} at {self.launch_pin} down to {self.floor:.2f} ns"
+
+
+@dataclass(frozen=True)
+class ListedMiss:
+    """A gate input's failure, excused while every negative launch comes from a listed edge and none is below
+    that edge's floor."""
+    launches: tuple
+    reason: str
+
+    def bound(self):
+        return " and ".join(launch.text() for launch in self.launches)
+
+
+# Checks that fail and stay in, each with its reason and the bound of what it excuses, keyed as failures()
+# keys them. They are printed as listed misses and do not fail the run, but one that no longer fails does,
+# and so does one past its bound.
+LISTED_MISSES = {
+    "ss_m40 gate_back/A": ListedMiss(
+        launches=(
+            LaunchBound("p3", "^", "gate_nand/P3", -2.80),
+            LaunchBound("p2", "v", "gate_nand/P2", -1.72),
+        ),
+        reason=(
+            "At ss -40 C fq_nand3_t2 takes 5.03 ns from P3 rising to pull dyn_nand down, and P3 is high for only "
+            "1.22 ns at the pins. dyn_nand therefore falls 3.81 ns after gate_back opens its evaluate, where the "
+            "type 3 input's non_seq_setup allows 1.15 ns. P2 falling launches the same late fall through the "
+            "NAND3's arc from P2, 4.43 ns at this corner. This is the failure of the chain with fq_nand3_t2 in "
+            "the report \"Swing of the type 1 and type 3 inverters\" and of finding R11 of the design review, "
+            "which stays open until w is taken from a replica of the slowest short-slot evaluate. Each floor is "
+            "about 5 % below the slack of its edge in the ss_m40 summary of the routed block, -2.6654 ns from P3 "
+            "rising (floor -2.80 ns) and -1.6397 ns from P2 falling (floor -1.72 ns)."
+        ),
+    ),
+}
 
 
 @dataclass(frozen=True)
@@ -272,8 +310,9 @@ def check_complete(report, name):
 
 
 def check_groups(report, name):
-    if not report.worst:
-        raise BlockStaError(f"{name}: the summary has no path group")
+    if sorted(report.worst) != sorted(PATH_GROUPS):
+        found = ", ".join(sorted(report.worst)) or "none"
+        raise BlockStaError(f"{name}: expected path groups {', '.join(sorted(PATH_GROUPS))}, found {found}")
     for group, kinds in report.worst.items():
         for kind in KINDS:
             if kind not in kinds:
@@ -373,6 +412,44 @@ def failures(report):
     return found
 
 
+def beyond_bound(report, pin, miss):
+    """What a failing gate input shows beyond the bound of its listed miss, one line each."""
+    floors = {(bound.clock, bound.edge, bound.launch_pin): bound.floor for bound in miss.launches}
+    found = []
+    for launch in report.launches[pin]:
+        if not negative(launch.slack):
+            continue
+        where = f"{pin} has slack {launch.slack:.4f} ns from {edge_name(launch.clock, launch.edge)} at {launch.pin}"
+        floor = floors.get((launch.clock, launch.edge, launch.pin))
+        if floor is None:
+            found.append(f"{where}, which is not a listed edge")
+        elif launch.slack < floor:
+            found.append(f"{where}, below its floor of {floor:.2f} ns")
+    return found
+
+
+def check_listed_misses(misses):
+    for key, miss in misses.items():
+        words = key.split()
+        if len(words) != 2 or words[0] not in CORNERS or words[1] not in GATE_INPUTS:
+            raise BlockStaError(f"listed miss '{key}' does not name a corner and a gate input")
+        if not isinstance(miss, ListedMiss) or not miss.launches:
+            raise BlockStaError(f"listed miss '{key}' has no bound")
+        edges = set()
+        for bound in miss.launches:
+            if not isinstance(bound, LaunchBound):
+                raise BlockStaError(f"listed miss '{key}' has a bound that is not a launching edge and floor")
+            if bound.clock not in CLOCKS or bound.edge not in EDGES or not bound.launch_pin:
+                raise BlockStaError(f"listed miss '{key}' does not name a launching clock edge and pin")
+            if not (math.isfinite(bound.floor) and bound.floor < 0):
+                raise BlockStaError(f"listed miss '{key}' has a floor of {bound.floor}, not a negative slack")
+            if (bound.clock, bound.edge, bound.launch_pin) in edges:
+                raise BlockStaError(f"listed miss '{key}' bounds {bound.clock} {bound.edge} twice")
+            edges.add((bound.clock, bound.edge, bound.launch_pin))
+        if not miss.reason.strip():
+            raise BlockStaError(f"listed miss '{key}' gives no reason")
+
+
 def role_name(role):
     return role.replace("_", " ")
 
@@ -412,8 +489,9 @@ def run_corners(corners, results, spef, out):
 
 
 def collect(corners, statuses, misses=LISTED_MISSES):
-    """Readable reports, the problems that fail the run and the listed misses that were seen."""
-    reports, problems, seen = {}, [], {}
+    """Readable reports, the problems that fail the run and the listed misses that were seen within their bounds."""
+    check_listed_misses(misses)
+    reports, problems, seen, failing = {}, [], {}, set()
     for corner in corners:
         status, path = statuses[corner]
         if status != 0:
@@ -425,12 +503,18 @@ def collect(corners, statuses, misses=LISTED_MISSES):
             problems.append(f"{corner}: {problem}")
             continue
         for key, message in failures(reports[corner]).items():
-            if key in misses:
-                seen[key] = message
-            else:
+            failing.add(key)
+            miss = misses.get(key)
+            if miss is None:
                 problems.append(f"{corner}: {message}")
+                continue
+            beyond = beyond_bound(reports[corner], key.split()[1], miss)
+            if not beyond:
+                seen[key] = message
+            for line in beyond:
+                problems.append(f"{corner}: {line}, so listed miss '{key}' ({miss.bound()}) does not excuse it")
     for key in misses:
-        if key.split()[0] in reports and key not in seen:
+        if key.split()[0] in reports and key not in failing:
             problems.append(f"listed miss '{key}' no longer fails, so it comes off the list")
     return reports, problems, seen
 
@@ -470,7 +554,7 @@ def markdown(corners, reports, problems, seen, spef_note, results, misses=LISTED
         libraries = ", ".join(Path(p).stem for p in report.libraries)
         cells = [slack_cell(*report.column(kind, asynchronous)) for asynchronous in (False, True) for kind in KINDS]
         keys = failures(report)
-        verdict = "FAIL" if any(key not in misses for key in keys) else "listed misses" if keys else "pass"
+        verdict = "FAIL" if any(key not in seen for key in keys) else "listed misses" if keys else "pass"
         lines.append(f"| {corner} | {report.period:g} | {libraries} | {' | '.join(cells)} | {verdict} |")
     lines += ["", "Setup and hold take in every path group's checks, latch setup among them, except OpenSTA's "
               "non-sequential checks, which are replaced by the checks of the next section. Recovery and removal "
@@ -513,7 +597,7 @@ def markdown(corners, reports, problems, seen, spef_note, results, misses=LISTED
         for pin in GATE_INPUTS:
             gate = report.gates[pin]
             launch = report.worst_launch(pin)
-            verdict = "" if not negative(gate.slack) else " (listed miss)" if f"{corner} {pin}" in misses else " (FAIL)"
+            verdict = "" if not negative(gate.slack) else " (listed miss)" if f"{corner} {pin}" in seen else " (FAIL)"
             lines.append(f"| {corner} | {pin} | {gate.driver_kind}, {gate.driver} | {edge_name(gate.clock, gate.edge)} "
                          f"at {gate.reference_pin} | {edge_name(launch.clock, launch.edge)} at {launch.pin} | "
                          f"{launch.time:.4f} | {launch.arrival:.4f} | {launch.occurrence:.4f} | "
@@ -522,8 +606,9 @@ def markdown(corners, reports, problems, seen, spef_note, results, misses=LISTED
 
     lines += ["", "## Result", ""]
     if seen:
-        lines += ["| listed miss | result | reason |", "|---|---|---|"]
-        lines += [f"| {key} | {message} | {misses[key]} |" for key, message in seen.items()]
+        lines += ["| listed miss | result | bound | reason |", "|---|---|---|---|"]
+        for key, message in seen.items():
+            lines.append(f"| {key} | {message} | {misses[key].bound()} | {misses[key].reason} |")
         lines.append("")
     if problems:
         lines += [f"{len(problems)} problems:", ""] + [f"- {problem}" for problem in problems]
@@ -543,6 +628,7 @@ def main(argv=None):
     out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
+        check_listed_misses(LISTED_MISSES)
         spef = find_spef(results)
         statuses = run_corners(args.corners, results, spef, out)
     except BlockStaError as problem:

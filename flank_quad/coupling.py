@@ -25,6 +25,24 @@ class CouplingError(ValueError):
 
 
 @dataclass(frozen=True)
+class ListedMiss:
+    design: str
+    nets: tuple
+    reason: str
+
+
+# The block's dynamic nets as fq_block's RTL names them. The listing excuses only an undecided net.
+LISTED_MISSES = (
+    ListedMiss(
+        "fq_block",
+        ("dyn_a", "dyn_b", "dyn_c", "dyn_nand", "dyn_back"),
+        "The platform's OpenRCX rules give no coupling from 0.42 um on, and these nets keep twice the minimum "
+        "spacing, so the extraction cannot give them any coupling to a signal net (pending row block:coupling_rules).",
+    ),
+)
+
+
+@dataclass(frozen=True)
 class Limit:
     share: float
     binding: str
@@ -36,6 +54,7 @@ class Parasitics:
     ground: dict = field(default_factory=dict)
     coupling: dict = field(default_factory=dict)
     supplies: set = field(default_factory=set)
+    design: str = ""
 
 
 @dataclass(frozen=True)
@@ -46,10 +65,18 @@ class Share:
     coupled: float
     aggressor: str
     aggressor_coupled: float
+    decided: bool = True
 
     @property
     def share(self):
         return self.coupled / self.total
+
+
+@dataclass(frozen=True)
+class Verdict:
+    share: Share
+    result: str
+    note: str
 
 
 def _load_toml(path):
@@ -120,7 +147,7 @@ def read_spef(path):
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"SPEF not found: {path}")
-    names, delimiter, scale = {}, ":", None
+    names, delimiter, scale, design = {}, ":", None, ""
     supplies = set(SUPPLY_NETS)
     pins, ground, entries = {}, {}, []
     section, net = None, None
@@ -144,6 +171,8 @@ def read_spef(path):
         if net is None and keyword in HEADER_KEYWORDS:
             if keyword == "*DELIMITER" and len(tokens) == 2:
                 delimiter = tokens[1]
+            elif keyword == "*DESIGN" and len(tokens) > 1:
+                design = line.split(None, 1)[1].strip().strip('"')
             elif keyword == "*C_UNIT":
                 if len(tokens) != 3 or tokens[2].upper() not in CAPACITANCE_UNITS:
                     raise CouplingError(f"{where}: *C_UNIT must be a number and one of {sorted(CAPACITANCE_UNITS)}")
@@ -242,7 +271,7 @@ def read_spef(path):
             raise CouplingError(f"coupling between {' and '.join(entry['nets'])} differs between their sections: "
                                 f"{entry['values']} fF")
         coupling[pair] = (entry["nets"], values[0])
-    return Parasitics(ground, coupling, supplies)
+    return Parasitics(ground, coupling, supplies, design)
 
 
 # Verilog
@@ -314,15 +343,63 @@ def shares(parasitics, drivers):
         if total <= 0:
             raise CouplingError(f"dynamic net {net} has no capacitance in the SPEF")
         largest = max((a for a, c in aggressors.items() if c > 0), key=aggressors.get, default="")
-        results.append(Share(net, driver, total, sum(aggressors.values()), largest, aggressors.get(largest, 0.0)))
-    return sorted(results, key=lambda r: (-r.share, r.net))
+
+        # OpenRCX writes an entry of exactly 0 for a neighbour that its rules price at nothing, so such an
+        # entry decides no more than a missing one.
+        decided = any(c > 0 for c in aggressors.values())
+        results.append(Share(net, driver, total, sum(aggressors.values()), largest, aggressors.get(largest, 0.0),
+                             decided))
+    return sorted(results, key=lambda r: (r.decided, -r.share, r.net))
 
 
-def failures(results, limit):
-    return [r for r in results if r.share > limit.share]
+# verdicts
+
+def listed_for(design, misses=LISTED_MISSES):
+    return [miss for miss in misses if miss.design == design]
 
 
-def report(results, limit):
+def judge(results, limit, misses=()):
+    """A verdict on every dynamic net, and the listed nets that the netlist does not drive."""
+    listed = {net: miss for miss in misses for net in miss.nets}
+    verdicts = []
+    for r in results:
+        if not r.decided:
+            verdicts.append(Verdict(r, "listed miss" if r.net in listed else "FAIL", "undecided"))
+        elif r.share > limit.share:
+            verdicts.append(Verdict(r, "FAIL", "stale listing" if r.net in listed else ""))
+        elif r.net in listed:
+            verdicts.append(Verdict(r, "FAIL", "stale listing"))
+        else:
+            verdicts.append(Verdict(r, "pass", ""))
+    driven = {r.net for r in results}
+    return verdicts, sorted(net for net in listed if net not in driven)
+
+
+def failures(results, limit, misses=()):
+    verdicts, _ = judge(results, limit, misses)
+    return [v.share for v in verdicts if v.result == "FAIL"]
+
+
+def problems(results, limit, misses=()):
+    """The reasons the run fails, one clause each, or none."""
+    verdicts, absent = judge(results, limit, misses)
+    above = [v.share.net for v in verdicts if v.share.decided and v.share.share > limit.share]
+    undecided = [v.share.net for v in verdicts if v.result == "FAIL" and v.note == "undecided"]
+    stale = [v.share.net for v in verdicts if v.note == "stale listing"]
+    clauses = []
+    if above:
+        clauses.append(f"{len(above)} of {len(results)} dynamic nets above {limit.share:.2%}: {', '.join(above)}")
+    if undecided:
+        clauses.append(f"{len(undecided)} of {len(results)} dynamic nets undecided, with no coupling entry to a "
+                       f"signal net: {', '.join(undecided)}")
+    if stale:
+        clauses.append(f"listed but decided, so the listing is stale: {', '.join(stale)}")
+    if absent:
+        clauses.append(f"listed but not a dynamic net of the netlist: {', '.join(absent)}")
+    return clauses
+
+
+def report(results, limit, misses=()):
     value, reason = limit.budgets[limit.binding]
     other = next(name for name in limit.budgets if name != limit.binding)
     lines = [
@@ -332,21 +409,62 @@ def report(results, limit):
         f"{limit.binding} budget, which is {reason}. The {other} budget, which is {limit.budgets[other][1]}, "
         f"would allow {limit.budgets[other][0]:.2%}.",
         "",
+        "A dynamic net with no coupling entry to another signal net is undecided and fails, because the SPEF then "
+        "cannot tell a net without neighbours from one whose neighbours the extraction prices at nothing. "
+        "Coupling to a supply and entries of exactly 0 fF do not decide a net.",
+        "",
         "| net | driver | total fF | coupled fF | share | largest aggressor | result |",
         "|---|---|---|---|---|---|---|",
     ]
-    for r in results:
+    verdicts, absent = judge(results, limit, misses)
+    for v in verdicts:
+        r = v.share
         aggressor = f"{r.aggressor} ({r.aggressor_coupled:.4f} fF)" if r.aggressor else "none"
-        verdict = "FAIL" if r.share > limit.share else "pass"
-        lines.append(f"| {r.net} | {r.driver} | {r.total:.4f} | {r.coupled:.4f} | {r.share:.2%} | {aggressor} | {verdict} |")
-    failed = failures(results, limit)
-    lines += ["", f"{len(failed)} of {len(results)} dynamic nets are above the limit." if failed
-              else f"All {len(results)} dynamic nets are within the limit; the worst is {results[0].net} at "
-                   f"{results[0].share:.2%}."]
+        share = f"{r.share:.2%}" if r.decided else "undecided"
+        result = f"{v.result}, {v.note}" if v.note else v.result
+        lines.append(f"| {r.net} | {r.driver} | {r.total:.4f} | {r.coupled:.4f} | {share} | {aggressor} | {result} |")
+
+    # listed misses
+    if misses:
+        lines += [
+            "",
+            "## Listed misses",
+            "",
+            "A listed miss excuses only an undecided result on the nets it names, in the design it names. A listed "
+            "net above the limit still fails, and a listed net that is decided fails as a stale listing, so the "
+            "listing must then be narrowed.",
+            "",
+            "| design | nets | excuses | reason |",
+            "|---|---|---|---|",
+        ]
+        lines += [f"| {m.design} | {', '.join(m.nets)} | undecided | {m.reason} |" for m in misses]
+
+    # summary
+    excused = [v.share.net for v in verdicts if v.result == "listed miss"]
+    measured = [v.share for v in verdicts if v.share.decided]
+    failed = [v for v in verdicts if v.result == "FAIL"]
+    summary = []
+    if excused:
+        subject, pronoun = ("It passes", "its") if len(excused) == 1 else ("They pass", "their")
+        summary.append(f"The check has not measured coupling on {len(excused)} of {len(results)} dynamic nets "
+                       f"({', '.join(excused)}). {subject} only as a listed miss, and while the miss stands this run "
+                       f"says nothing about {pronoun} coupling.")
+    if failed or absent:
+        summary.append(f"{len(failed)} of {len(results)} dynamic nets fail.")
+        if absent:
+            summary.append(f"The listing names {', '.join(absent)}, which no dynamic gate of the netlist drives, "
+                           f"so the run fails on a stale listing.")
+    elif not excused:
+        summary.append(f"All {len(results)} dynamic nets are within the limit; the worst is {results[0].net} at "
+                       f"{results[0].share:.2%}.")
+    elif measured:
+        summary.append(f"The measured dynamic nets are within the limit; the worst is {measured[0].net} at "
+                       f"{measured[0].share:.2%}.")
+    lines += ["", " ".join(summary)]
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None):
+def main(argv=None, misses=LISTED_MISSES):
     parser = argparse.ArgumentParser(description="Share of each dynamic net's capacitance coupled to full-swing nets")
     parser.add_argument("--spef", required=True)
     parser.add_argument("--netlist", required=True)
@@ -356,17 +474,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         limit = coupling_limit(args.config, args.limits)
-        results = shares(read_spef(args.spef), dynamic_nets(args.netlist))
+        parasitics = read_spef(args.spef)
+        results = shares(parasitics, dynamic_nets(args.netlist))
     except (CouplingError, LevelError) as problem:
         raise SystemExit(f"coupling: {problem}")
-    text = report(results, limit)
+    misses = listed_for(parasitics.design, misses)
+    text = report(results, limit, misses)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(text, end="")
-    failed = failures(results, limit)
-    if failed:
-        raise SystemExit(f"coupling: {len(failed)} of {len(results)} dynamic nets above {limit.share:.2%}: "
-                         f"{', '.join(r.net for r in failed)}")
+    clauses = problems(results, limit, misses)
+    if clauses:
+        raise SystemExit("coupling: " + "; ".join(clauses))
 
 
 if __name__ == "__main__":

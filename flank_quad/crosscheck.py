@@ -15,13 +15,30 @@ CORNER_MODELS = {"tt": ("mos_tt", 1.2, 25)}
 DELAY_TOLERANCE = 0.15
 CAPACITANCE_FACTOR = 1.35
 
-# Comparisons that fail and stay in, each with its reason. They are printed as
-# listed misses and do not fail the run; any other failure does.
+@dataclass(frozen=True)
+class ListedMiss:
+    reason: str
+    lowest: float
+    highest: float
+
+    @property
+    def bound(self):
+        return f"second simulation over Liberty from {self.lowest:g} to {self.highest:g}, both positive"
+
+    def excuses(self, value):
+        return value is not None and self.lowest <= value <= self.highest
+
+
+# Comparisons that fail and stay in, each with its reason and the band of the ratio of the second
+# simulation to Liberty that it excuses. A listed comparison outside its band fails, and so does one
+# that passes again, which then comes off the list.
 LISTED_MISSES = {
-    "fq_inv_t1 A capacitance, tt": (
+    "fq_inv_t1 A capacitance, tt": ListedMiss(
         "Liberty takes the geometric mean of the toggle states' charge over swing, 1.55 to 3.64 fF in signoff's "
         "own run, and the small-signal figure here is that of the evaluate state near the top of that range; "
-        "with the 0.5 by 0.8 um logic device the spread exceeds the factor"
+        "with the 0.5 by 0.8 um logic device the spread exceeds the factor. The band is set around the "
+        "measured ratio of 1.44.",
+        1.35, 1.55,
     ),
 }
 
@@ -205,14 +222,31 @@ def run(netlist_dir, liberty_path, workdir, workers):
     return results
 
 
+def ratio(result):
+    """The second simulation over Liberty, or None where it is no ratio of two positive figures."""
+    if result.name.endswith(" x its value"):
+        return None
+    simulated = result.simulated * 1e12 if result.unit == "pF" else result.simulated
+    if result.liberty <= 0 or simulated <= 0:
+        return None
+    return simulated / result.liberty
+
+
 def verdict(result, misses=LISTED_MISSES):
+    miss = misses.get(result.name)
+    if miss is None:
+        return "pass" if result.ok else "FAIL"
     if result.ok:
-        return "pass"
-    return "listed miss" if result.name in misses else "FAIL"
+        return "FAIL, listed but passes"
+    return "listed miss" if miss.excuses(ratio(result)) else "FAIL, outside its band"
 
 
 def unlisted_failures(results, misses=LISTED_MISSES):
-    return [r.name for r in results if verdict(r, misses) == "FAIL"]
+    """Every comparison that fails the run, listed ones outside their band among them."""
+    failed = [r.name for r in results if verdict(r, misses).startswith("FAIL")]
+    names = {r.name for r in results}
+    failed += [f"{name} (listed, not compared)" for name in misses if name not in names]
+    return failed
 
 
 def report(results, misses=LISTED_MISSES):
@@ -222,10 +256,10 @@ def report(results, misses=LISTED_MISSES):
         if " x its value" in r.name:
             simulated = f"Y read at {r.simulated:.3f} V"
         lines.append(f"| {r.name} | {r.liberty:.4g} {r.unit} | {simulated} | {r.bound} | {verdict(r, misses)} |")
-    listed = [r.name for r in results if verdict(r, misses) == "listed miss"]
+    listed = [r.name for r in results if r.name in misses]
     if listed:
         lines += ["", "Listed misses:", ""]
-        lines += [f"- {name}: {misses[name]}" for name in listed]
+        lines += [f"- {name}: {misses[name].reason} Excused only with the {misses[name].bound}." for name in listed]
     return "\n".join(lines) + "\n"
 
 

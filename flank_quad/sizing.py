@@ -843,7 +843,27 @@ def front(results, highest_0, lowest_1):
 # puts on Y with the control device on, the inputs at the highest 0 and the
 # receiver holding, over that swing.
 
+# The ramp's C averages over a swing that starts high, which put the NAND3
+# estimate at the earlier sizes 11 % long, so 15 % passes that known bias and
+# is the limit that the inverter's simulation test holds.
+EVALUATE_TOLERANCE = 0.15
+
+
+def opening_failure(start, highest_0):
+    if start is None or not math.isfinite(start):
+        return f"Y at the opening edge is not a number ({start})"
+    if start <= highest_0:
+        return (
+            f"Y at the opening edge, {start:.3f} V, is not above the highest 0 of {highest_0:g} V, "
+            "so there is no swing to integrate"
+        )
+    return None
+
+
 def stack_deck(point, corner, wiring, highest_0, lowest_1, start):
+    failure = opening_failure(start, highest_0)
+    if failure:
+        raise SizingError(f"stack of {point.name} at {corner.name}: {failure}")
     gate, receiver = point.gate, point.receiver
     conducting = {phase: "0" for phase in PHASES}
     conducting[gate.control] = "vdd"
@@ -881,11 +901,56 @@ def stack_deck(point, corner, wiring, highest_0, lowest_1, start):
 class HandCheck:
     point: Point
     corner: CornerPoint
-    start: float
-    capacitance: float
-    middle_current: float
-    estimate: float
+    start: float | None
+    capacitance: float | None
+    middle_current: float | None
+    estimate: float | None
     simulated: float | None
+    failure: str | None = None
+
+    @property
+    def result(self):
+        return self.failure or "pass"
+
+    @property
+    def message(self):
+        return f"hand check of {self.point.name} at {self.corner.name}: {self.failure}"
+
+
+def scaled(value, scale, digits):
+    return "-" if value is None else f"{value * scale:.{digits}f}"
+
+
+def positive(value):
+    return value is not None and math.isfinite(value) and value > 0
+
+
+def judge_hand_check(point, corner, highest_0, start, simulated, charge, seconds_per_farad, middle_current):
+    failure = opening_failure(start, highest_0)
+    if failure:
+        return HandCheck(point, corner, start, None, middle_current, None, simulated, failure)
+
+    capacitance = -charge / (start - highest_0)
+    estimate = capacitance * seconds_per_farad
+    reasons = []
+    if not positive(capacitance):
+        reasons.append(f"C of {capacitance * 1e15:.3g} fF is not a positive number")
+    if not positive(seconds_per_farad):
+        reasons.append(f"integral of dV / I(V) of {seconds_per_farad:.3g} s/F is not a positive number")
+    if not positive(middle_current):
+        reasons.append(f"current at mid-swing of {middle_current * 1e6:.3g} uA is not a positive number")
+    if simulated is None:
+        reasons.append("the sweep has no evaluate to compare with, as Y did not reach the highest 0 in its window")
+    elif not positive(simulated):
+        reasons.append(f"simulated evaluate of {simulated * 1e9:.3g} ns is not a positive number")
+    if not reasons:
+        error = estimate / simulated - 1
+        if abs(error) > EVALUATE_TOLERANCE:
+            reasons.append(
+                f"estimate {estimate * 1e9:.2f} ns is {error * 100:+.1f} % off the simulated {simulated * 1e9:.2f} ns, "
+                f"beyond {EVALUATE_TOLERANCE * 100:.0f} %"
+            )
+    return HandCheck(point, corner, start, capacitance, middle_current, estimate, simulated, "; ".join(reasons) or None)
 
 
 # Run
@@ -963,23 +1028,45 @@ def run_sweep(points, extracted, workdir, workers, highest_0, lowest_1, cells=Pa
 
 def hand_checks(run, results, workdir, workers):
     decks = {}
+    checks = {}
+
+    # Stack decks of the gates that open above the highest 0
     for result in results:
+        point = result.point
         figures = result.corners.get(COLD.name)
         if figures is None:
+            checks[point.name] = HandCheck(
+                point, COLD, None, None, None, None, None, f"no {COLD.name} run of the sweep to compare with"
+            )
             continue
-        deck = stack_deck(result.point, COLD, run.wiring, run.highest_0, run.lowest_1, figures.evaluate_start)
-        decks[deck.name] = (deck, result, figures)
-    checks = []
+        failure = opening_failure(figures.evaluate_start, run.highest_0)
+        if failure:
+            checks[point.name] = HandCheck(point, COLD, figures.evaluate_start, None, None, None, figures.evaluate, failure)
+            continue
+        deck = stack_deck(point, COLD, run.wiring, run.highest_0, run.lowest_1, figures.evaluate_start)
+        decks[deck.name] = (deck, point, figures)
+
     for outcome in run_decks([deck for deck, _, _ in decks.values()], workdir, workers):
-        _, result, figures = decks[outcome.name]
+        _, point, figures = decks[outcome.name]
         if not outcome.ok:
-            run.failures.append(outcome.error)
+            checks[point.name] = HandCheck(
+                point, COLD, figures.evaluate_start, None, None, None, figures.evaluate, outcome.error
+            )
             continue
-        capacitance = -outcome.figures["charge"] / (figures.evaluate_start - run.highest_0)
-        estimate = capacitance * outcome.figures["seconds_per_farad"]
-        middle = outcome.figures["middle_current"]
-        checks.append(HandCheck(result.point, COLD, figures.evaluate_start, capacitance, middle, estimate, figures.evaluate))
-    return checks
+        checks[point.name] = judge_hand_check(
+            point,
+            COLD,
+            run.highest_0,
+            figures.evaluate_start,
+            figures.evaluate,
+            outcome.figures["charge"],
+            outcome.figures["seconds_per_farad"],
+            outcome.figures["middle_current"],
+        )
+
+    ordered = [checks[result.point.name] for result in results]
+    run.failures += [check.message for check in ordered if check.failure]
+    return ordered
 
 
 # Results file
@@ -1168,14 +1255,18 @@ def results_text(run, command, extracted):
             "stack with the control device on and the inputs at the lowest 1, and C the charge of a ramp over the "
             "same swing with the control device on, the inputs at the highest 0 and the receiver holding.",
             "",
-            "| point | corner | Y at opening (V) | C (fF) | I at mid-swing (uA) | estimate (ns) | simulated (ns) |",
-            "|---|---|---|---|---|---|---|",
+            f"The estimate must lie within {EVALUATE_TOLERANCE * 100:.0f} % of the simulated evaluate.",
+            "",
+            "| point | corner | Y at opening (V) | C (fF) | I at mid-swing (uA) | estimate (ns) | simulated (ns) | result |",
+            "|---|---|---|---|---|---|---|---|",
         ]
         for check in run.checks:
+            # Without a start there was no sweep run to give a simulated evaluate
+            simulated = "-" if check.start is None else nanoseconds(check.simulated, EVALUATE_WINDOW)
             lines.append(
-                f"| {check.point.sizes.label} | {check.corner.name} | {check.start:.3f} | {check.capacitance * 1e15:.2f} "
-                f"| {check.middle_current * 1e6:.3f} | {check.estimate * 1e9:.2f} "
-                f"| {nanoseconds(check.simulated, EVALUATE_WINDOW)} |"
+                f"| {check.point.sizes.label} | {check.corner.name} | {scaled(check.start, 1, 3)} "
+                f"| {scaled(check.capacitance, 1e15, 2)} | {scaled(check.middle_current, 1e6, 3)} "
+                f"| {scaled(check.estimate, 1e9, 2)} | {simulated} | {check.result} |"
             )
 
     if run.failures:

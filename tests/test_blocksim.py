@@ -8,13 +8,19 @@ from flank_quad import blocksim as bs
 HERE = CASES / "blocksim"
 RTL = ROOT / "block" / "rtl" / "fq_block.v"
 
+LOWS = "parity_low=0 dyn_a_low=0 dyn_b_low=0 dyn_c_low=0 dyn_nand_low=0 dyn_back_low=0"
 PASSING = ("BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=0 "
-           "x=0 result=PASS")
+           f"{LOWS} x=0 result=PASS")
 FAILING = ("BLOCKSIM mismatch cycle=3 signal=dyn_back seen=0 expected=1\n"
            "BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=1 "
-           "x=0 result=FAIL")
-LISTED = ("BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=1 dyn_nand=1 dyn_back=1 "
-          "x=0 result=FAIL")
+           f"{LOWS.replace('dyn_back_low=0', 'dyn_back_low=1')} x=0 result=FAIL")
+LISTED = ("BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=49 "
+          f"{LOWS.replace('dyn_back_low=0', 'dyn_back_low=49')} x=0 result=FAIL")
+
+
+def listed(back, low, cycles=200, seed=1):
+    return (LISTED.replace("dyn_back=49", f"dyn_back={back}").replace("dyn_back_low=49", f"dyn_back_low={low}")
+            .replace("cycles=200", f"cycles={cycles}").replace("seed=1", f"seed={seed}"))
 
 
 def simulate(netlist, out, **options):
@@ -65,26 +71,40 @@ def test_rtl_run_exits_zero_and_reports_the_listed_misses(tmp_path):
     text = (tmp_path / bs.REPORT).read_text()
     assert "| result | pass with listed misses |" in text
     assert "## Listed misses" in text
-    for signal, reason in bs.LISTED_MISSES.items():
-        assert re.search(rf"\| {signal} \| [1-9]\d* \| {re.escape(reason)} \|", text)
+    for signal, miss in bs.LISTED_MISSES.items():
+        assert f"| {signal} | {miss.count} | {miss.bound} | {miss.reason} |" in text
 
 
 def test_listed_miss_that_matches_fails_the_run(tmp_path, monkeypatch):
-    monkeypatch.setitem(bs.LISTED_MISSES, "parity", "a reason that no longer holds")
+    monkeypatch.setitem(bs.LISTED_MISSES, "parity", bs.ListedMiss("a reason that no longer holds", 1, 200, 3, "low"))
     with pytest.raises(SystemExit, match="no longer mismatch: parity") as stop:
         run(RTL, tmp_path)
     assert stop.value.code not in (0, None)
     text = (tmp_path / bs.REPORT).read_text()
     assert "| result | FAIL |" in text
-    assert "| parity | 0 | FAIL, listed but matches |" in text
+    assert "| parity | 0 | 0 | FAIL, listed but matches |" in text
 
 
 def test_unlisted_mismatch_fails_the_run(tmp_path, monkeypatch):
-    monkeypatch.delitem(bs.LISTED_MISSES, "dyn_c")
-    with pytest.raises(SystemExit, match="outside the listed misses: dyn_c") as stop:
+    monkeypatch.delitem(bs.LISTED_MISSES, "dyn_back")
+    with pytest.raises(SystemExit, match="outside the listed misses: dyn_back") as stop:
         run(RTL, tmp_path)
     assert stop.value.code not in (0, None)
-    assert re.search(r"\| dyn_c \| [1-9]\d* \| FAIL \|", (tmp_path / bs.REPORT).read_text())
+    assert re.search(r"\| dyn_back \| [1-9]\d* \| [1-9]\d* \| FAIL \|", (tmp_path / bs.REPORT).read_text())
+
+
+def test_gate_reading_the_wrong_net_fails_on_its_own_output(tmp_path):
+    with pytest.raises(SystemExit, match="outside the listed misses: dyn_c") as stop:
+        run(HERE / "gate_c_reads_nand.v", tmp_path)
+    assert stop.value.code not in (0, None)
+    assert "| result | FAIL |" in (tmp_path / bs.REPORT).read_text()
+
+
+def test_type_2_and_type_1_gates_are_judged_on_their_own_inputs(rtl):
+    assert rtl.mismatches["dyn_c"] == rtl.mismatches["dyn_nand"] == 0
+    miss = bs.LISTED_MISSES["dyn_back"]
+    assert (rtl.seed, rtl.cycles) == (miss.seed, miss.cycles)
+    assert rtl.mismatches["dyn_back"] == rtl.low["dyn_back"] == miss.count
 
 
 def test_listed_reason_carries_the_model_figures():
@@ -96,7 +116,7 @@ def test_listed_reason_carries_the_model_figures():
     opened = split["(CLK +=> SS1)"][1] + driver["(SS1 -=> P3)"][0]
     closed = split["(CLK +=> SS2)"][1] + driver["(SS2 +=> P3)"][1]
     discharge = nand["if (!P2 && A && B && C) (posedge P3 => (Y -: 1'b0))"][0]
-    reason = bs.LISTED_MISSES["dyn_back"]
+    reason = bs.LISTED_MISSES["dyn_back"].reason
     assert discharge > closed - opened
     assert f"{discharge:.3f} ns after P3 rises" in reason
     assert f"P3 high for only {closed - opened:.3f} ns" in reason
@@ -119,7 +139,7 @@ def test_wrong_loop_input_fails(tmp_path):
     assert not summary.passed
     assert summary.mismatches["dyn_b"] > 0
     assert summary.mismatches["random"] == summary.mismatches["dyn_a"] == 0
-    assert [p.split(":")[0] for p in bs.failures(summary)] == ["mismatches outside the listed misses"]
+    assert [p.split(":")[0] for p in bs.failures(summary)][0] == "mismatches outside the listed misses"
 
 
 def test_failing_run_exits_nonzero_and_reports_the_signal(tmp_path):
@@ -128,7 +148,7 @@ def test_failing_run_exits_nonzero_and_reports_the_signal(tmp_path):
     assert stop.value.code not in (0, None)
     text = (tmp_path / bs.REPORT).read_text()
     assert "| result | FAIL |" in text
-    assert re.search(r"\| random \| [1-9]\d* \| FAIL \|", text)
+    assert re.search(r"\| random \| [1-9]\d* \|  \| FAIL \|", text)
     assert "- Mismatches outside the listed misses: random " in text
 
 
@@ -213,8 +233,11 @@ def test_summary_is_read():
     (PASSING.replace("result=PASS", "result=OK"), "not PASS or FAIL"),
     (PASSING.replace("random=0", "random=2"), "disagrees with its counts"),
     (PASSING.replace("x=0", "x=1"), "disagrees with its counts"),
-    (FAILING.split("\n")[1].replace("dyn_back=1", "dyn_back=0"), "disagrees with its counts"),
+    (FAILING.split("\n")[1].replace("dyn_back=1 ", "dyn_back=0 ").replace("dyn_back_low=1", "dyn_back_low=0"),
+     "disagrees with its counts"),
     (PASSING.replace("cycles=200", "cycles=0"), "no cycles"),
+    (FAILING.replace("dyn_back_low=1", "dyn_back_low=2"), "2 low mismatches of dyn_back among 1"),
+    (PASSING.replace(" dyn_c_low=0", ""), "lacks dyn_c_low"),
     (PASSING[:60], "lacks"),
     (PASSING + "\n" + PASSING, "2 summary lines"),
     ("", "0 summary lines"),
@@ -235,13 +258,17 @@ def test_listed_mismatches_alone_pass():
     text = bs.report("6_final.v", summary)
     assert "| result | pass with listed misses |" in text
     assert "## Failures" not in text
+    assert "| dyn_back | 49 | 49 | listed miss |" in text
 
 
 @pytest.mark.parametrize("text, message", [
     (LISTED.replace("random=0", "random=1"), "outside the listed misses: random 1"),
     (LISTED.replace("x=0", "x=1"), "1 unknown values"),
-    (LISTED.replace("dyn_nand=1", "dyn_nand=0"), "no longer mismatch: dyn_nand"),
-    (PASSING, "no longer mismatch: dyn_c, dyn_nand, dyn_back"),
+    (listed(0, 0).replace("result=FAIL", "result=PASS"), "no longer mismatch: dyn_back"),
+    (listed(50, 50), "dyn_back has 50 mismatches where its bound is 49"),
+    (listed(48, 48), "dyn_back has 48 mismatches where its bound is 49"),
+    (listed(49, 48), "dyn_back has 1 mismatches that do not read low"),
+    (listed(30, 29, cycles=120), "dyn_back has 1 mismatches that do not read low"),
 ])
 def test_verdict_past_the_listed_misses_fails(text, message):
     problems = bs.failures(bs.parse_summary(text))
@@ -249,20 +276,41 @@ def test_verdict_past_the_listed_misses_fails(text, message):
     assert message in problems[0]
 
 
+def test_other_seed_judges_only_the_direction():
+    summary = bs.parse_summary(listed(31, 31, seed=7))
+    assert bs.failures(summary) == []
+    assert "at seed 7 in 200 cycles only the direction is judged" in bs.report("6_final.v", summary)
+
+
+def test_listed_miss_reading_high_fails_on_a_low_mismatch():
+    misses = {"dyn_back": bs.ListedMiss("stays high", 1, 200, 49, "high")}
+    assert bs.failures(bs.parse_summary(LISTED), misses) == [
+        "listed miss outside its bound: dyn_back has 49 mismatches that read low"]
+    high = bs.parse_summary(listed(49, 0))
+    assert bs.failures(high, misses) == []
+
+
+def test_listed_miss_with_an_unknown_direction_fails():
+    misses = {"dyn_back": bs.ListedMiss("sideways", 1, 200, 49, "sideways")}
+    assert "not low or high" in bs.failures(bs.parse_summary(LISTED), misses)[0]
+
+
 def test_listed_signal_the_bench_does_not_check_fails():
-    misses = dict(bs.LISTED_MISSES, dyn_d="a gate the block does not have")
-    assert bs.failures(bs.parse_summary(LISTED), misses) == ["listed signals dyn_d are not checked by the bench"]
+    misses = dict(bs.LISTED_MISSES, dyn_d=bs.ListedMiss("a gate the block does not have", 1, 200, 1, "low"))
+    assert bs.failures(bs.parse_summary(LISTED), misses) == [
+        "listed signals dyn_d are not one-bit signals checked by the bench"]
 
 
 def test_report_lists_each_signal():
     text = bs.report("6_final.v", bs.parse_summary(FAILING))
-    assert "| dyn_back | 1 | listed miss |" in text
-    assert "| dyn_nand | 0 | FAIL, listed but matches |" in text
-    assert "| random | 0 | pass |" in text
-    assert f"| dyn_c | 0 | {bs.LISTED_MISSES['dyn_c']} |" in text
+    assert "| dyn_back | 1 | 1 | FAIL, outside its bound |" in text
+    assert "| random | 0 |  | pass |" in text
+    assert "| dyn_nand | 0 | 0 | pass |" in text
+    miss = bs.LISTED_MISSES["dyn_back"]
+    assert f"| dyn_back | 1 | {miss.bound} | {miss.reason} |" in text
     assert "| 3 | dyn_back | 0 | 1 |" in text
     assert "| result | FAIL |" in text
-    assert "- Listed misses that no longer mismatch: dyn_c, dyn_nand." in text
+    assert "- Listed miss outside its bound: dyn_back has 1 mismatches where its bound is 49." in text
 
 
 def test_empty_list_passes_only_a_clean_run():

@@ -195,6 +195,14 @@ def test_missing_clock_fails(tmp_path):
         bs.read_report(path, "tt")
 
 
+@pytest.mark.parametrize("name, found", [("no_group_p4.txt", "asynchronous, clk, p2, p3"),
+                                         ("no_group_p2.txt", "asynchronous, clk, p3, p4"),
+                                         ("extra_group.txt", "asynchronous, clk, p1, p2, p3, p4")])
+def test_path_groups_other_than_the_constraints_make_fail(name, found):
+    with pytest.raises(bs.BlockStaError, match=f"expected path groups asynchronous, clk, p2, p3, p4, found {found}$"):
+        read(name)
+
+
 def test_missing_recovery_fails(tmp_path):
     path = edited(tmp_path, "role asynchronous setup recovery 7.5154 lfsr[1]$_DFFE_PN0N_/RESET_B\n"
                             "worst asynchronous setup 7.5154 recovery lfsr[1]$_DFFE_PN0N_/RESET_B",
@@ -216,24 +224,64 @@ def test_unknown_line_fails(tmp_path):
 
 # listed misses
 
+SLOW_EVALUATE = bs.ListedMiss((bs.LaunchBound("p3", "^", "gate_nand/P3", -0.50),), "a known slow evaluate")
+REAL_MISS = bs.LISTED_MISSES["ss_m40 gate_back/A"]
+
+
 def finished(name):
     return {"tt": (0, HERE / name)}
 
 
+def launched(tmp_path, slacks, name="below_zero.txt", reverse=False, corner="tt"):
+    """The case with the given slacks of gate_back/A's launches, keyed by launching clock and edge, and the
+    arrival, OpenSTA's figure and the gate line made to agree with them."""
+    lines = (HERE / name).read_text().splitlines()
+    indices = [n for n, line in enumerate(lines) if line.startswith("launch gate_back/A ")]
+    launches = []
+    for n in indices:
+        words = lines[n].split()
+        time, arrival, occurrence, constraint, slack, opensta = map(float, words[6:])
+        key = f"{words[3]} {words[4]}"
+        if key in slacks:
+            # OpenSTA's figure moves with the arrival, its reference edge does not
+            opensta -= slacks[key] - slack
+            slack = slacks[key]
+            arrival = occurrence - constraint - slack
+        words[6:] = [f"{value:.4f}" for value in (time, arrival, occurrence, constraint, slack, opensta)]
+        launches.append((" ".join(words), slack, opensta))
+    if reverse:
+        launches.reverse()
+    for n, (line, _, _) in zip(indices, launches):
+        lines[n] = line
+    gate = next(n for n, line in enumerate(lines) if line.startswith("gate gate_back/A "))
+    words = lines[gate].split()
+    words[-2:] = [f"{min(item[1] for item in launches):.4f}", f"{min(item[2] for item in launches):.4f}"]
+    lines[gate] = " ".join(words)
+    path = tmp_path / "report.txt"
+    path.write_text("\n".join(lines) + "\n")
+    assert bs.read_report(path, corner).gates["gate_back/A"].slack == min(item[1] for item in launches)
+    return path
+
+
+def test_launch_helper_keeps_the_case_as_it_is(tmp_path):
+    path = launched(tmp_path, {"p3 ^": -0.0001})
+    assert path.read_text() == (HERE / "below_zero.txt").read_text()
+
+
 def test_listed_miss_that_fails_is_reported_and_passes():
-    misses = {"tt gate_back/A": "a known slow evaluate"}
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
     reports, problems, seen = bs.collect(["tt"], finished("below_zero.txt"), misses)
     assert problems == []
     assert list(seen) == ["tt gate_back/A"]
     text = bs.markdown(["tt"], reports, problems, seen, "a SPEF", "results", misses)
     assert "| tt gate_back/A | non-sequential slack -0.0001 ns at gate_back/A, data launched by p3 ^ | " \
-           "a known slow evaluate |" in text
+           "P3 rising at gate_nand/P3 down to -0.50 ns | a known slow evaluate |" in text
     assert "-0.0001 (listed miss)" in text
     assert "All 1 corners pass apart from the listed misses." in text
 
 
 def test_listed_miss_that_passes_is_an_error():
-    misses = {"tt gate_back/A": "a known slow evaluate"}
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
     reports, problems, seen = bs.collect(["tt"], finished("pass.txt"), misses)
     assert problems == ["listed miss 'tt gate_back/A' no longer fails, so it comes off the list"]
     assert seen == {}
@@ -241,16 +289,170 @@ def test_listed_miss_that_passes_is_an_error():
 
 def test_unlisted_failure_fails_beside_a_listed_one(tmp_path):
     path = edited(tmp_path, "0.0440", "-0.0001", "below_zero.txt")
-    misses = {"tt gate_back/A": "a known slow evaluate"}
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
     reports, problems, seen = bs.collect(["tt"], {"tt": (0, path)}, misses)
     assert problems == ["tt: latch setup slack -0.0001 ns in group p2 at gate_a/A"]
     assert list(seen) == ["tt gate_back/A"]
 
 
-def test_listed_misses_name_a_corner_and_give_a_reason():
-    for key, reason in bs.LISTED_MISSES.items():
+def test_slack_just_above_the_floor_passes_and_just_below_fails(tmp_path):
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, launched(tmp_path, {"p3 ^": -0.4999}))}, misses)
+    assert problems == []
+    assert list(seen) == ["tt gate_back/A"]
+
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, launched(tmp_path, {"p3 ^": -0.5001}))}, misses)
+    assert problems == ["tt: gate_back/A has slack -0.5001 ns from P3 rising at gate_nand/P3, below its floor of "
+                        "-0.50 ns, so listed miss 'tt gate_back/A' (P3 rising at gate_nand/P3 down to -0.50 ns) "
+                        "does not excuse it"]
+    assert seen == {}
+    text = bs.markdown(["tt"], reports, problems, seen, "a SPEF", "results", misses)
+    assert "| -0.5001 (FAIL) |" in text
+    assert "sample[4]$_DFFE_PN0N_/RESET_B) | FAIL |" in text
+
+
+def test_negative_slack_from_another_edge_fails(tmp_path):
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
+    path = launched(tmp_path, {"p3 ^": 0.8717, "p2 v": -0.0001}, name="pass.txt")
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, path)}, misses)
+    assert problems == ["tt: gate_back/A has slack -0.0001 ns from P2 falling at gate_nand/P2, which is not a "
+                        "listed edge, so listed miss 'tt gate_back/A' (P3 rising at gate_nand/P3 down to -0.50 ns) "
+                        "does not excuse it"]
+    assert seen == {}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("slacks, worst", [({"p3 ^": -0.2000, "p2 v": -0.1000}, "p3 ^"),
+                                           ({"p3 ^": -0.1000, "p2 v": -0.2000}, "p2 v")])
+def test_two_negative_launches_in_either_order(tmp_path, slacks, worst, reverse):
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
+    path = launched(tmp_path, slacks, reverse=reverse)
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, path)}, misses)
+    assert reports["tt"].gates["gate_back/A"].slack == -0.2000
+    launch = reports["tt"].worst_launch("gate_back/A")
+    assert f"{launch.clock} {launch.edge}" == worst
+    assert bs.failures(reports["tt"])["tt gate_back/A"].endswith(f"data launched by {worst}")
+    assert [problem.split(",")[0] for problem in problems] == [
+        f"tt: gate_back/A has slack {slacks['p2 v']:.4f} ns from P2 falling at gate_nand/P2"]
+    assert seen == {}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_launches_past_the_bound_each_fail_in_either_order(tmp_path, reverse):
+    misses = {"tt gate_back/A": SLOW_EVALUATE}
+    path = launched(tmp_path, {"p3 ^": -0.6000, "p2 v": -0.3000}, reverse=reverse)
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, path)}, misses)
+    assert sorted(problem.split(",")[0] for problem in problems) == [
+        "tt: gate_back/A has slack -0.3000 ns from P2 falling at gate_nand/P2",
+        "tt: gate_back/A has slack -0.6000 ns from P3 rising at gate_nand/P3"]
+    assert seen == {}
+
+
+def test_listed_miss_without_a_bound_fails():
+    with pytest.raises(bs.BlockStaError, match="listed miss 'tt gate_back/A' has no bound"):
+        bs.collect(["tt"], finished("below_zero.txt"), {"tt gate_back/A": "a known slow evaluate"})
+
+
+def bound(clock="p3", edge="^", pin="gate_nand/P3", floor=-0.5):
+    return bs.LaunchBound(clock, edge, pin, floor)
+
+
+@pytest.mark.parametrize("key, miss, message", [
+    ("tt p2 latch_setup", SLOW_EVALUATE, "does not name a corner and a gate input"),
+    ("tt gate_back/A", bs.ListedMiss((), "a reason"), "has no bound"),
+    ("tt gate_back/A", bs.ListedMiss(("p3 ^",), "a reason"), "has a bound that is not a launching edge and floor"),
+    ("tt gate_back/A", bs.ListedMiss((bound(edge="rise"),), "a reason"), "does not name a launching"),
+    ("tt gate_back/A", bs.ListedMiss((bound(floor=0.0),), "a reason"), "has a floor of 0.0"),
+    ("tt gate_back/A", bs.ListedMiss((bound(floor=float("nan")),), "a reason"), "has a floor of nan"),
+    ("tt gate_back/A", bs.ListedMiss((bound(), bound(floor=-1.0)), "a reason"), "bounds p3 \\^ twice"),
+    ("tt gate_back/A", bs.ListedMiss((bound(),), " "), "gives no reason"),
+])
+def test_malformed_listed_miss_fails(key, miss, message):
+    with pytest.raises(bs.BlockStaError, match=message):
+        bs.collect(["tt"], finished("below_zero.txt"), {key: miss})
+
+
+def test_listed_misses_name_a_corner_and_give_a_reason_and_a_bound():
+    bs.check_listed_misses(bs.LISTED_MISSES)
+    for key, miss in bs.LISTED_MISSES.items():
         assert key.split()[0] in bs.CORNERS
-        assert len(reason.split()) > 10
+        assert len(miss.reason.split()) > 10
+        for launch in miss.launches:
+            assert f"floor {launch.floor:.2f} ns" in miss.reason
+
+
+# the listed miss of the routed block, on its ss_m40 summary
+
+def real(path):
+    return bs.collect(["ss_m40"], {"ss_m40": (0, path)})
+
+
+def test_real_ss_m40_summary_passes_as_a_listed_miss():
+    reports, problems, seen = real(HERE / "ss_m40.txt")
+    assert problems == []
+    assert seen == {"ss_m40 gate_back/A": "non-sequential slack -2.6654 ns at gate_back/A, data launched by p3 ^"}
+    text = bs.markdown(["ss_m40"], reports, problems, seen, "a SPEF", "results")
+    assert "| ss_m40 gate_back/A | non-sequential slack -2.6654 ns at gate_back/A, data launched by p3 ^ | " \
+           "P3 rising at gate_nand/P3 down to -2.80 ns and P2 falling at gate_nand/P2 down to -1.72 ns | " \
+           f"{REAL_MISS.reason} |" in text
+    assert "| -2.6654 (listed miss) |" in text
+
+
+def test_real_floors_are_five_percent_below_the_real_slacks():
+    slacks = {(launch.clock, launch.edge, launch.pin): launch.slack
+              for launch in read("ss_m40.txt", "ss_m40").launches["gate_back/A"] if launch.slack < 0}
+    assert slacks == {("p3", "^", "gate_nand/P3"): -2.6654, ("p2", "v", "gate_nand/P2"): -1.6397}
+    for launch in REAL_MISS.launches:
+        assert launch.floor == round(slacks[(launch.clock, launch.edge, launch.launch_pin)] * 1.05, 2)
+
+
+def test_later_p3_launch_at_minus_eight_fails(tmp_path):
+    path = launched(tmp_path, {"p3 ^": -8.0}, name="ss_m40.txt", corner="ss_m40")
+    reports, problems, seen = real(path)
+    assert problems == ["ss_m40: gate_back/A has slack -8.0000 ns from P3 rising at gate_nand/P3, below its floor "
+                        f"of -2.80 ns, so listed miss 'ss_m40 gate_back/A' ({REAL_MISS.bound()}) does not excuse it"]
+    assert seen == {}
+
+
+def test_below_zero_case_with_a_later_p3_launch_at_minus_eight_fails(tmp_path):
+    misses = {"tt gate_back/A": REAL_MISS}
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, launched(tmp_path, {"p3 ^": -8.0}))}, misses)
+    assert [problem.split(",")[0] for problem in problems] == [
+        "tt: gate_back/A has slack -8.0000 ns from P3 rising at gate_nand/P3"]
+    assert seen == {}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("edge, floor, name", [("p3 ^", -2.80, "P3 rising at gate_nand/P3"),
+                                               ("p2 v", -1.72, "P2 falling at gate_nand/P2")])
+def test_real_slack_just_above_each_floor_passes_and_just_below_fails(tmp_path, edge, floor, name, reverse):
+    path = launched(tmp_path, {edge: round(floor + 0.0001, 4)}, name="ss_m40.txt", reverse=reverse, corner="ss_m40")
+    reports, problems, seen = real(path)
+    assert problems == []
+    assert list(seen) == ["ss_m40 gate_back/A"]
+
+    path = launched(tmp_path, {edge: round(floor - 0.0001, 4)}, name="ss_m40.txt", reverse=reverse, corner="ss_m40")
+    reports, problems, seen = real(path)
+    assert [problem.split(",")[0] for problem in problems] == [
+        f"ss_m40: gate_back/A has slack {floor - 0.0001:.4f} ns from {name}"]
+    assert seen == {}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_real_summary_passes_with_its_launches_in_either_order(tmp_path, reverse):
+    path = launched(tmp_path, {}, name="ss_m40.txt", reverse=reverse, corner="ss_m40")
+    reports, problems, seen = real(path)
+    assert problems == []
+    launch = reports["ss_m40"].worst_launch("gate_back/A")
+    assert (launch.clock, launch.edge, launch.slack) == ("p3", "^", -2.6654)
+
+
+def test_real_miss_from_an_unlisted_launch_pin_fails(tmp_path):
+    path = launched(tmp_path, {}, name="ss_m40.txt", corner="ss_m40")
+    path.write_text(path.read_text().replace("gate_back/A fall p2 v gate_nand/P2", "gate_back/A fall p2 v gate_a/P2"))
+    reports, problems, seen = real(path)
+    assert [problem.split(",")[0] for problem in problems] == [
+        "ss_m40: gate_back/A has slack -1.6397 ns from P2 falling at gate_a/P2"]
 
 
 # runner, with a stand-in for sta that prints a written report
@@ -305,7 +507,7 @@ def test_command_passes_on_passing_reports(tmp_path, monkeypatch):
 
 
 def test_command_fails_on_a_listed_miss_that_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(bs, "LISTED_MISSES", {"ss_m40 gate_back/A": "a known slow evaluate"})
+    monkeypatch.setattr(bs, "LISTED_MISSES", {"ss_m40 gate_back/A": SLOW_EVALUATE})
     monkeypatch.setenv("PATH", str(stand_in_sta(tmp_path / "bin", relabel("pass.txt"))))
     out = tmp_path / "out"
     with pytest.raises(SystemExit, match="1 problems"):
@@ -314,7 +516,7 @@ def test_command_fails_on_a_listed_miss_that_passes(tmp_path, monkeypatch):
 
 
 def test_crash_of_one_corner_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(bs, "LISTED_MISSES", {"ss gate_back/A": "a known slow evaluate"})
+    monkeypatch.setattr(bs, "LISTED_MISSES", {"ss gate_back/A": SLOW_EVALUATE})
     body = f'[ "$BLOCKSTA_CORNER" = ss ] && exit 139\n{relabel("pass.txt")}'
     monkeypatch.setenv("PATH", str(stand_in_sta(tmp_path / "bin", body)))
     out = tmp_path / "out"

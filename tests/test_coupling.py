@@ -118,3 +118,146 @@ def test_command_passes_within_the_limit(tmp_path, monkeypatch):
     out = tmp_path / "coupling.md"
     cp.main(["--spef", str(HERE / "block.spef.txt"), "--netlist", str(HERE / "block.v"), "--out", str(out)])
     assert "All 2 dynamic nets are within the limit; the worst is y1 at 4.41%." in out.read_text()
+
+
+# undecided nets and listed misses
+
+def uncoupled(tmp_path, keep_supplies=False):
+    """block.spef.txt with its coupling entries removed, the one to VSS kept if asked."""
+    lines, section = [], None
+    for line in (HERE / "block.spef.txt").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].startswith("*"):
+            section = tokens[0]
+        elif section == "*CAP" and len(tokens) == 4 and not (keep_supplies and "VSS" in tokens):
+            continue
+        lines.append(line)
+    path = tmp_path / "uncoupled.spef.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def block_miss(*nets):
+    return cp.ListedMiss("block", nets, "the test's stand-in for pending row block:coupling_rules")
+
+
+def run(tmp_path, spef, netlist, misses=()):
+    out = tmp_path / "coupling.md"
+    cp.main(["--spef", str(spef), "--netlist", str(netlist), "--out", str(out)], misses=misses)
+    return out.read_text()
+
+
+def test_block_case_without_coupling_fails_as_undecided(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spef = uncoupled(tmp_path)
+    assert "VSS" not in spef.read_text().split("*D_NET *1")[1].split("*RES")[0]
+    with pytest.raises(SystemExit, match=r"2 of 2 dynamic nets undecided, .*: pipe\.y\[0\], y1$"):
+        run(tmp_path, spef, HERE / "block.v", cp.LISTED_MISSES)
+    text = (tmp_path / "coupling.md").read_text()
+    assert "| y1 | fq_inv_t1 u1 | 2.5000 | 0.0000 | undecided | none | FAIL, undecided |" in text
+    assert "2 of 2 dynamic nets fail." in text
+    assert "within the limit" not in text and "Listed misses" not in text
+
+
+def test_coupling_to_a_supply_leaves_a_net_undecided(tmp_path):
+    results = {r.net: r for r in cp.shares(cp.read_spef(uncoupled(tmp_path, keep_supplies=True)),
+                                           cp.dynamic_nets(HERE / "block.v"))}
+    assert results["y1"].total == pytest.approx(2.6)
+    assert not results["y1"].decided
+
+
+def test_coupling_entries_of_zero_leave_a_net_undecided(tmp_path):
+    text = (HERE / "block.spef.txt").read_text()
+    for entry in ("3 *1:1 *3:2 8e-05", "3 *3:2 *1:1 8e-05", "3 *4:1 *1:2 4e-05"):
+        text = text.replace(entry, entry.rsplit(" ", 1)[0] + " 0")
+    spef = tmp_path / "zero.spef.txt"
+    spef.write_text(text)
+    results = {r.net: r for r in cp.shares(cp.read_spef(spef), cp.dynamic_nets(HERE / "block.v"))}
+    assert not results["y1"].decided
+    assert results["pipe.y[0]"].decided
+
+
+def test_block_case_without_coupling_passes_as_a_listed_miss(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    miss = block_miss("y1", "pipe.y[0]")
+    text = run(tmp_path, uncoupled(tmp_path), HERE / "block.v", (miss,))
+    assert "| y1 | fq_inv_t1 u1 | 2.5000 | 0.0000 | undecided | none | listed miss, undecided |" in text
+    assert f"| block | y1, pipe.y[0] | undecided | {miss.reason} |" in text
+    assert "The check has not measured coupling on 2 of 2 dynamic nets (pipe.y[0], y1)." in text
+    assert "within the limit" not in text
+
+
+def test_measured_nets_beside_a_listed_miss_still_report_their_worst(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    spef = tmp_path / "block.spef.txt"
+    spef.write_text((HERE / "block.spef.txt").read_text().replace("3 *2:1 *8:1 5e-05\n", "")
+                    .replace("2 *8:1 *2:1 5e-05\n", ""))
+    text = run(tmp_path, spef, HERE / "block.v", (block_miss("pipe.y[0]"),))
+    assert "The check has not measured coupling on 1 of 2 dynamic nets (pipe.y[0]). It passes only as a listed " \
+           "miss" in text
+    assert "The measured dynamic nets are within the limit; the worst is y1 at 4.41%." in text
+
+def test_listing_of_another_design_excuses_nothing(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    other = cp.ListedMiss("fq_block", ("y1", "pipe.y[0]"), "names the right nets in the wrong design")
+    with pytest.raises(SystemExit, match="2 of 2 dynamic nets undecided"):
+        run(tmp_path, uncoupled(tmp_path), HERE / "block.v", (other,))
+
+
+def test_unlisted_undecided_net_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match=r"1 of 2 dynamic nets undecided, .*: pipe\.y\[0\]$"):
+        run(tmp_path, uncoupled(tmp_path), HERE / "block.v", (block_miss("y1"),))
+    text = (tmp_path / "coupling.md").read_text()
+    assert "| pipe.y[0] | fq_inv_t3 u2 | 3.0000 | 0.0000 | undecided | none | FAIL, undecided |" in text
+    assert "| y1 | fq_inv_t1 u1 | 2.5000 | 0.0000 | undecided | none | listed miss, undecided |" in text
+    assert "1 of 2 dynamic nets fail." in text
+
+
+def test_listed_net_that_is_decided_fails_as_stale(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match=r"^coupling: listed but decided, so the listing is stale: y1$"):
+        run(tmp_path, HERE / "block.spef.txt", HERE / "block.v", (block_miss("y1"),))
+    assert "| y1 | fq_inv_t1 u1 | 2.7200 | 0.1200 | 4.41% | P1 (0.0800 fF) | FAIL, stale listing |" in \
+        (tmp_path / "coupling.md").read_text()
+
+
+def test_listed_net_decided_above_the_limit_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    miss = cp.ListedMiss("edge", ("past",), "listed although coupled")
+    with pytest.raises(SystemExit, match=r"1 of 2 dynamic nets above 4\.63%: past; .* stale: past$"):
+        run(tmp_path, HERE / "edge.spef.txt", HERE / "edge.v", (miss,))
+    assert "| past | fq_nand3_t2 u2 | 1.0000 | 0.0464 | 4.64% | CLK (0.0464 fF) | FAIL, stale listing |" in \
+        (tmp_path / "coupling.md").read_text()
+
+
+def test_listed_net_that_no_dynamic_gate_drives_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit, match=r"listed but not a dynamic net of the netlist: lost$"):
+        run(tmp_path, uncoupled(tmp_path), HERE / "block.v", (block_miss("y1", "pipe.y[0]", "lost"),))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_undecided_net_sorts_ahead_of_measured_ones_in_either_order(tmp_path, reverse):
+    spef = (HERE / "block.spef.txt").read_text().replace("3 *2:1 *8:1 5e-05\n", "").replace("2 *8:1 *2:1 5e-05\n", "")
+    netlist = (HERE / "block.v").read_text()
+    if reverse:
+        netlist = netlist.replace("fq_inv_t1 u1", "fq_inv_t3 u1").replace("fq_inv_t3 u2", "fq_inv_t1 u2")
+    (tmp_path / "block.spef.txt").write_text(spef)
+    (tmp_path / "block.v").write_text(netlist)
+    results = cp.shares(cp.read_spef(tmp_path / "block.spef.txt"), cp.dynamic_nets(tmp_path / "block.v"))
+    assert [(r.net, r.decided) for r in results] == [("pipe.y[0]", False), ("y1", True)]
+
+
+def test_block_listing_names_exactly_the_dynamic_nets_of_the_rtl():
+    (miss,) = cp.LISTED_MISSES
+    assert miss.design == "fq_block"
+    assert sorted(miss.nets) == sorted(cp.dynamic_nets(ROOT / "block/rtl/fq_block.v"))
+    assert "block:coupling_rules" in miss.reason
+    rows = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
+    assert "block:coupling_rules" in rows
+
+
+def test_spef_design_name_is_read():
+    assert cp.read_spef(HERE / "block.spef.txt").design == "block"
+    assert cp.read_spef(HERE / "edge.spef.txt").design == "edge"

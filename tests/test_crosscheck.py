@@ -43,15 +43,55 @@ def test_report_marks_a_failure():
     assert "| b | 1 ns | 1 ns | within 15% | pass |" in text
 
 
+NAME = "fq_inv_t1 A capacitance, tt"
+
+
+def capacitance(simulated_ff, liberty_ff=2.13, name=NAME):
+    ok = cc.within_factor(liberty_ff * 1e-3, simulated_ff * 1e-3, cc.CAPACITANCE_FACTOR)
+    return cc.Comparison(name, liberty_ff * 1e-3, simulated_ff * 1e-15, "pF", "within a factor of 1.35", ok)
+
+
 def test_listed_miss_is_printed_and_does_not_fail():
-    results = [cc.Comparison("a", 1.0, 2.0, "ns", "within 15%", False), cc.Comparison("c", 1.0, 2.0, "ns", "within 15%", False)]
-    misses = {"a": "a known spread"}
-    text = cc.report(results, misses)
-    assert "| a | 1 ns | 2 ns | within 15% | listed miss |" in text
-    assert "- a: a known spread" in text
-    assert cc.unlisted_failures(results, misses) == ["c"]
+    results = [capacitance(3.08), cc.Comparison("c", 1.0, 2.0, "ns", "within 15%", False)]
+    text = cc.report(results)
+    assert f"| {NAME} | 0.00213 pF | 0.00308 pF | within a factor of 1.35 | listed miss |" in text
+    assert f"- {NAME}: {cc.LISTED_MISSES[NAME].reason} Excused only with the second simulation over Liberty " \
+           "from 1.35 to 1.55, both positive." in text
+    assert cc.unlisted_failures(results) == ["c"]
 
 
-def test_listed_miss_that_passes_is_a_pass():
+@pytest.mark.parametrize("simulated, verdict", [
+    (2.13 * 1.551, "FAIL, outside its band"),
+    (2.13 * 1.549, "listed miss"),
+    (0.0, "FAIL, outside its band"),
+    (-3.08, "FAIL, outside its band"),
+    (308.0, "FAIL, outside its band"),
+    (2.13 / 1.45, "FAIL, outside its band"),
+    (2.13 * 1.2, "FAIL, listed but passes"),
+])
+def test_listed_miss_holds_only_inside_its_band(simulated, verdict):
+    assert cc.verdict(capacitance(simulated)) == verdict
+    assert (cc.unlisted_failures([capacitance(simulated)]) == []) is (verdict == "listed miss")
+
+
+def test_listed_miss_with_a_negative_liberty_figure_fails():
+    result = cc.Comparison(NAME, -2.13e-3, -3.08e-15, "pF", "within a factor of 1.35", False)
+    assert cc.verdict(result) == "FAIL, outside its band"
+
+
+def test_listed_constraint_trial_is_no_ratio_and_fails():
+    name = "fq_inv_t1 A setup to P2 fall, tt, at 0.5 x its value"
+    misses = {name: cc.ListedMiss("a trial", 0.5, 2.0)}
+    result = cc.Comparison(name, 0.4, 0.9, "ns", "Y reads the wrong value", False)
+    assert cc.verdict(result, misses) == "FAIL, outside its band"
+
+
+def test_listed_comparison_that_is_not_run_fails():
+    assert cc.unlisted_failures([capacitance(3.08, name="other")]) == ["other", f"{NAME} (listed, not compared)"]
+
+
+def test_listed_miss_that_passes_fails():
     result = cc.Comparison("a", 1.0, 1.0, "ns", "within 15%", True)
-    assert cc.verdict(result, {"a": "a known spread"}) == "pass"
+    misses = {"a": cc.ListedMiss("a known spread", 1.2, 1.5)}
+    assert cc.verdict(result, misses) == "FAIL, listed but passes"
+    assert cc.unlisted_failures([result], misses) == ["a"]

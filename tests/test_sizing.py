@@ -1,3 +1,4 @@
+import math
 import stat
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import pytest
 
 from flank_quad import sizing
 from flank_quad.netlist import read_cell
-from flank_quad.ngspice import SimulationError, parse_figures, run_deck, run_decks
+from flank_quad.ngspice import Outcome, SimulationError, parse_figures, run_deck, run_decks
 from flank_quad.placer import Placer
 from flank_quad.slots import SlotMap, read_slots
 from flank_quad.sizing import (
@@ -29,6 +30,12 @@ from flank_quad.sizing import (
     constraint_misses,
     corner_figures,
     cycle_deck,
+    EVALUATE_TOLERANCE,
+    HandCheck,
+    Run,
+    hand_checks,
+    judge_hand_check,
+    results_text,
     held_low_windows,
     hold_figures,
     input_points,
@@ -267,6 +274,142 @@ def test_share_state_is_kept_when_it_holds_less():
     assert (found.held_high_state, found.held_high) == ("110", 0.49)
 
 
+# Hand check of the evaluate time
+
+START = 0.473
+CAP = 2.8e-15
+SIMULATED = 2.01e-9
+
+
+def present_point(family="inverter"):
+    return Point(FAMILIES[family], FAMILIES[family].present)
+
+
+def hand_check(estimate=1.94e-9, start=START, simulated=SIMULATED, charge=None, seconds_per_farad=None,
+               middle_current=0.583e-6):
+    charge = -CAP * (start - H0) if charge is None else charge
+    seconds_per_farad = estimate / CAP if seconds_per_farad is None else seconds_per_farad
+    return judge_hand_check(present_point(), COLD, H0, start, simulated, charge, seconds_per_farad, middle_current)
+
+
+def test_hand_check_of_the_reported_inverter_passes():
+    check = hand_check()
+    assert check.result == "pass"
+    assert check.capacitance == pytest.approx(CAP) and check.estimate == pytest.approx(1.94e-9)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_estimate_just_inside_the_tolerance_passes_and_just_past_it_fails(sign):
+    inside = hand_check(estimate=SIMULATED * (1 + sign * (EVALUATE_TOLERANCE - 0.001)))
+    past = hand_check(estimate=SIMULATED * (1 + sign * (EVALUATE_TOLERANCE + 0.001)))
+    assert inside.failure is None
+    assert "beyond 15 %" in past.failure and past.result == past.failure
+
+
+@pytest.mark.parametrize("start", [H0, H0 - 0.01])
+def test_evaluate_that_starts_at_or_below_the_highest_0_fails(start):
+    check = hand_check(start=start, charge=-1e-16)
+    assert "not above the highest 0" in check.failure
+    assert check.capacitance is None and check.estimate is None
+
+
+@pytest.mark.parametrize("start", [H0, H0 - 0.01])
+def test_no_stack_deck_is_built_at_or_below_the_highest_0(start):
+    with pytest.raises(SizingError, match="not above the highest 0"):
+        sizing.stack_deck(present_point(), COLD, plain_wiring(), H0, L1, start)
+
+
+@pytest.mark.parametrize("charge", [0.0, 1e-16])
+def test_zero_or_negative_capacitance_fails(charge):
+    assert "C of" in hand_check(charge=charge).failure
+
+
+@pytest.mark.parametrize("value", [0.0, -1e12, math.inf])
+def test_integral_that_is_not_a_positive_number_fails(value):
+    assert "integral of dV / I(V)" in hand_check(seconds_per_farad=value).failure
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-7, math.inf])
+def test_current_that_is_not_a_positive_number_fails(value):
+    assert "current at mid-swing" in hand_check(middle_current=value).failure
+
+
+def test_missing_simulated_evaluate_fails():
+    assert "no evaluate to compare with" in hand_check(simulated=None).failure
+
+
+@pytest.mark.parametrize("name", ["start", "simulated", "charge", "seconds_per_farad", "middle_current"])
+def test_nan_figure_fails(name):
+    check = hand_check(**{name: math.nan})
+    assert check.failure and "beyond" not in check.failure
+
+
+def stack_outcomes(calls, **figures):
+    values = dict(charge=-CAP * (START - H0), seconds_per_farad=1.94e-9 / CAP, middle_current=0.583e-6, **figures)
+
+    def run(decks, work, workers):
+        calls.append([deck.name for deck in decks])
+        return [Outcome(deck.name, Path(work), figures=values) for deck in decks]
+
+    return run
+
+
+def cold_result(family, **cold):
+    return result(family, cold=dict(dict(evaluate_start=START, evaluate=SIMULATED), **cold))
+
+
+def test_start_below_the_highest_0_fails_the_run_before_its_deck_is_built(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(sizing, "run_decks", stack_outcomes(calls))
+    run = Run(H0, L1, plain_wiring())
+    checks = hand_checks(run, [cold_result("inverter"), cold_result("nand3", evaluate_start=H0 - 0.01)], tmp_path, 1)
+    assert calls == [[f"{present_point().name}_{COLD.name}_stack"]]
+    assert checks[0].result == "pass"
+    assert "not above the highest 0" in checks[1].failure
+    assert run.failures == [checks[1].message] and present_point("nand3").name in run.failures[0]
+
+
+def test_missing_cold_run_and_failed_stack_deck_fail_the_run(tmp_path, monkeypatch):
+    missing = cold_result("inverter")
+    del missing.corners[COLD.name]
+
+    def broken(decks, work, workers):
+        return [Outcome(deck.name, Path(work), error=f"{deck.name}: ngspice exited with status 1") for deck in decks]
+
+    monkeypatch.setattr(sizing, "run_decks", broken)
+    run = Run(H0, L1, plain_wiring())
+    checks = hand_checks(run, [missing, cold_result("nand3")], tmp_path, 1)
+    assert f"no {COLD.name} run" in checks[0].failure
+    assert "exited with status 1" in checks[1].failure
+    assert len(run.failures) == 2
+
+
+def test_results_table_gives_the_result_of_each_hand_check():
+    run = Run(H0, L1, plain_wiring())
+    run.checks = [hand_check(), hand_check(estimate=3e-9)]
+    run.checks.append(HandCheck(present_point("nand3"), COLD, None, None, None, None, None, "no ss_m40 run"))
+    text = results_text(run, "python -m flank_quad.sizing", "build/extracted")
+    rows = [line for line in text.splitlines() if line.startswith(f"| {present_point().sizes.label} | {COLD.name}")]
+    assert rows[0].endswith("| 1.94 | 2.01 | pass |")
+    assert "beyond 15 %" in rows[1]
+    assert f"| {COLD.name} | - | - | - | - | - | no ss_m40 run |" in text
+    assert "within 15 % of the simulated evaluate" in text
+
+
+def test_failed_hand_check_makes_main_return_1(tmp_path, monkeypatch):
+    def sweep(points, extracted, work, workers, highest_0, lowest_1, cells):
+        run = Run(highest_0, lowest_1, plain_wiring())
+        run.checks = [hand_check(estimate=3e-9)]
+        run.failures = [run.checks[0].message]
+        return run
+
+    monkeypatch.setattr(sizing, "run_sweep", sweep)
+    out = tmp_path / "sizing.md"
+    code = sizing.main(["--out", str(out), "--config", str(CONFIG), "--grid", "present"])
+    assert code == 1
+    assert "hand check of inverter_" in out.read_text()
+
+
 # Wiring
 
 def test_wiring_sums_the_y_pieces_by_the_net_they_reach(tmp_path):
@@ -411,6 +554,9 @@ def test_evaluate_agrees_with_the_stack_estimate(tmp_path):
     values = run_deck(stack, tmp_path)
     estimate = -values["charge"] / (found.evaluate_start - H0) * values["seconds_per_farad"]
     assert estimate == pytest.approx(found.evaluate, rel=0.15)
+    check = judge_hand_check(point, COLD, H0, found.evaluate_start, found.evaluate, values["charge"],
+                             values["seconds_per_farad"], values["middle_current"])
+    assert check.result == "pass" and check.estimate == pytest.approx(estimate)
 
 
 def test_node_that_cannot_hold_has_a_hold_of_zero_and_not_a_failed_run(tmp_path):

@@ -59,9 +59,12 @@ module fq_block_tb;
     end
   end
 
-  // reference of the loop
-  reg model_a, model_b, model_c, model_nand, model_back;
-  reg last_back = 1'bx;
+  // references of the loop
+  // dyn_a and dyn_b read kit flops and are held to the LFSR model. The other three gates are each held
+  // to their own inputs as seen in the device, so a gate that misses shows on its own net alone and
+  // the gates it feeds are judged on what they really read.
+  reg model_a, model_b, own_c, own_nand, own_back;
+  reg seen_back = 1'bx;
 
   // counts
   integer mismatch_random = 0;
@@ -71,6 +74,12 @@ module fq_block_tb;
   integer mismatch_c = 0;
   integer mismatch_nand = 0;
   integer mismatch_back = 0;
+  integer low_parity = 0;
+  integer low_a = 0;
+  integer low_b = 0;
+  integer low_c = 0;
+  integer low_nand = 0;
+  integer low_back = 0;
   integer mismatches = 0;
   integer unknown = 0;
   integer checked = 0;
@@ -88,6 +97,15 @@ module fq_block_tb;
           $display("BLOCKSIM mismatch cycle=%0d signal=%0s seen=%b expected=%b", checked, name, seen, expected);
         mismatches = mismatches + 1;
       end
+    end
+  endtask
+
+  // A bit that reads 0 where 1 is expected also counts as low.
+  task compare_bit(input [8*8-1:0] name, input seen, input expected, inout integer count, inout integer low);
+    begin
+      if (seen === 1'b0 && expected === 1'b1)
+        low = low + 1;
+      compare(name, 1, {7'b0, seen}, {7'b0, expected}, count);
     end
   endtask
 
@@ -111,27 +129,28 @@ module fq_block_tb;
 
       model_a = ~model_lfsr[0];
       model_b = ~model_lfsr[7];
-      model_c = ~last_back;
-      model_nand = ~(model_a & model_b & model_c);
-      model_back = ~model_nand;
-      last_back = model_back;
+      own_c = ~seen_back;
+      own_nand = ~(dut.dyn_a & dut.dyn_b & dut.dyn_c);
+      own_back = ~dut.dyn_nand;
+      seen_back = dut.dyn_back;
 
       if (cycle >= RESET_CYCLES) begin
         compare("random", 8, random, model_sample, mismatch_random);
-        compare("parity", 1, parity, model_parity, mismatch_parity);
-        compare("dyn_a", 1, dut.dyn_a, model_a, mismatch_a);
-        compare("dyn_b", 1, dut.dyn_b, model_b, mismatch_b);
-        compare("dyn_c", 1, dut.dyn_c, model_c, mismatch_c);
-        compare("dyn_nand", 1, dut.dyn_nand, model_nand, mismatch_nand);
-        compare("dyn_back", 1, dut.dyn_back, model_back, mismatch_back);
+        compare_bit("parity", parity, model_parity, mismatch_parity, low_parity);
+        compare_bit("dyn_a", dut.dyn_a, model_a, mismatch_a, low_a);
+        compare_bit("dyn_b", dut.dyn_b, model_b, mismatch_b, low_b);
+        compare_bit("dyn_c", dut.dyn_c, own_c, mismatch_c, low_c);
+        compare_bit("dyn_nand", dut.dyn_nand, own_nand, mismatch_nand, low_nand);
+        compare_bit("dyn_back", dut.dyn_back, own_back, mismatch_back, low_back);
         checked = checked + 1;
       end
     end
 
     // summary
-    $display("BLOCKSIM summary cycles=%0d seed=%0d random=%0d parity=%0d dyn_a=%0d dyn_b=%0d dyn_c=%0d dyn_nand=%0d dyn_back=%0d x=%0d result=%0s",
+    $display("BLOCKSIM summary cycles=%0d seed=%0d random=%0d parity=%0d dyn_a=%0d dyn_b=%0d dyn_c=%0d dyn_nand=%0d dyn_back=%0d parity_low=%0d dyn_a_low=%0d dyn_b_low=%0d dyn_c_low=%0d dyn_nand_low=%0d dyn_back_low=%0d x=%0d result=%0s",
              checked, start_seed, mismatch_random, mismatch_parity, mismatch_a, mismatch_b, mismatch_c,
-             mismatch_nand, mismatch_back, unknown, (mismatches == 0 && unknown == 0) ? "PASS" : "FAIL");
+             mismatch_nand, mismatch_back, low_parity, low_a, low_b, low_c, low_nand, low_back, unknown,
+             (mismatches == 0 && unknown == 0) ? "PASS" : "FAIL");
     if (mismatches != 0 || unknown != 0)
       $fatal(1, "BLOCKSIM %0d mismatches and %0d unknown values", mismatches, unknown);
     $finish;

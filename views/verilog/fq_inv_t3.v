@@ -27,9 +27,9 @@ module fq_inv_t3 (A, P3, P4, Y);
 
   specify
     // precharge
-    (posedge P3 => (Y +: 1'b1)) = (0.122, 0.122);
+    (posedge P3 => (Y +: 1'b1)) = (0.126, 0.126);
     // evaluate, opened by either phase edge
-    if (P4 && A) (negedge P3 => (Y -: 1'b0)) = (1.003, 1.003);
+    if (P4 && A) (negedge P3 => (Y -: 1'b0)) = (1.010, 1.010);
     if (!P3 && A) (posedge P4 => (Y -: 1'b0)) = (0.880, 0.880);
     // an input rising while the gate evaluates
     if (!P3 && P4) (posedge A => (Y -: 1'b0)) = (1.217, 1.217);

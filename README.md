@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine. Both make a Python environment in
 | `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations, the swing bench and the phases bench on the extracted netlists, places and routes the block, simulates and times it, checks its coupling, and runs `signoff run signoff/fq.toml` |
 | `make test` | runs the tests |
 
-`.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them.
+`.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them. `make vectors` writes the logic vectors of the dynamic gates into `signoff/fq.toml` again after a change of a gate's inputs or of its arc sequence.
 
 ## Tools
 
@@ -101,7 +101,11 @@ A gate cannot recover from an input that falls once its evaluate is open, so a s
 
 The Liberty's internal power counts only what VDD and VSS deliver, which for these gates is the coupling of the phase wiring to the rail. The charge that the phases carry into the dynamic nodes is drawn from the phase drivers and is not in Liberty power.
 
-The method, the figures and the second simulations are in the report "Characterisation of the dynamic gates". `signoff` simulates the arcs again. Constraints, energies and the arcs that the configured vectors do not show are compared with second simulations by `make crosscheck`.
+The method, the figures and the second simulations are in the report "Characterisation of the dynamic gates". `signoff` simulates the arcs again. Constraints, energies and the arcs that the configured vectors do not show are compared with second simulations by `make crosscheck`. One comparison fails and stays in, the A capacitance of fq_inv_t1, whose second simulation is 1.44 times the Liberty figure. It is excused only while that ratio lies between 1.35 and 1.55, and it fails the run if it passes again (`crosscheck:inv_a_capacitance` in `signoff/pending`).
+
+`signoff`'s logic check and our characteriser both run each dynamic gate through the `vectors` of its `[[cell]]` entry in `signoff/fq.toml`. `python -m flank_quad.vectors` writes them. Each list starts with a sequence that shows every arc once, in the order of the clocking, and goes on with one clock cycle for every input combination, in a random order from a fixed seed. In each of those cycles the inputs move while the gate precharges, and the output is judged at the evaluate and through the hold that follows. A test rewrites the lists and fails if the configuration differs from them or if a combination never reaches an evaluate.
+
+At ss the logic check fails fq_nand3_t2 in the three states with two inputs high (011, 110 and 101). `signoff` lengthens each vector to 120 ns to fit the cell's slowest arc, so the hold step is read 348 ns after the precharge ends, with the control device on for 120 ns of that time, and by then the held 1 has fallen to 0.32 to 0.44 V at 125 C. The specification asks for a 200 ns hold, which the NAND3 does not yet meet either (its hold is part of the joint sizing), so both items stand in `signoff/pending`. Before the combinations were added the vectors evaluated the NAND3 only at 000, 111 and 101, and never held a 1 with two inputs high through a whole hold step.
 
 ## Static cells
 
@@ -155,15 +159,40 @@ OpenSTA 3.1.0 puts the reference edge of a non-sequential check at time 0 of the
 
 The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The dynamic-input column is gate_back/A every time, which is fq_nand3_t2's output read by fq_inv_t3. At ss -40 C the NAND3 takes 5.03 ns from P3 rising to discharge, and P3 is high for 1.22 ns, so the type 3 gate opens 3.81 ns before its input falls. That is the short-slot failure of the swing bench's NAND3 chain and of finding R11.
 
+That failure stands as a listed miss, bounded by each launching edge that reaches the input with negative slack and a floor under each slack. The floors lie about 5 % below the slacks of the ss_m40 run. A negative slack from any other edge, or one below its floor, fails the run.
+
+| launching edge at gate_back/A, ss_m40 | slack | floor |
+|---|---|---|
+| P3 rising at gate_nand/P3 | -2.67 ns | -2.80 ns |
+| P2 falling at gate_nand/P2, through the NAND3's arc from P2 | -1.64 ns | -1.72 ns |
+
+The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous, the last holding the reset flops' recovery and removal, and fails a summary that lacks one or has another. P1 opens only the non_seq checks of the type 1 gates, which the runner takes itself, so it has no group of its own.
+
 ### Simulation
 
-`make blocksim` simulates the RTL and the routed netlist in Icarus Verilog with our cell models and the kit's, for 200 cycles with `hold` driven from seed 1, and compares the ports and the five dynamic nets, read by name, with a model of the block in the bench. The ports, dyn_a and dyn_b agree in every cycle, in both netlists. dyn_nand, dyn_back and dyn_c are listed misses. In the cell models P3 is high for 1.079 ns and fq_nand3_t2 takes 1.142 ns, so fq_inv_t3 opens on a precharged input and discharges in every cycle. STA passes the same input at tt by 0.87 ns for two reasons. Its t3 at the pins is 1.24 ns with the block's light phase loads, where the models take their delays at 40 fF, and the Liberty lets the input fall up to 0.86 ns after the opening edge, which the Verilog model does not allow. Both views agree that this input has no margin to spare until w comes from the evaluate replica. The misses are listed by signal, not by cycle, so while they stand a new fault that shows only on those three nets would pass this run unseen.
+`make blocksim` simulates the RTL and the routed netlist in Icarus Verilog with our cell models and the kit's, for 200 cycles with `hold` driven from seed 1. The bench reads the ports and the five dynamic nets by name. Each net is compared once a cycle, 9 ns after the rising edge of CLK.
+
+| net | compared with |
+|---|---|
+| random, parity | the bench's model of the LFSR and the output register |
+| dyn_a, dyn_b | the inverse of the LFSR bit that the gate reads, from the same model |
+| dyn_c | the inverse of dyn_back as it was read one cycle earlier |
+| dyn_nand | the NAND of dyn_a, dyn_b and dyn_c as read in the same cycle |
+| dyn_back | the inverse of dyn_nand as read in the same cycle |
+
+The last three gates are held to their own inputs as the simulation sees them, so a gate that misses shows on its own output alone, and the gates it feeds are judged on what they really read. A copy of the block whose gate_c reads dyn_nand in place of dyn_back fails on dyn_c in every cycle (`tests/cases/blocksim`).
+
+Every net but dyn_back agrees in every cycle, in both netlists. dyn_back is a listed miss. In the cell models P3 is high for 1.079 ns and fq_nand3_t2 takes 1.142 ns, so fq_inv_t3 opens its evaluate on a dyn_nand that is still precharged and discharges dyn_back in every cycle. dyn_back therefore reads 0 wherever dyn_nand ends low, which happens in 49 of the 200 cycles at seed 1, in the RTL and the routed netlist alike. The miss is bounded by that count at the bench's seed and cycle count and by its direction, so any other count, or a mismatch that reads 1, fails the run. At another seed or cycle count only the direction is judged.
+
+STA passes the same input at tt by 0.87 ns for two reasons. Its t3 at the pins is 1.24 ns with the block's light phase loads, where the models take their delays at 40 fF, and the Liberty lets the input fall up to 0.86 ns after the opening edge, which the Verilog model does not allow. Both views agree that this input has no margin to spare until w comes from the evaluate replica.
 
 ### Coupling
 
-`make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.08 V over 1.2 V (6.67 %). All five dynamic nets couple 0.00 % of their 0.71 to 1.37 fF of wiring.
+`make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.08 V over 1.2 V (6.67 %).
 
-That zero says little. The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. The report "Coupling of the routed block's dynamic nets" works the shares out from the routed geometry. Priced with OpenRCX's own tables, it comes to 0.92 to 1.03 of OpenRCX's totals on the dynamic nets and 0.94 to 1.15 of its coupling on the kit nets, and it shows that dyn_c, which runs 6.1 um beside p1 at 0.76 um, really couples 12 % to 47 % of its wiring capacitance, depending on how much the layers above and below screen it. Against the whole node, with the driver's own 5.1 fF and the 1.4 fF of the receiver's input, that is roughly 2 % to 8 %, on both sides of the limit. The check stays as it is, and the blind spot stands in `signoff/pending` as `block:coupling_rules`.
+The check has not measured coupling on the block. The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. In the flow's SPEF each of the five dynamic nets has coupling entries to phase lines, LFSR bits or other dynamic nets, and every one of them is exactly 0 fF. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. All five nets of fq_block are undecided, and they stand as a listed miss that names exactly those five nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
+
+The report "Coupling of the routed block's dynamic nets" works the shares out from the routed geometry. Priced with OpenRCX's own tables, it comes to 0.92 to 1.03 of OpenRCX's totals on the dynamic nets and 0.94 to 1.15 of its coupling on the kit nets, and it shows that dyn_c, which runs 6.1 um beside p1 at 0.76 um, really couples 12 % to 47 % of its wiring capacitance, depending on how much the layers above and below screen it. Against the whole node, with the driver's own 5.1 fF and the 1.4 fF of the receiver's input, that is roughly 2 % to 8 %, on both sides of the limit. An extraction whose coupling reaches past twice the minimum spacing is needed before the check can decide these nets.
 
 ## Physical numbers
 

@@ -31,6 +31,8 @@ The steps are long because `signoff` lengthens a vector to fit the slowest arc o
 
 The inverters' vectors show every arc once, in clocking order where possible. A lone rise of the control phase is used only with the input high. With the input low and the output discharged, the control phase rising alone opens an evaluate with no precharge before it, which the clocking never does.
 
+After that sequence each list runs one clock cycle for every input combination, in a random order from a fixed seed, with the inputs moving while the gate precharges. `python -m flank_quad.vectors` writes the lists. The extra cycles add cases to the arcs they show, and the table keeps the slowest case as before. With them the inverters' preset and falling_edge tables at tt moved by up to 0.008 ns, and the NAND3's input capacitances by up to 5 %.
+
 ### Constraints
 
 Constraints are scalar, measured at the middle load (3 fF) with a bisection of 14 rounds over -10 to 20 ns, on a bench with 20 ns slots of its own.
@@ -114,6 +116,8 @@ The NAND3's cold figures are the cost of its present sizes at ss and -40 C, whic
 | fq_nand3_t2 A capacitance (small signal at 0.265 V) | 1.318 fF | 1.334 fF | within a factor of 1.35 |
 
 The three constraints of fq_inv_t1's input were each tried at two shares of their value, and every trial kept or lost the value as expected.
+
+The table above is from the run that first made the crosscheck. With the sized inverters the second simulation of fq_inv_t1's A capacitance is 3.08 fF against 2.13 fF in Liberty, a ratio of 1.44, outside the factor of 1.35. It stands as a listed miss that is excused only for a ratio from 1.35 to 1.55. A ratio outside that band, a figure that is not positive and a comparison that passes again all fail the run.
 
 Three figures were also compared with hand calculations, using the currents and capacitances from `benches/char_check/inv_t1_tt.spice` on the extracted fq_inv_t1 at tt.
 

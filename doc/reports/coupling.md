@@ -6,6 +6,8 @@ fq_block is a 16-bit LFSR in kit flops that feeds a loop of five four-phase gate
 
 We compared one of these shares with a hand calculation from the routed geometry, and took a kit net with real coupling as a second case, so that the comparison is not one of two zeros.
 
+The check has therefore not measured coupling on the block. It calls a dynamic net undecided, and fails it, when the net has no coupling entry to another signal net. Coupling to a supply and entries of exactly 0 fF do not count, since they tell us nothing about the neighbours. In the flow's SPEF each of the five nets has entries to p1, p2, p3, lfsr bits or other dynamic nets, every one of them exactly 0, and none to a supply. All five nets of fq_block are therefore undecided, and they stand as a listed miss that cites the pending row `block:coupling_rules`. The miss is bounded. It names exactly these five nets of fq_block and excuses only the undecided result, so a listed net above the limit still fails, and a listed net that gains real coupling fails as a stale listing until the list is narrowed.
+
 ## Why OpenRCX gives no coupling
 
 The zero comes from the extraction rules, not from a lack of neighbours. In the platform's OpenRCX rules (`platforms/ihp-sg13g2/rcx_patterns.rules`), the coupling column of Metal2 to Metal5 at 0.2 um width is nonzero only in the 0.21 um row. It is 0 from the 0.42 um row on, and OpenRCX reads a straight line between rows, so coupling fades from about 0.12 fF/um at 0.21 um to nothing at 0.42 um. Metal1 has no coupling at any spacing, and the diagonal tables of Metal1 to Metal5 are zero. A wire crossing above or below only chooses the OVER or UNDER table, whose figures go to ground. With twice the minimum spacing, the dynamic nets' wires keep at least 0.42 um from other nets, so their coupling is 0 by construction. Only a tapered stub at a pin may come closer, and the one such place in this block is taken up below.

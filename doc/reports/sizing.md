@@ -158,7 +158,7 @@ The evaluate time of each earlier-size gate at ss -40 C was estimated as t = C t
 | inverter, earlier sizes | 0.473 V | 2.80 fF | 0.583 uA | 1.94 ns | 2.01 ns |
 | NAND3, earlier sizes | 0.878 V | 2.70 fF | 0.320 uA | 6.87 ns | 6.21 ns |
 
-The inverter agrees within 4 %. The NAND3 estimate is 11 % long. Its C is an average over a swing that starts at 0.88 V, and much of it sits near the top, where the reader's channel is formed and the stack current is largest, so the average overstates C in the slow end of the swing. A test runs the same check on the inverter and holds the two within 15 %.
+The inverter agrees within 4 %. The NAND3 estimate is 11 % long. Its C is an average over a swing that starts at 0.88 V, and much of it sits near the top, where the reader's channel is formed and the stack current is largest, so the average overstates C in the slow end of the swing. A test runs the same check on the inverter and holds the two within 15 %. The module judges every estimate in the same way and fails the run when it lies more than 15 % from the sweep, when C is not positive, or when Y at the opening edge is not above the highest 0, in which case no stack deck is built. The table above comes from the sweep that was run before the module judged its estimates.
 
 The swing bench of "Swing of the type 1 and type 3 inverters" (section "Schematic run and the sizing sweep") keeps a lowest held high of 0.452 V at ss -40 C on the schematic cells at the earlier sizes with 1 fF of wire per net. The sweep's earlier sizes with 1 fF give 0.436 V. The sweep is lower by 16 mV because it takes the lowest level over the whole hold, after a precharge from a 0, where the chain reads each node at the end of its reader's evaluate, and because its wiring couples 0.117 fF of Y to the falling P1.
 

@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The two files in `sizing/` hold the whole ngspice output of one deck of the sizing sweep. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block at tt, each but the first with one change.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The two files in `sizing/` hold the whole ngspice output of one deck of the sizing sweep. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block, at tt but for `ss_m40.txt`, each but the first and the last with one change.
 
 | file | what is wrong |
 |---|---|
@@ -46,6 +46,7 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | coupling/absent.v | edge.v with a third dynamic gate whose output net is not in edge.spef.txt |
 | blocksim/lfsr_tap.v | the LFSR takes tap 11 in place of tap 10, so the ports and every dynamic net mismatch |
 | blocksim/loop_input.v | gate_b reads lfsr[6] in place of lfsr[7], so dyn_b mismatches while the ports and dyn_a match |
+| blocksim/gate_c_reads_nand.v | gate_c reads dyn_nand in place of dyn_back, so dyn_c mismatches its own input in every cycle |
 | blocksta/pass.txt | nothing is wrong; the tt summary as the script printed it |
 | blocksta/below_zero.txt | gate_back/A arrives later, so its own non_seq_setup slack is -0.0001 ns |
 | blocksta/worst_first.txt | nothing is wrong; gate_back/A's launches are listed in the other order |
@@ -53,3 +54,7 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | blocksta/garbled.txt | a letter inside the arrival of gate_back/A on line 50 |
 | blocksta/truncated.txt | the summary stops after line 52, with no end line |
 | blocksta/no_gate.txt | the gate line of gate_nand/C is left out |
+| blocksta/no_group_p4.txt | the lines of path group p4 are left out |
+| blocksta/no_group_p2.txt | the lines of path group p2, which holds the only latch setup, are left out |
+| blocksta/extra_group.txt | a path group p1 with a latch setup is added |
+| blocksta/ss_m40.txt | nothing is wrong; the ss_m40 summary of the routed block, in which gate_back/A has negative slack from P3 rising and from P2 falling |
