@@ -141,7 +141,7 @@ The flow's hooks in `block/` do what the four-phase nets need. The phase nets an
 | cells, without fill | 115, of which 7 are ours |
 | core | 109.44 um by 105.84 um |
 | cell area and utilisation | 2165 um2, 19 % |
-| flow time, the block stage of CI on 8 cores | 84 s |
+| flow time, the block stage of CI on 8 cores | 162 s |
 
 `signoff`'s routed check runs the kit's DRC and LVS on the block's GDS and finds every row cell as now drawn.
 
@@ -154,8 +154,10 @@ OpenSTA 3.1.0 puts the reference edge of a non-sequential check at time 0 of the
 | corner | worst setup | worst hold | static input to its opening edge | dynamic input to its opening edge |
 |---|---|---|---|---|
 | tt | 0.044 ns | 0.285 ns | 2.43 ns | 0.87 ns |
-| ss | 0.076 ns | 0.451 ns | 3.53 ns | 1.67 ns |
+| ss | 0.075 ns | 0.451 ns | 3.53 ns | 1.67 ns |
 | ss_m40 | 0.078 ns | 0.451 ns | 2.83 ns | -2.67 ns, listed miss |
+
+These slacks are from the blocksta stage of the CI run of this change.
 
 The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The dynamic-input column is gate_back/A every time, which is fq_nand3_t2's output read by fq_inv_t3. At ss -40 C the NAND3 takes 5.03 ns from P3 rising to discharge, and P3 is high for 1.22 ns, so the type 3 gate opens 3.81 ns before its input falls. That is the short-slot failure of the swing bench's NAND3 chain and of finding R11.
 
