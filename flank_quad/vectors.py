@@ -132,6 +132,8 @@ def generate(config=CONFIG, cells=CELLS, seed=SEED):
     text = Path(config).read_text()
     for name, precharge in dynamic_cells(config):
         text = rewrite(text, name, vectors_for(name, precharge, cells, seed))
+
+    # the rewritten configuration must still read
     tomllib.loads(text)
     return text
 
