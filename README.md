@@ -105,7 +105,7 @@ The method, the figures and the second simulations are in the report "Characteri
 
 `signoff`'s logic check and our characteriser both run each dynamic gate through the `vectors` of its `[[cell]]` entry in `signoff/fq.toml`. `python -m flank_quad.vectors` writes them. Each list starts with a sequence that shows every arc once, in the order of the clocking, and goes on with one clock cycle for every input combination, in a random order from a fixed seed. In each of those cycles the inputs move while the gate precharges, and the output is judged at the evaluate and through the hold that follows. A test rewrites the lists and fails if the configuration differs from them or if a combination never reaches an evaluate.
 
-At ss the logic check fails fq_nand3_t2 in the three states with two inputs high (011, 110 and 101). `signoff` lengthens each vector to 120 ns to fit the cell's slowest arc, so the hold step is read 348 ns after the precharge ends, with the control device on for 120 ns of that time, and by then the held 1 has fallen to 0.32 to 0.44 V at 125 C. The specification asks for a 200 ns hold, which the NAND3 does not yet meet either (its hold is part of the joint sizing), so both items stand in `signoff/pending`. Before the combinations were added the vectors evaluated the NAND3 only at 000, 111 and 101, and never held a 1 with two inputs high through a whole hold step.
+At ss the logic check fails fq_nand3_t2 in the three states with two inputs high (011, 110 and 101). `signoff` lengthens each vector to 120 ns to fit the cell's slowest arc, so the hold step is read 348 ns after the precharge ends, with the control device on for 120 ns of that time, and by then the held 1 has fallen to 0.32 to 0.44 V at 125 C (signoff stage of the CI run of this change, read from its logic deck). The specification asks for a 200 ns hold, which the NAND3 does not yet meet either (its hold is part of the joint sizing), so both items stand in `signoff/pending`. Before the combinations were added the vectors evaluated the NAND3 only at 000, 111 and 101, and never held a 1 with two inputs high through a whole hold step.
 
 ## Static cells
 
