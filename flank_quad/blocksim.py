@@ -217,6 +217,10 @@ def parse_summary(text):
 
 # verdict
 
+def count_judged(summary, miss):
+    return (summary.seed, summary.cycles) == (miss.seed, miss.cycles)
+
+
 def outside_bound(signal, summary, miss):
     """Why a listed signal's mismatches are outside its bound, or None when they are within it."""
     count = summary.mismatches[signal]
@@ -227,13 +231,9 @@ def outside_bound(signal, summary, miss):
         return f"{signal} has {count - low} mismatches that do not read low"
     if miss.direction == "high" and low:
         return f"{signal} has {low} mismatches that read low"
-    if (summary.seed, summary.cycles) == (miss.seed, miss.cycles) and count != miss.count:
+    if count_judged(summary, miss) and count != miss.count:
         return f"{signal} has {count} mismatches where its bound is {miss.count}"
     return None
-
-
-def count_judged(summary, miss):
-    return (summary.seed, summary.cycles) == (miss.seed, miss.cycles)
 
 
 def verdict(signal, summary, misses=LISTED_MISSES):

@@ -222,9 +222,14 @@ def run(netlist_dir, liberty_path, workdir, workers):
     return results
 
 
+def is_trial(result):
+    """A constraint tried at a share of its value, whose simulated figure is the voltage Y reads."""
+    return result.name.endswith(" x its value")
+
+
 def ratio(result):
     """The second simulation over Liberty, or None where it is no ratio of two positive figures."""
-    if result.name.endswith(" x its value"):
+    if is_trial(result):
         return None
     simulated = result.simulated * 1e12 if result.unit == "pF" else result.simulated
     if result.liberty <= 0 or simulated <= 0:
@@ -253,7 +258,7 @@ def report(results, misses=LISTED_MISSES):
     lines = ["| figure | Liberty | second simulation | bound | result |", "|---|---|---|---|---|"]
     for r in results:
         simulated = f"{r.simulated:.4g} ns" if r.unit != "pF" else f"{r.simulated * 1e12:.4g} pF"
-        if " x its value" in r.name:
+        if is_trial(r):
             simulated = f"Y read at {r.simulated:.3f} V"
         lines.append(f"| {r.name} | {r.liberty:.4g} {r.unit} | {simulated} | {r.bound} | {verdict(r, misses)} |")
     listed = [r.name for r in results if r.name in misses]
