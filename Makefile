@@ -69,6 +69,7 @@ characterise: $(LIBERTY)
 # second simulations of the Liberty figures that signoff does not simulate again
 crosscheck: $(LIBERTY) $(EXTRACTED)
 	$(PYTHON) -m flank_quad.crosscheck --netlist-dir build/extracted --liberty $(TT_LIBERTY) \
+		--cold-liberty build/lib/ss_m40/flank_quad_ss_m40.lib \
 		--work build/crosscheck --out build/crosscheck/crosscheck.md --workers $(WORKERS)
 
 build/verilog/%.v: cells/$$*/$$*.spice $(TT_LIBERTY) flank_quad/verilog.py flank_quad/liberty.py flank_quad/placer.py \
@@ -94,9 +95,24 @@ phases: extract
 	$(PYTHON) -m flank_quad.phases --case startup --netlist-dir cells --out build/phases/startup.md \
 		--work build/phases/startup --workers $(WORKERS)
 
-# The sizing sweep takes about an hour on six workers, so it stays out of signoff and CI
+SHORT_SLOTS ?= benches/short_slots.toml
+
+# The joint sizing sweep takes about an hour on six workers, so it stays out of signoff and CI. It
+# writes the committed short slots that the swing and hold benches read.
 sizing: extract
-	$(PYTHON) -m flank_quad.sizing --extracted build/extracted --out build/sizing/sizing.md --work build/sizing/runs --workers $(WORKERS)
+	$(PYTHON) -m flank_quad.sizing --extracted build/extracted --out build/sizing/sizing.md --work build/sizing/runs \
+		--workers $(WORKERS) --slots $(SHORT_SLOTS)
+
+# The hold bench is written from the cell netlists and the short slots of the sizing sweep. The hand
+# check compares the fq_inv_t1 figure of a run at ss and 125 C with C x dV / I(V).
+.PHONY: hold hold-check
+
+hold: setup
+	$(PYTHON) -m flank_quad.hold --short-slots $(SHORT_SLOTS)
+
+hold-check: extract
+	signoff sim signoff/fq.toml hold --corner ss --at temp=125
+	$(PYTHON) -m flank_quad.hold --hand-check
 
 # routed block
 FLOW_HOME ?= /opt/orfs/flow

@@ -22,7 +22,11 @@ phases at -40, 25 and 125 C. The phases bench (``flank_quad.phases`` and the
 signoff bench ``phases``) runs the extracted phase cells with 40 fF standing
 in for each phase line. The routed block in ``block/`` places and routes
 all five cells beside kit logic, and its timing, gate-level simulation and
-coupling are checked. Nothing else is covered yet. Where a finding rests on a
+coupling are checked. The signoff bench ``hold`` holds every dynamic cell
+in each of its hold states at tt and ss at 125 C, and the joint sizing sweep
+(``flank_quad.sizing``) chooses the sizes, levels and short slots of every
+gate type, the Array Cells among them, before they are drawn. Nothing else
+is covered yet. Where a finding rests on a
 part that is not built, its row says open and gives the key of the pending
 list that stands for that part.
 
@@ -278,10 +282,72 @@ Cases from the second reading
      - The hold measurement includes the control-phase edge. Before the
        lowest clock is published, the chain and the fq_reg4 vectors run at it
        at 125 C at both extremes of the duty cycle.
-     - Open, ``review:s4_lowest_clock``.
+     - The signoff bench ``hold`` counts the step of the falling control
+       phase in every hold it measures. Nothing is yet run at a lowest
+       clock, which waits for the hold row, ``review:s4_lowest_clock``.
      - Case 4. It held. The P2 falling edge takes 35 to 37 mV from a held
        1. With the input at 0.08 V the node holds 258 ns with P2 high and
        about 205 ns with the edge counted.
+
+Review of the joint sizing change
+---------------------------------
+
+The section "Review of the joint sizing change" of "Design review of the
+architecture" raised three faults in the change that sizes every gate type
+together with the levels and the short slots. We enter them as J1 to J3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 30
+
+   * - id
+     - finding
+     - what is built
+     - covered by
+   * - J1
+     - Timing both edges of SS2 with the NAND3 replica gives t1 the NAND3's
+       width, and the first half of the cycle can then no longer hold the
+       slowest type 1 evaluate.
+     - The sizing sweep keeps the two short slots apart. w1 is the longer of
+       the type 4 inverter's evaluate and the type 1 precharge, and w3 the
+       NAND3's evaluate for a block that holds it, or the LDN inverter's
+       for fq_reg4. Each half of the rated clock is judged with its own
+       gap, slot and long-slot gate. At the chosen point fq_reg4 needs
+       9.42 of the 10 ns half at ss -40 C and 5.05 of the 5 ns half at tt
+       -40 C, while a block with fq_nand3_t2 reaches 17.5 MHz at ss -40 C
+       and 39.5 MHz at tt -40 C (report "Sizing of the four-phase gates").
+       The swing bench runs P1 and P3 with these separate widths. fq_ss
+       still has its interim chain, so the replicas stay open,
+       ``phases:w_interim_chain``.
+     - ``test_half_cycle_just_past_the_rated_clock_fails`` and
+       ``test_short_slots_are_the_longest_work_of_each_slot`` in
+       ``tests/test_sizing.py``, the Timing tests of
+       ``tests/test_swing.py``, and ``make swing``. The phases bench
+       budget per half and the fmax row wait for the replicas and fq_reg4.
+   * - J2
+     - The sweep can buy hold with a highest 0 below the coupling floor.
+     - The highest 0 is swept from 0.06 V, since a short-slot gate must
+       pull Y 50 mV below it within its slot with no help from the control
+       step. The coupling check takes its limit from the stated levels, the
+       smaller of the held-0 and held-1 budgets. At the chosen 0.06 V the
+       held-1 budget of 4.63 % still binds.
+     - ``test_highest_0_just_under_the_coupling_floor_makes_the_held_0_budget_bind``
+       in ``tests/test_coupling.py``. The block's extraction still sees no
+       coupling past 0.42 um, ``block:coupling_rules``.
+   * - J3
+     - The hold bench and the sweep covered only the inverters and the
+       NAND3, while an Array Cell leaks through every strip cut by a single
+       off device.
+     - The signoff bench ``hold`` finds every hold state from each cell's
+       netlist and holds each dynamic cell in all of them. The sweep carries
+       templates of fq_aoi22_t3 and of a fq_rot8_y strip with their static
+       inputs at the rails. The AOI22 template binds the whole sizing: it
+       holds 90 ns at tt and 125 C in states 0101 and 1010, 55 % short of
+       the row.
+     - ``tests/test_hold.py``, the hold-state tests of
+       ``tests/test_sizing.py``, and the hold row in CI, which stands in
+       ``fq:spec:hold``. fq_reg4 and the chain at the lowest clock are open,
+       ``review:s4_lowest_clock``.
 
 Checked and found sound
 -----------------------

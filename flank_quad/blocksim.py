@@ -39,7 +39,7 @@ class ListedMiss:
 # five of its six points.
 LISTED_MISSES = {
     "dyn_back": ListedMiss(
-        "In the cell models fq_nand3_t2 pulls dyn_nand low 1.142 ns after P3 rises, but fq_ss and fq_cs_x1 hold P3 "
+        "In the cell models fq_nand3_t2 pulls dyn_nand low 2.792 ns after P3 rises, but fq_ss and fq_cs_x1 hold P3 "
         "high for only 1.079 ns, so gate_back opens its evaluate as P3 falls on a dyn_nand that is still "
         "precharged and discharges dyn_back in every cycle. It reads low wherever dyn_nand ends low.",
         seed=1, cycles=200, count=49, direction="low",

@@ -64,21 +64,47 @@ class ListedMiss:
 # Checks that fail and stay in, each with its reason and the bound of what it excuses, keyed as failures()
 # keys them. They are printed as listed misses and do not fail the run, but one that no longer fails does,
 # and so does one past its bound.
+# fq_nand3_t2 now carries 12 fF on Y so that it holds 200 ns at tt and 125 C
+# (report "Sizing of the four-phase gates"), and it evaluates in 2.92 ns at
+# tt, 3.52 ns at ss and 10.82 ns at ss -40 C from P3 rising. The interim
+# delay chain of fq_ss keeps P3 high for only about 1 to 2 ns at the pins, so
+# dyn_nand falls after gate_back has opened its evaluate at every corner.
+# The NAND3's arc from P2 falling launches the same late fall. Each floor is
+# about 5 % below the slack of its edge in that corner's summary of the
+# routed block.
+NAND3_SLOW = (
+    "fq_nand3_t2 needs its w3 from a replica of its own evaluate, which fq_ss does not have yet "
+    "(pending row block:nand3_short_slot and finding J1 of the design review)."
+)
+
 LISTED_MISSES = {
-    "ss_m40 gate_back/A": ListedMiss(
+    "tt gate_back/A": ListedMiss(
         launches=(
-            LaunchBound("p3", "^", "gate_nand/P3", -2.80),
-            LaunchBound("p2", "v", "gate_nand/P2", -1.72),
+            LaunchBound("p3", "^", "gate_nand/P3", -0.73),
+            LaunchBound("p2", "v", "gate_nand/P2", -0.24),
         ),
         reason=(
-            "At ss -40 C fq_nand3_t2 takes 5.03 ns from P3 rising to pull dyn_nand down, and P3 is high for only "
-            "1.22 ns at the pins. dyn_nand therefore falls 3.81 ns after gate_back opens its evaluate, where the "
-            "type 3 input's non_seq_setup allows 1.15 ns. P2 falling launches the same late fall through the "
-            "NAND3's arc from P2, 4.43 ns at this corner. This is the failure of the chain with fq_nand3_t2 in "
-            "the report \"Swing of the type 1 and type 3 inverters\" and of finding R11 of the design review, "
-            "which stays open until w is taken from a replica of the slowest short-slot evaluate. Each floor is "
-            "about 5 % below the slack of its edge in the ss_m40 summary of the routed block, -2.6654 ns from P3 "
-            "rising (floor -2.80 ns) and -1.6397 ns from P2 falling (floor -1.72 ns)."
+            "At tt fq_nand3_t2 takes 2.92 ns from P3 rising to pull dyn_nand down, longer than its short slot. "
+            "The slacks are -0.6958 ns from P3 rising (floor -0.73 ns) and -0.2329 ns from P2 falling "
+            f"(floor -0.24 ns). {NAND3_SLOW}"
+        ),
+    ),
+    "ss gate_back/A": ListedMiss(
+        launches=(LaunchBound("p3", "^", "gate_nand/P3", -0.34),),
+        reason=(
+            "At ss and 125 C fq_nand3_t2 takes 3.52 ns from P3 rising to pull dyn_nand down. The slack is "
+            f"-0.3233 ns from P3 rising (floor -0.34 ns), and P2 falling still passes. {NAND3_SLOW}"
+        ),
+    ),
+    "ss_m40 gate_back/A": ListedMiss(
+        launches=(
+            LaunchBound("p3", "^", "gate_nand/P3", -8.91),
+            LaunchBound("p2", "v", "gate_nand/P2", -7.43),
+        ),
+        reason=(
+            "At ss -40 C fq_nand3_t2 takes 10.82 ns from P3 rising to pull dyn_nand down, far longer than the "
+            "interim chain's P3. The slacks are -8.4844 ns from P3 rising (floor -8.91 ns) and -7.0788 ns from "
+            f"P2 falling (floor -7.43 ns). {NAND3_SLOW}"
         ),
     ),
 }

@@ -2,6 +2,7 @@ import argparse
 import math
 import random
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -93,6 +94,10 @@ class Chain:
     def reads_per_bit(self):
         return len(self.kinds) - 1
 
+    @property
+    def holds_nand3(self):
+        return "t2" in self.kinds
+
     def describe(self):
         return ", ".join(GATES[kind].cell for kind in self.kinds)
 
@@ -107,11 +112,11 @@ CHAINS = {
 # Edge times
 #
 # Every edge time is a 50 % point and every phase edge is a linear ramp of
-# EDGE from 0 to VDD. The short slot w runs from the 50 % rise of P1 (P3) to
-# its 50 % fall, and each gap from the 50 % fall of P2 (P4) to the 50 % rise
-# of the next half's phases. The bench source moves like a type 1 output: it
-# ramps to the lowest 1 from the start of t1 and, for a 0, back to the
-# highest 0 from the start of t2, each ramp SOURCE_RAMP long.
+# EDGE from 0 to VDD. The short slot w1 (w3) runs from the 50 % rise of P1
+# (P3) to its 50 % fall, and each gap from the 50 % fall of P2 (P4) to the
+# 50 % rise of the next half's phases. The bench source moves like a type 1
+# output: it ramps to the lowest 1 from the start of t1 and, for a 0, back
+# to the highest 0 from the start of t2, each ramp SOURCE_RAMP long.
 SHORT_SLOT = 1.5e-9
 GAP = 0.1e-9
 EDGE = 50e-12
@@ -130,17 +135,26 @@ class Timing:
     gap: float = GAP
     edge: float = EDGE
     start: float = START
+    p3_slot: float | None = None
 
     def __post_init__(self):
-        if self.period / 2 - self.gap - self.short_slot <= self.edge:
-            raise ValueError(f"a period of {self.period * 1e9:g} ns leaves no long slot")
+        if self.p3_slot is None:
+            object.__setattr__(self, "p3_slot", self.short_slot)
+        for phase, width in (("P1", self.short_slot), ("P3", self.p3_slot)):
+            if width <= self.edge:
+                raise ValueError(f"a {phase} width of {width * 1e9:g} ns is not longer than a phase edge")
+            if self.period / 2 - self.gap - width <= self.edge:
+                raise ValueError(
+                    f"a period of {self.period * 1e9:g} ns leaves no long slot after a {phase} width "
+                    f"of {width * 1e9:g} ns"
+                )
 
     def phase_edges(self):
         half = self.period / 2
         return {
             "P1": (0.0, self.short_slot),
             "P2": (0.0, half - self.gap),
-            "P3": (half, half + self.short_slot),
+            "P3": (half, half + self.p3_slot),
             "P4": (half, self.period - self.gap),
         }
 
@@ -149,6 +163,87 @@ class Timing:
 
     def evaluate_end(self, gate, cycle):
         return self.cycle_start(cycle) + self.phase_edges()[gate.control][1]
+
+
+# Short slots
+#
+# The sizing sweep writes one table per chain point. The widths are those at
+# the phase pins. w3 serves a block with fq_nand3_t2 in t3 and w3_register
+# the register slice, whose only t3 gate is the LDN inverter.
+SLOTS_FILE = Path("benches/short_slots.toml")
+SLOT_KEYS = ("w1_ns", "w3_ns", "w3_register_ns", "nand3_mhz")
+
+
+class SlotError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class ShortSlots:
+    w1: float
+    w3: float
+    w3_register: float
+    nand3_mhz: float
+
+
+def point_name(corner, temp):
+    return f"{corner.name}_{temp_label(temp)}"
+
+
+def read_short_slots(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SlotError(f"short-slot file not found: {path} (the sizing sweep writes it)")
+    try:
+        tables = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise SlotError(f"{path}: not valid TOML: {problem}") from None
+
+    slots = {}
+    for corner in CORNERS.values():
+        for temp in CHAIN_TEMPS:
+            point = point_name(corner, temp)
+            table = tables.get(point)
+            if not isinstance(table, dict):
+                raise SlotError(f"{path}: no table [{point}]")
+            values = {}
+            for key in SLOT_KEYS:
+                if key not in table:
+                    raise SlotError(f"{path}: [{point}] has no {key}")
+                value = table[key]
+                # TOML's true and false are Python ints, and nan and inf are floats
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SlotError(f"{path}: [{point}] {key} is not a number: {value!r}")
+                if value <= 0:
+                    raise SlotError(f"{path}: [{point}] {key} must be positive, got {value:g}")
+                values[key] = float(value)
+            rated = CHAIN_MHZ[corner.name]
+            if values["nand3_mhz"] > rated:
+                raise SlotError(
+                    f"{path}: [{point}] nand3_mhz of {values['nand3_mhz']:g} is above the rated clock of {rated} MHz"
+                )
+            slots[point] = ShortSlots(
+                values["w1_ns"] * 1e-9, values["w3_ns"] * 1e-9, values["w3_register_ns"] * 1e-9, values["nand3_mhz"]
+            )
+    return slots
+
+
+def chain_clock(chain, corner, slots):
+    return slots.nand3_mhz if chain.holds_nand3 else CHAIN_MHZ[corner.name]
+
+
+def chain_widths(chain, slots):
+    return slots.w1, (slots.w3 if chain.holds_nand3 else slots.w3_register)
+
+
+def chain_timing(chain, corner, slots):
+    w1, w3 = chain_widths(chain, slots)
+    return Timing(1e-6 / chain_clock(chain, corner, slots), short_slot=w1, p3_slot=w3)
+
+
+def precharge_width(gate, slots):
+    # The single-cell decks stand for the inverters of the register slice
+    return slots.w1 if gate.precharge == "P1" else slots.w3_register
 
 
 def waveform(name, node, points):
@@ -256,16 +351,16 @@ def deck_text(title, corner, temp, netlists, body, stop, measures):
     return "\n".join(lines)
 
 
-def single_cell_phases():
-    precharge = (START, START + SHORT_SLOT)
-    control = (START, START + SHORT_SLOT + EVALUATE_WINDOW)
+def single_cell_phases(width):
+    precharge = (START, START + width)
+    control = (START, START + width + EVALUATE_WINDOW)
     opens = max(control[0], precharge[1])
     return precharge, control, opens
 
 
-def single_cell_body(gate, corner, a_volts, wire_cap):
+def single_cell_body(gate, corner, a_volts, wire_cap, width):
     receiver = GATES[RECEIVER[gate.kind]]
-    precharge, control, _ = single_cell_phases()
+    precharge, control, _ = single_cell_phases(width)
     windows = {gate.precharge: [precharge], gate.control: [control]}
     phases = {phase: phase.lower() for phase in PHASES}
     body = [waveform(phase, phase.lower(), pulse_points(windows.get(phase, []), corner.vdd)) for phase in PHASES]
@@ -279,28 +374,30 @@ def single_cell_body(gate, corner, a_volts, wire_cap):
     return body
 
 
-def precharge_deck(gate, corner, netlists, highest_0, wire_cap):
-    precharge, _, _ = single_cell_phases()
+def precharge_deck(gate, corner, netlists, highest_0, wire_cap, width):
+    precharge, _, _ = single_cell_phases(width)
     sample = precharge[1] + EDGE / 2
     name = f"precharge_{gate.kind}_{corner.name}"
     measures = [f"meas tran vpre find v(y) at={sample:.6e}"]
-    body = single_cell_body(gate, corner, highest_0, wire_cap)
+    body = single_cell_body(gate, corner, highest_0, wire_cap, width)
     text = deck_text(name, corner, corner.temp, netlists, body, sample + 1e-9, measures)
     return Deck(name, text, ("vpre",))
 
 
-def evaluate_deck(gate, corner, netlists, label, a_volts, highest_0, wire_cap):
-    _, control, opens = single_cell_phases()
+def evaluate_deck(gate, corner, netlists, label, a_volts, highest_0, wire_cap, width):
+    _, control, opens = single_cell_phases(width)
     name = f"evaluate_{gate.kind}_{corner.name}_{label}"
     measures = [f"meas tran tev trig at={opens:.6e} targ v(y) val={highest_0:.6g} fall=1 td={opens:.6e}"]
-    body = single_cell_body(gate, corner, a_volts, wire_cap)
+    body = single_cell_body(gate, corner, a_volts, wire_cap, width)
     text = deck_text(name, corner, corner.temp, netlists, body, control[1], measures)
     return Deck(name, text, ("tev",))
 
 
 def nand3_evaluate_deck(corner, temp, netlists, label, a_volts, side_volts, highest_0, wire_cap):
-    # One cycle of the chain clock, with P3 and P4 held high past the short
-    # slot so that a slow evaluate still ends inside the run
+    # One cycle of the rated clock, with P3 and P4 held high past the short
+    # slot so that a slow evaluate still ends inside the run. P2 precharges
+    # for t1 and t2 of the rated clock also where the NAND3 chain runs
+    # slower, so Y may start a little lower than in that chain.
     gate = GATES["t2"]
     receiver = GATES["t3"]
     timing = Timing(1e-6 / CHAIN_MHZ[corner.name])
@@ -441,8 +538,7 @@ def check_reads(timing, kinds, reads):
             formed = read.time
 
 
-def chain_deck(corner, temp, netlists, chain, bits, highest_0, lowest_1, wire_cap):
-    timing = Timing(1e-6 / CHAIN_MHZ[corner.name])
+def chain_deck(corner, temp, netlists, chain, timing, bits, highest_0, lowest_1, wire_cap):
     reads = chain_reads(timing, chain.kinds, bits)
     check_reads(timing, chain.kinds, reads)
     cycles = cycle_of(timing, max(read.time for read in reads)) + 1
@@ -533,6 +629,8 @@ class Settings:
     netlist_dir: Path
     highest_0: float
     lowest_1: float
+    slots: dict
+    slots_path: Path
     wire_cap: float = WIRE_CAP
     bits: tuple = ()
 
@@ -545,6 +643,7 @@ class Results:
     capacitance: dict = field(default_factory=dict)
     measured: dict = field(default_factory=dict)
     nand3_inputs: dict = field(default_factory=dict)
+    not_run: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
     def figure(self, name, figure):
@@ -554,21 +653,37 @@ class Results:
         return outcome.figures[figure]
 
 
-def first_round(settings, netlists):
+def first_round(settings, netlists, results):
     decks = []
     chains = {}
     for corner in CORNERS.values():
+        own = settings.slots[point_name(corner, corner.temp)]
         for kind in INVERTERS:
             gate = GATES[kind]
-            decks.append(precharge_deck(gate, corner, netlists, settings.highest_0, settings.wire_cap))
+            width = precharge_width(gate, own)
+            decks.append(precharge_deck(gate, corner, netlists, settings.highest_0, settings.wire_cap, width))
             decks.append(
-                evaluate_deck(gate, corner, netlists, "stated", settings.lowest_1, settings.highest_0, settings.wire_cap)
+                evaluate_deck(
+                    gate, corner, netlists, "stated", settings.lowest_1, settings.highest_0, settings.wire_cap, width
+                )
             )
         decks.append(capacitance_deck(corner, netlists, settings.highest_0, settings.lowest_1, settings.wire_cap))
         for temp in CHAIN_TEMPS:
+            slots = settings.slots[point_name(corner, temp)]
             for chain in CHAINS.values():
+                # A point whose widths leave no long slot is a failure of that
+                # point, so the other chains still run
                 levels = (settings.highest_0, settings.lowest_1)
-                deck, reads = chain_deck(corner, temp, netlists, chain, settings.bits, *levels, settings.wire_cap)
+                try:
+                    timing = chain_timing(chain, corner, slots)
+                    deck, reads = chain_deck(
+                        corner, temp, netlists, chain, timing, settings.bits, *levels, settings.wire_cap
+                    )
+                except ValueError as problem:
+                    name = f"{chain.prefix}_{corner.name}_{temp_label(temp)}"
+                    results.not_run[(chain.name, corner.name, temp)] = str(problem)
+                    results.failures.append(f"{name}: not run, {problem}")
+                    continue
                 decks.append(deck)
                 chains[(chain.name, corner.name, temp)] = (deck.name, reads)
             decks.append(
@@ -585,23 +700,26 @@ def second_round(settings, netlists, results):
     # inverters at the corner's own temperature, the NAND3 at every point
     decks = []
     for corner in CORNERS.values():
+        own = settings.slots[point_name(corner, corner.temp)]
         chain = results.chains.get(("inverters", corner.name, corner.temp))
         for kind in INVERTERS:
             gate = GATES[kind]
             if chain is None:
-                results.failures.append(f"evaluate_{kind}_{corner.name}_measured: not run, its chain run failed")
+                why = chain_missing(results, "inverters", corner, corner.temp)
+                results.failures.append(f"evaluate_{kind}_{corner.name}_measured: not run, {why}")
                 continue
             results.measured[corner.name] = chain.lowest_high
             decks.append(
                 evaluate_deck(
-                    gate, corner, netlists, "measured", chain.lowest_high, settings.highest_0, settings.wire_cap
+                    gate, corner, netlists, "measured", chain.lowest_high, settings.highest_0, settings.wire_cap,
+                    precharge_width(gate, own),
                 )
             )
         for temp in CHAIN_TEMPS:
             level = results.nand3_inputs.get((corner.name, temp))
             if level is None:
                 name = f"evaluate_t2_{corner.name}_{temp_label(temp)}_measured"
-                results.failures.append(f"{name}: not run, its chain run failed")
+                results.failures.append(f"{name}: not run, {chain_missing(results, 'nand3', corner, temp)}")
                 continue
             decks.append(
                 nand3_evaluate_deck(
@@ -611,10 +729,16 @@ def second_round(settings, netlists, results):
     return decks
 
 
+def chain_missing(results, name, corner, temp):
+    if (name, corner.name, temp) in results.not_run:
+        return "its chain was not run"
+    return "its chain run failed"
+
+
 def run_bench(settings, workdir, workers):
     netlists = load_netlists(settings.netlist_dir)
     results = Results(settings)
-    decks, chains = first_round(settings, netlists)
+    decks, chains = first_round(settings, netlists, results)
     for outcome in run_decks(decks, workdir, workers):
         results.outcomes[outcome.name] = outcome
         if not outcome.ok:
@@ -626,7 +750,7 @@ def run_bench(settings, workdir, workers):
             continue
         levels = (settings.highest_0, settings.lowest_1)
         results.chains[(name, corner, temp)] = judge_chain(reads, outcome.figures, *levels)
-        if "t2" in CHAINS[name].kinds:
+        if CHAINS[name].holds_nand3:
             results.nand3_inputs[(corner, temp)] = lowest_high_read_by(reads, outcome.figures, "t2")
 
     for corner in CORNERS.values():
@@ -657,9 +781,27 @@ def nanoseconds(value):
     return "failed" if value is None else f"{value * 1e9:.3f}"
 
 
-def long_slot(corner):
-    timing = Timing(1e-6 / CHAIN_MHZ[corner.name])
-    return timing.period / 2 - timing.gap - timing.short_slot
+def long_slot(mhz, width):
+    return 0.5e-6 / mhz - GAP - width
+
+
+def slot_rows(results):
+    rows = [
+        "| corner | temp (C) | chain | clock (MHz) | w1 (ns) | w3 (ns) | t2 (ns) | t4 (ns) | run |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS.values():
+        for temp in CHAIN_TEMPS:
+            slots = results.settings.slots[point_name(corner, temp)]
+            for chain in CHAINS.values():
+                mhz = chain_clock(chain, corner, slots)
+                w1, w3 = chain_widths(chain, slots)
+                run = "not run" if (chain.name, corner.name, temp) in results.not_run else "yes"
+                rows.append(
+                    f"| {corner.name} | {temp:g} | {chain.name} | {mhz:g} | {w1 * 1e9:.2f} | {w3 * 1e9:.2f} "
+                    f"| {long_slot(mhz, w1) * 1e9:.2f} | {long_slot(mhz, w3) * 1e9:.2f} | {run} |"
+                )
+    return rows
 
 
 def chain_rows(results, chain):
@@ -671,10 +813,14 @@ def chain_rows(results, chain):
     for corner in CORNERS.values():
         for temp in CHAIN_TEMPS:
             figures = results.chains.get((chain.name, corner.name, temp))
+            mhz = chain_clock(chain, corner, results.settings.slots[point_name(corner, temp)])
             head = (
-                f"| {corner.name} | {corner.vdd:g} | {temp:g} | {CHAIN_MHZ[corner.name]} "
+                f"| {corner.name} | {corner.vdd:g} | {temp:g} | {mhz:g} "
                 f"| {len(results.settings.bits) * chain.reads_per_bit}"
             )
+            if (chain.name, corner.name, temp) in results.not_run:
+                rows.append(f"{head} | not run | not run | not run | not run | not run |")
+                continue
             if figures is None:
                 rows.append(f"{head} | failed | failed | failed | failed | failed |")
                 continue
@@ -691,30 +837,47 @@ def results_text(results, command):
     lines = [
         "# Swing bench results",
         "",
-        f"Netlists from `{settings.netlist_dir}`, made by `{command}`.",
+        f"Netlists from `{settings.netlist_dir}`, made by `{command}`. The short slots are those that the sizing "
+        f"sweep names for each point, read from `{settings.slots_path}`.",
         "",
         "| setting | value |",
         "|---|---|",
         f"| highest 0 | {settings.highest_0:g} V |",
         f"| lowest 1 | {settings.lowest_1:g} V |",
         f"| wire capacitance per dynamic net | {settings.wire_cap * 1e15:g} fF |",
-        f"| w, gaps, phase edges (0 to 100 %) | {SHORT_SLOT * 1e9:g} ns, {GAP * 1e9:g} ns, {EDGE * 1e12:g} ps |",
+        f"| gaps, phase edges (0 to 100 %) | {GAP * 1e9:g} ns, {EDGE * 1e12:g} ps |",
         f"| source ramp | {SOURCE_RAMP * 1e9:g} ns |",
         f"| chain bits, seed | {len(settings.bits)}, {SEED} |",
         f"| B and C of fq_nand3_t2 | the lowest 1, {settings.lowest_1:g} V |",
         "",
+        "## Short slots",
+        "",
+        "The widths come from the sizing sweep and are taken as the widths of P1 (w1) and P3 (w3) at the gate pins. "
+        "The shift chain runs at the rated clock with the P3 width of the register slice, and the chain with "
+        "fq_nand3_t2 at the highest clock that the sweep gives a block with that gate, with the P3 width of such a "
+        "block. A chain whose widths leave no long slot (t2 or t4 not longer than a phase edge) is not run, and "
+        "that point fails.",
+        "",
+        *slot_rows(results),
+        "",
         "## Precharged high",
         "",
-        "Y at the end of its precharge slot (precharge phase fully low), A at the highest 0.",
+        "Y at the end of its precharge slot (precharge phase fully low), A at the highest 0. The precharge phase is "
+        "high for w1 (fq_inv_t1) or for the register slice's w3 (fq_inv_t3) of the point at the corner's own "
+        "temperature.",
         "",
-        "| cell | corner | VDD (V) | temp (C) | high (V) |",
-        "|---|---|---|---|---|",
+        "| cell | corner | VDD (V) | temp (C) | precharge (ns) | high (V) |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in CORNERS.values():
+        own = settings.slots[point_name(corner, corner.temp)]
         for kind in INVERTERS:
             gate = GATES[kind]
             value = results.figure(f"precharge_{kind}_{corner.name}", "vpre")
-            lines.append(f"| {gate.cell} | {corner.name} | {corner.vdd:g} | {corner.temp:g} | {volts(value)} |")
+            lines.append(
+                f"| {gate.cell} | {corner.name} | {corner.vdd:g} | {corner.temp:g} "
+                f"| {precharge_width(gate, own) * 1e9:.2f} | {volts(value)} |"
+            )
 
     lines += [
         "",
@@ -722,28 +885,31 @@ def results_text(results, command):
         "",
         "From the 50 % fall of the precharge phase, which opens evaluate, to Y falling through the highest 0. "
         "The measured A is the lowest held high of the chain at the same corner and temperature. "
-        "The long slot is t2 or t4 at the chain clock.",
+        "The long slot is t2 or t4 of the shift chain at the same point.",
         "",
         "| cell | corner | VDD (V) | temp (C) | A (V) | evaluate (ns) | long slot (ns) |",
         "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS.values():
+        own = settings.slots[point_name(corner, corner.temp)]
+        slot = long_slot(CHAIN_MHZ[corner.name], 0)
         for kind in INVERTERS:
             gate = GATES[kind]
             for label, level in (("stated", settings.lowest_1), ("measured", results.measured.get(corner.name))):
                 value = results.figure(f"evaluate_{kind}_{corner.name}_{label}", "tev")
                 lines.append(
                     f"| {gate.cell} | {corner.name} | {corner.vdd:g} | {corner.temp:g} | {volts(level)} "
-                    f"| {nanoseconds(value)} | {long_slot(corner) * 1e9:.2f} |"
+                    f"| {nanoseconds(value)} | {(slot - precharge_width(gate, own)) * 1e9:.2f} |"
                 )
 
     lines += [
         "",
         "## Evaluate time of fq_nand3_t2",
         "",
-        "From the 50 % rise of P3, which opens evaluate after P2 has precharged Y for t1 and t2 at the chain clock, "
-        "to Y falling through the highest 0. The measured A is the lowest held high that the chain with "
-        "fq_nand3_t2 delivered to a NAND3 input at the same point. The gate must finish within t3.",
+        "From the 50 % rise of P3, which opens evaluate after P2 has precharged Y for t1 and t2 at the rated "
+        "clock, to Y falling through the highest 0. The measured A is the lowest held high that the chain with "
+        "fq_nand3_t2 delivered to a NAND3 input at the same point. The gate must finish within t3, which is w3 "
+        "of the point.",
         "",
         "| corner | VDD (V) | temp (C) | A (V) | B and C (V) | evaluate (ns) | t3 (ns) |",
         "|---|---|---|---|---|---|---|",
@@ -755,7 +921,7 @@ def results_text(results, command):
                 value = results.figure(f"evaluate_t2_{corner.name}_{temp_label(temp)}_{label}", "tev")
                 lines.append(
                     f"| {corner.name} | {corner.vdd:g} | {temp:g} | {volts(level)} | {volts(settings.lowest_1)} "
-                    f"| {nanoseconds(value)} | {SHORT_SLOT * 1e9:.2f} |"
+                    f"| {nanoseconds(value)} | {settings.slots[point_name(corner, temp)].w3 * 1e9:.2f} |"
                 )
 
     lines += [
@@ -787,7 +953,8 @@ def results_text(results, command):
         "",
         "## Shift chain",
         "",
-        f"{inverters.describe()} (the last one only a load) on ideal nested phases. Each of y1 to "
+        f"{inverters.describe()} (the last one only a load) on ideal nested phases, with the clock and short "
+        "slots of its point in the table of short slots. Each of y1 to "
         f"y{inverters.reads_per_bit} is read when its reader's evaluate ends (50 % fall of the reader's control "
         "phase). A read is wrong when a 1 lies below the lowest 1 or a 0 above the highest 0, and the margin is the "
         "least distance of a read from its level.",
@@ -798,7 +965,8 @@ def results_text(results, command):
         "",
         f"{nand3.describe()} (the last one only a load), read and judged as the shift chain. Each fq_nand3_t2 takes "
         "the chain on A, evaluates in t3 and is read by the type 3 gate after it when t4 ends. Its B and C are held "
-        "at the lowest 1.",
+        "at the lowest 1. The clock is the one that the sizing sweep gives a block with fq_nand3_t2, at most the "
+        "rated clock.",
         "",
         *chain_rows(results, nand3),
     ]
@@ -822,6 +990,9 @@ def parse_arguments(arguments):
     parser.add_argument("--workers", type=int, default=DEFAULT_WORKERS)
     parser.add_argument("--config", type=Path, default=CONFIG, help="sign-off configuration that states the swing")
     parser.add_argument("--wire-cap", type=float, default=WIRE_CAP * 1e15, help="fF per dynamic net")
+    parser.add_argument(
+        "--slots", type=Path, default=SLOTS_FILE, help="short slots per point, as the sizing sweep writes them"
+    )
     return parser.parse_args(arguments)
 
 
@@ -833,10 +1004,17 @@ def main(arguments=None):
     except LevelError as problem:
         print(f"swing: {problem}", file=sys.stderr)
         return 2
+    try:
+        slots = read_short_slots(options.slots)
+    except SlotError as problem:
+        print(f"swing: {problem}", file=sys.stderr)
+        return 2
     settings = Settings(
         netlist_dir=options.netlist_dir,
         highest_0=highest_0,
         lowest_1=lowest_1,
+        slots=slots,
+        slots_path=options.slots,
         wire_cap=options.wire_cap * 1e-15,
         bits=tuple(random_bits()),
     )

@@ -390,41 +390,41 @@ def real(path):
 def test_real_ss_m40_summary_passes_as_a_listed_miss():
     reports, problems, seen = real(HERE / "ss_m40.txt")
     assert problems == []
-    assert seen == {"ss_m40 gate_back/A": "non-sequential slack -2.6654 ns at gate_back/A, data launched by p3 ^"}
+    assert seen == {"ss_m40 gate_back/A": "non-sequential slack -8.4844 ns at gate_back/A, data launched by p3 ^"}
     text = bs.markdown(["ss_m40"], reports, problems, seen, "a SPEF", "results")
-    assert "| ss_m40 gate_back/A | non-sequential slack -2.6654 ns at gate_back/A, data launched by p3 ^ | " \
-           "P3 rising at gate_nand/P3 down to -2.80 ns and P2 falling at gate_nand/P2 down to -1.72 ns | " \
+    assert "| ss_m40 gate_back/A | non-sequential slack -8.4844 ns at gate_back/A, data launched by p3 ^ | " \
+           "P3 rising at gate_nand/P3 down to -8.91 ns and P2 falling at gate_nand/P2 down to -7.43 ns | " \
            f"{REAL_MISS.reason} |" in text
-    assert "| -2.6654 (listed miss) |" in text
+    assert "| -8.4844 (listed miss) |" in text
 
 
 def test_real_floors_are_five_percent_below_the_real_slacks():
     slacks = {(launch.clock, launch.edge, launch.pin): launch.slack
               for launch in read("ss_m40.txt", "ss_m40").launches["gate_back/A"] if launch.slack < 0}
-    assert slacks == {("p3", "^", "gate_nand/P3"): -2.6654, ("p2", "v", "gate_nand/P2"): -1.6397}
+    assert slacks == {("p3", "^", "gate_nand/P3"): -8.4844, ("p2", "v", "gate_nand/P2"): -7.0788}
     for launch in REAL_MISS.launches:
         assert launch.floor == round(slacks[(launch.clock, launch.edge, launch.launch_pin)] * 1.05, 2)
 
 
-def test_later_p3_launch_at_minus_eight_fails(tmp_path):
-    path = launched(tmp_path, {"p3 ^": -8.0}, name="ss_m40.txt", corner="ss_m40")
+def test_later_p3_launch_at_minus_twelve_fails(tmp_path):
+    path = launched(tmp_path, {"p3 ^": -12.0}, name="ss_m40.txt", corner="ss_m40")
     reports, problems, seen = real(path)
-    assert problems == ["ss_m40: gate_back/A has slack -8.0000 ns from P3 rising at gate_nand/P3, below its floor "
-                        f"of -2.80 ns, so listed miss 'ss_m40 gate_back/A' ({REAL_MISS.bound()}) does not excuse it"]
+    assert problems == ["ss_m40: gate_back/A has slack -12.0000 ns from P3 rising at gate_nand/P3, below its floor "
+                        f"of -8.91 ns, so listed miss 'ss_m40 gate_back/A' ({REAL_MISS.bound()}) does not excuse it"]
     assert seen == {}
 
 
-def test_below_zero_case_with_a_later_p3_launch_at_minus_eight_fails(tmp_path):
+def test_below_zero_case_with_a_later_p3_launch_at_minus_twelve_fails(tmp_path):
     misses = {"tt gate_back/A": REAL_MISS}
-    reports, problems, seen = bs.collect(["tt"], {"tt": (0, launched(tmp_path, {"p3 ^": -8.0}))}, misses)
+    reports, problems, seen = bs.collect(["tt"], {"tt": (0, launched(tmp_path, {"p3 ^": -12.0}))}, misses)
     assert [problem.split(",")[0] for problem in problems] == [
-        "tt: gate_back/A has slack -8.0000 ns from P3 rising at gate_nand/P3"]
+        "tt: gate_back/A has slack -12.0000 ns from P3 rising at gate_nand/P3"]
     assert seen == {}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-@pytest.mark.parametrize("edge, floor, name", [("p3 ^", -2.80, "P3 rising at gate_nand/P3"),
-                                               ("p2 v", -1.72, "P2 falling at gate_nand/P2")])
+@pytest.mark.parametrize("edge, floor, name", [("p3 ^", -8.91, "P3 rising at gate_nand/P3"),
+                                               ("p2 v", -7.43, "P2 falling at gate_nand/P2")])
 def test_real_slack_just_above_each_floor_passes_and_just_below_fails(tmp_path, edge, floor, name, reverse):
     path = launched(tmp_path, {edge: round(floor + 0.0001, 4)}, name="ss_m40.txt", reverse=reverse, corner="ss_m40")
     reports, problems, seen = real(path)
@@ -444,7 +444,7 @@ def test_real_summary_passes_with_its_launches_in_either_order(tmp_path, reverse
     reports, problems, seen = real(path)
     assert problems == []
     launch = reports["ss_m40"].worst_launch("gate_back/A")
-    assert (launch.clock, launch.edge, launch.slack) == ("p3", "^", -2.6654)
+    assert (launch.clock, launch.edge, launch.slack) == ("p3", "^", -8.4844)
 
 
 def test_real_miss_from_an_unlisted_launch_pin_fails(tmp_path):
@@ -452,7 +452,7 @@ def test_real_miss_from_an_unlisted_launch_pin_fails(tmp_path):
     path.write_text(path.read_text().replace("gate_back/A fall p2 v gate_nand/P2", "gate_back/A fall p2 v gate_a/P2"))
     reports, problems, seen = real(path)
     assert [problem.split(",")[0] for problem in problems] == [
-        "ss_m40: gate_back/A has slack -1.6397 ns from P2 falling at gate_a/P2"]
+        "ss_m40: gate_back/A has slack -7.0788 ns from P2 falling at gate_a/P2"]
 
 
 # runner, with a stand-in for sta that prints a written report

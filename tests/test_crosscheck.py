@@ -1,6 +1,6 @@
 import pytest
 
-from conftest import CASES
+from conftest import CASES, ROOT
 from flank_quad import crosscheck as cc
 from flank_quad.liberty import LibertyError
 
@@ -95,3 +95,21 @@ def test_listed_miss_that_passes_fails():
     misses = {"a": cc.ListedMiss("a known spread", 1.2, 1.5)}
     assert cc.verdict(result, misses) == "FAIL, listed but passes"
     assert cc.unlisted_failures([result], misses) == ["a"]
+
+
+def test_nand3_inputs_move_between_the_given_levels():
+    sources = cc.nand_sources("a", 0.5, (0.06, 0.47))
+    assert sources["b"] == "0 0.47" and sources["a"].startswith("0 0.06 ") and sources["a"].endswith(" 0.47")
+
+
+def test_leakage_is_read_by_its_state_and_a_missing_state_fails():
+    library = cc.read_liberty(CASES / "crosscheck" / "fq_tt.lib")
+    assert cc.leakage_value(library, "fq_inv_t1", "A & P1 & P2") > 0
+    with pytest.raises(cc.CrossCheckError, match="no leakage_power"):
+        cc.leakage_value(library, "fq_inv_t1", "A & P1 & !P1")
+
+
+def test_cold_leakage_deck_is_solved_tightly():
+    deck = cc.leakage_deck("leak", "fq_inv_t1", ROOT / "cells/fq_inv_t1/fq_inv_t1.spice",
+                           {"a": 0.47, "p1": 1.08, "p2": 1.08}, "ss_m40")
+    assert ".option abstol=1e-18" in deck.text and ".temp -40" in deck.text and "mos_ss" in deck.text

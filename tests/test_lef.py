@@ -21,7 +21,7 @@ def test_pins_follow_the_netlist_order(gds):
     text = write_macro(gds, NETLIST)
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == ["A", "P1", "P2", "Y", "VDD", "VSS"]
-    assert "SIZE 4.8 BY 3.78 ;" in text
+    assert "SIZE 6.24 BY 3.78 ;" in text
     assert "SITE CoreSite ;" in text
 
 

@@ -12,7 +12,7 @@ def config(tmp_path, *swings):
 
 
 def test_project_swing():
-    assert stated_swing(ROOT / "signoff/fq.toml") == (0.08, 0.45)
+    assert stated_swing(ROOT / "signoff/fq.toml") == (0.06, 0.47)
 
 
 @pytest.mark.parametrize("swings", [((0.08, 0.45), (0.09, 0.45)), ((0.09, 0.45), (0.08, 0.45))])

@@ -220,11 +220,14 @@ def test_whole_log_of_a_real_run_is_read():
     built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
     values = parse_figures((CASES / "cycle_ss_m40.txt").read_text(), built.deck.figures)
     found = corner_figures(built, values, H0, L1)
-    assert found.precharged_high == pytest.approx(0.4682872)
-    assert found.held_high == pytest.approx(0.361838)
-    assert found.held_low == pytest.approx(-0.03053184)
-    assert found.evaluate == pytest.approx(2.011787e-9)
-    assert found.total_cap == pytest.approx((3.24519e-16 + 3.32465e-16) / (L1 - H0))
+    assert found.precharged_high == pytest.approx(0.5800784)
+    assert found.held_high == pytest.approx(0.5543132)
+    assert found.held_low == pytest.approx(-0.008544263)
+    assert found.evaluate == pytest.approx(3.871969e-9)
+    assert found.settle == pytest.approx(3.943796e-9)
+    assert found.kick == pytest.approx(0.04167286)
+    assert found.precharge == pytest.approx(5.262035e-10)
+    assert found.total_cap == pytest.approx((1.94275e-15 + 6.7207e-16) / (L1 - H0))
 
 
 def test_garbled_log_fails():
@@ -232,6 +235,13 @@ def test_garbled_log_fails():
     built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
     with pytest.raises(SimulationError, match="held_high has an unparsable value"):
         parse_figures((CASES / "garbled_ss_m40.txt").read_text(), built.deck.figures)
+
+
+def test_truncated_log_fails():
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    built = cycle_deck(point, COLD, plain_wiring(), H0, L1)
+    with pytest.raises(SimulationError, match="missing from the ngspice output"):
+        parse_figures((CASES / "truncated_ss_m40.txt").read_text(), built.deck.figures)
 
 
 def test_garbled_ngspice_output_fails_the_sweep(tmp_path, monkeypatch):
@@ -461,9 +471,10 @@ def test_template_is_the_cell_at_its_own_sizes(tmp_path, kind):
     assert sorted(map(shape, written.devices)) == sorted(map(shape, cell.devices))
 
 
-def test_present_sizes_are_those_the_sweep_was_asked_to_compare():
-    assert FAMILIES["inverter"].present == Sizes(Device(0.4, 0.3), Device(0.3, 0.13), Device(0.5, 0.3))
-    assert FAMILIES["nand3"].present == Sizes(Device(0.4, 0.3), Device(0.8, 0.13), Device(0.8, 0.3))
+def test_present_sizes_are_those_of_the_drawn_cells():
+    assert FAMILIES["inverter"].present == Sizes(Device(0.4, 0.5), Device(0.3, 0.13), Device(0.5, 0.8), 8.0)
+    assert FAMILIES["nand3"].present == Sizes(Device(0.4, 0.3), Device(0.96, 0.13), Device(0.8, 0.3), 12.0)
+    assert sizing.RECEIVER_SIZES == Sizes(Device(0.8, 0.5), Device(0.3, 0.13), Device(0.5, 0.8), 4.0)
 
 
 def test_node_capacitor_and_wiring_are_written_on_y():
@@ -483,7 +494,7 @@ def test_width_is_that_of_the_cell_without_extra_node_diffusion(kind):
 
 
 def test_present_widths():
-    assert placed_width(GATE_TYPES["t1"], FAMILIES["inverter"].present, CELLS) == Width(5)
+    assert placed_width(GATE_TYPES["t1"], FAMILIES["inverter"].present, CELLS) == Width(7)
     assert placed_width(GATE_TYPES["t2"], FAMILIES["nand3"].present, CELLS) == Width(7)
 
 
@@ -495,10 +506,9 @@ def test_device_too_wide_for_the_strip_is_refused_with_its_width():
 
 def test_grid_holds_the_present_sizes():
     for family in FAMILIES.values():
-        points = sizing.grid_points(family)
-        assert sum(point.is_present for point in points) == 1
-    assert len(sizing.grid_points(FAMILIES["inverter"])) == 288
-    assert len(sizing.grid_points(FAMILIES["nand3"])) == 192
+        assert sum(point.is_present for point in sizing.grid_points(family)) == 1
+    counts = {name: len(sizing.grid_points(family)) for name, family in FAMILIES.items()}
+    assert counts == {"inverter": 24, "short_inverter": 24, "nand3": 24, "aoi22": 12, "rotator": 8}
 
 
 # Timing
@@ -565,3 +575,276 @@ def test_node_that_cannot_hold_has_a_hold_of_zero_and_not_a_failed_run(tmp_path)
     values = run_deck(built.deck, tmp_path)
     assert values["start_0"] < L1 + values["step_0"]
     assert hold_figures(built, values, L1).time == 0.0
+
+
+# Templates of the joint sweep
+
+def test_hold_states_are_those_with_a_strip_cut_by_one_device():
+    assert sizing.hold_states(GATE_TYPES["t2"]) == ("011", "101", "110")
+    assert sizing.hold_states(GATE_TYPES["aoi22"]) == (
+        "0001", "0010", "0100", "0101", "0110", "1000", "1001", "1010")
+    assert sizing.leakiest_states(GATE_TYPES["aoi22"]) == ("0101", "0110", "1001", "1010")
+
+
+def test_rotator_holds_its_selected_strip_cut_by_the_data_device():
+    gate = GATE_TYPES["rotator"]
+    (state,) = sizing.hold_states(gate)
+    bits = dict(zip(gate.inputs, state))
+    assert bits["X0"] == "0" and all(bits[f"X{number}"] == "1" for number in range(1, 8))
+    assert all(bits[f"SN{bit}"] == "1" and bits[f"S{bit}"] == "0" for bit in range(3))
+    assert not sizing.conducts(gate, state)
+    assert sizing.single_cuts(gate, state) == 4
+
+
+def test_rotator_strips_put_the_selects_next_to_the_control_device():
+    text = subckt_text(GATE_TYPES["rotator"], FAMILIES["rotator"].present)
+    assert "XSN2_0 n1 SN2 s0_1" in text and "XX0_0 s0_3 X0 P1" in text
+    assert text.count(" sg13_lv_nmos ") == 8 * 4 + 2
+
+
+def test_aoi22_template_has_two_strips_from_the_control_device():
+    text = subckt_text(GATE_TYPES["aoi22"], FAMILIES["aoi22"].present)
+    assert "XCTL Y P4 n1" in text
+    assert "XA1_0 n1 A1 s0_1" in text and "XA2_0 s0_1 A2 P3" in text
+    assert "XB1_1 n1 B1 s1_1" in text and "XB2_1 s1_1 B2 P3" in text
+
+
+def test_short_slot_gates_get_no_credit_for_the_control_step():
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    assert "end\nlet credit = 0\n" not in cycle_deck(point, COLD, plain_wiring(), H0, L1).deck.text
+    short = Point(FAMILIES["short_inverter"], FAMILIES["short_inverter"].present)
+    text = cycle_deck(short, COLD, plain_wiring(), H0, L1).deck.text
+    assert "end\nlet credit = 0\n" in text and "end\nlet credit_t2_load = 0\n" in text
+    nand3 = cycle_deck(Point(FAMILIES["nand3"], NAND3), COLD, plain_wiring(), H0, L1).deck.text
+    assert "if kick < 0\nlet credit = 0\nend\nlet credit = 0\n" in nand3
+
+
+def test_static_inputs_are_driven_at_the_rails():
+    point = Point(FAMILIES["aoi22"], FAMILIES["aoi22"].present)
+    text = cycle_deck(point, COLD, plain_wiring(), H0, L1).deck.text
+    assert "Va1_high a1_high 0 0\n" in text and f"Va2_high a2_high 0 {COLD.vdd:g}\n" in text
+    hold = sizing.hold_deck(point, plain_wiring(), H0, L1, CORNER_POINTS[5]).deck.text
+    assert "Va1_0110 a1_0110 0 0\n" in hold and f"Va2_0110 a2_0110 0 {CORNER_POINTS[5].vdd:g}\n" in hold
+    assert f"Vb1_0110 b1_0110 0 {L1:g}\n" in hold and f"Vb2_0110 b2_0110 0 {H0:g}\n" in hold
+
+
+def test_hold_receiver_phases_stay_low():
+    point = Point(FAMILIES["nand3"], NAND3)
+    text = sizing.hold_deck(point, plain_wiring(), H0, L1).deck.text
+    assert "Xheld_011_receiver y_held_011 0 0 yr_held_011 vdd 0 fq_inv_t3" in text
+
+
+# Rules of the joint sweep
+
+NAND3 = FAMILIES["nand3"].present
+
+
+def joint_result(family, held_high=0.56, held_low=0.0, settle=2e-9, precharge=0.5e-9, t4=1e-9, load=0.3e-9,
+                 hold_tt=300e-9, hold_ss=300e-9, sizes=None, cold=None):
+    point = Point(FAMILIES[family], sizes or FAMILIES[family].present)
+    corners = {}
+    for corner in CORNER_POINTS:
+        values = dict(held_high=held_high, held_low=held_low, settle=settle, precharge=precharge,
+                      companions={"t4": t4, "t2_load": load})
+        if corner is COLD and cold:
+            values.update(cold)
+        corners[corner.name] = figures(**values)
+    holds = {CORNER_POINTS[5].name: Hold(hold_tt, "0", 0.03), CORNER_POINTS[2].name: Hold(hold_ss, "0", 0.02)}
+    return Result(point, None, corners, min(holds.values(), key=sizing.hold_key), [], holds)
+
+
+def own_misses(result):
+    return [slack.rule for slack in sizing.own_slacks(result, H0, L1) if slack.value < 0]
+
+
+def test_joint_point_at_every_limit_passes():
+    assert own_misses(joint_result("inverter", held_high=L1 + MARGIN, held_low=H0 - MARGIN,
+                                   hold_tt=HOLD_ROW, hold_ss=HOLD_ROW)) == []
+
+
+@pytest.mark.parametrize("corner, rule", [(5, "inverter hold at tt_125"), (2, "inverter hold at ss_125")])
+def test_hold_just_under_the_row_fails_at_each_hold_corner(corner, rule):
+    holds = {"hold_tt": 400e-9, "hold_ss": 400e-9}
+    holds["hold_tt" if corner == 5 else "hold_ss"] = HOLD_ROW - 1e-9
+    assert own_misses(joint_result("inverter", **holds)) == [rule]
+
+
+def test_held_high_just_under_the_lowest_1_margin_fails():
+    result = joint_result("inverter", cold={"held_high": L1 + MARGIN - 0.001})
+    assert own_misses(result) == ["inverter held high at ss_m40"]
+
+
+def test_held_low_just_over_the_highest_0_margin_fails_for_a_long_slot_gate_only():
+    assert own_misses(joint_result("inverter", cold={"held_low": H0 - MARGIN + 0.001})) == [
+        "inverter held low at ss_m40"]
+    assert own_misses(joint_result("nand3", sizes=NAND3, cold={"held_low": H0 - MARGIN + 0.001})) == []
+
+
+def test_hold_beyond_its_window_passes_and_a_failed_run_fails():
+    assert own_misses(joint_result("inverter", hold_tt=None)) == []
+    broken = joint_result("inverter")
+    broken.failures.append("deck: broken")
+    assert own_misses(broken) == ["inverter run failed"]
+
+
+def register_set(half_ns, corner, which):
+    # The first half is gap41 + max(type 4 settle, precharge) + settle at every corner
+    gaps = sizing.GAPS[corner.corner]
+    inverter = joint_result("inverter", settle=1e-9, precharge=0.5e-9)
+    short = joint_result("short_inverter", settle=1e-9, load=0.3e-9, precharge=None)
+    aoi22 = joint_result("aoi22", settle=1e-9, precharge=0.5e-9)
+    if which == "first":
+        inverter.corners[corner.name].settle = half_ns * 1e-9 - gaps["gap41"] - 1e-9
+    else:
+        aoi22.corners[corner.name].settle = half_ns * 1e-9 - gaps["gap23"] - 0.5e-9
+    return sizing.Choice(H0, L1, inverter, aoi22, short=short)
+
+
+@pytest.mark.parametrize("which", ["first", "second"])
+@pytest.mark.parametrize("corner", [COLD, CORNER_POINTS[3]])
+def test_half_cycle_just_past_the_rated_clock_fails(which, corner):
+    half = 500 / corner.mhz
+    fits = sizing.register_slacks(register_set(half, corner, which))
+    past = sizing.register_slacks(register_set(half + 0.001, corner, which))
+    assert all(slack.value >= 0 for slack in fits)
+    assert [slack.rule for slack in past if slack.value < 0] == [f"fq_reg4 half cycle at {corner.name}"]
+
+
+def test_settle_beyond_its_window_fails_the_half_cycle():
+    choice = register_set(4, COLD, "first")
+    choice.short.corners[COLD.name].settle = None
+    slack = sizing.register_slacks(choice)[0]
+    assert slack.value == -math.inf and slack.shown == "failed"
+
+
+def test_short_slots_are_the_longest_work_of_each_slot():
+    choice = sizing.Choice(
+        H0, L1,
+        joint_result("inverter", precharge=0.7e-9, settle=2e-9),
+        joint_result("aoi22", precharge=0.9e-9, settle=3e-9),
+        joint_result("nand3", sizes=NAND3, settle=4e-9, precharge=None),
+        joint_result("rotator", precharge=1.5e-9, settle=2.5e-9),
+        joint_result("short_inverter", settle=1.2e-9, load=0.2e-9, precharge=None),
+    )
+    register = sizing.register_halves(choice, COLD)
+    assert (register.w1, register.w3) == (1.2e-9, 0.9e-9)
+    block = sizing.block_halves(choice, COLD)
+    assert (block.w1, block.w3) == (1.5e-9, 4e-9)
+    assert block.first == pytest.approx(sizing.GAPS["ss"]["gap41"] + 1.5e-9 + 2.5e-9)
+    assert block.second == pytest.approx(sizing.GAPS["ss"]["gap23"] + 4e-9 + 3e-9)
+    assert block.mhz == pytest.approx(0.5e-6 / block.second / 1e6 * 1e6)
+
+
+def level_run(inverters, aoi22s=None, nand3s=None, rotators=None):
+    run = Run(H0, L1, plain_wiring())
+    run.results = [
+        *inverters,
+        joint_result("short_inverter", precharge=None),
+        *(aoi22s or [joint_result("aoi22")]),
+        *(nand3s or [joint_result("nand3", sizes=sizing.grid_points(FAMILIES["nand3"])[0].sizes)]),
+        *(rotators or [joint_result("rotator")]),
+    ]
+    return run
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_joint_point_in_either_order(reverse):
+    grid = [point.sizes for point in sizing.grid_points(FAMILIES["inverter"])]
+    weak = joint_result("inverter", hold_tt=150e-9, sizes=grid[0])
+    strong = joint_result("inverter", hold_tt=250e-9, sizes=grid[1])
+    pair = [strong, weak][::-1] if reverse else [strong, weak]
+    choice = sizing.choose(level_run(pair))
+    assert choice.inverter is strong and choice.met
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_faster_nand3_wins_once_both_meet_their_rules(reverse):
+    grid = [point.sizes for point in sizing.grid_points(FAMILIES["nand3"])]
+    slow = joint_result("nand3", sizes=grid[0], settle=6e-9, precharge=None)
+    fast = joint_result("nand3", sizes=grid[1], settle=3e-9, precharge=None)
+    pair = [fast, slow][::-1] if reverse else [fast, slow]
+    choice = sizing.choose(level_run([joint_result("inverter")], nand3s=pair))
+    assert choice.nand3 is fast
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_level_pair_in_either_order(reverse):
+    better = sizing.Choice(0.06, 0.47, slacks=[sizing.Slack("a", 0.2, "")], ratio=0.8)
+    worse = sizing.Choice(0.08, 0.45, slacks=[sizing.Slack("b", -0.1, "")], ratio=0.9)
+    pair = [better, worse][::-1] if reverse else [better, worse]
+    assert sizing.best_choice(pair) is better
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stage_candidates_follow_the_front_in_either_order(reverse):
+    grid = [point.sizes for point in sizing.grid_points(FAMILIES["inverter"])]
+    holds = joint_result("inverter", hold_tt=300e-9, settle=3e-9, sizes=grid[0])
+    fast = joint_result("inverter", hold_tt=150e-9, settle=1e-9, sizes=grid[1])
+    beaten = joint_result("inverter", hold_tt=140e-9, settle=3.5e-9, sizes=grid[2])
+    results = [holds, fast, beaten][::-1] if reverse else [holds, fast, beaten]
+    run = level_run(results)
+    assert sizing.candidates(run, "inverter", 3) == [holds, fast]
+    assert sizing.candidates(run, "inverter", 1) == [holds]
+
+
+def test_slots_file_gives_every_corner_and_refuses_a_missing_settle():
+    choice = sizing.Choice(H0, L1, joint_result("inverter"), joint_result("aoi22"),
+                           joint_result("nand3", sizes=NAND3, precharge=None, settle=4e-9), joint_result("rotator"),
+                           joint_result("short_inverter", settle=1e-9, load=0.5e-9, precharge=None))
+    text = sizing.slots_text(choice, "python -m flank_quad.sizing")
+    table = __import__("tomllib").loads(text)
+    assert sorted(table) == sorted(corner.name for corner in CORNER_POINTS)
+    assert table["ss_m40"] == {"w1_ns": 1.0, "w3_ns": 4.0, "w3_register_ns": 0.5, "nand3_mhz": 50.0}
+    assert table["tt_m40"]["nand3_mhz"] == pytest.approx(math.floor(0.5e-6 / (0.225e-9 + 4e-9 + 2e-9) * 10) / 10)
+    choice.nand3.corners[COLD.name].settle = None
+    with pytest.raises(SizingError, match="no short slot at ss_m40"):
+        sizing.slots_text(choice, "python -m flank_quad.sizing")
+
+
+@pytest.mark.parametrize("text", ["0.06", "0.5:0.4", "a:b"])
+def test_garbled_levels_argument_fails(text):
+    with pytest.raises(Exception):
+        sizing.level_argument(text)
+
+
+def test_runs_are_judged_again_only_where_the_same_deck_ran(tmp_path):
+    point = Point(FAMILIES["inverter"], FAMILIES["inverter"].present)
+    deck = cycle_deck(point, COLD, plain_wiring(), H0, L1).deck
+    folder = tmp_path / deck.name
+    folder.mkdir()
+    (folder / "deck.spice").write_text(deck.text)
+    (folder / "ngspice.log").write_text((CASES / "cycle_ss_m40.txt").read_text())
+    (outcome,) = sizing.read_runs([deck], tmp_path)
+    assert outcome.ok and outcome.figures["held_high"] == pytest.approx(0.5543132)
+    (folder / "deck.spice").write_text(deck.text.replace(".temp -40", ".temp 25"))
+    assert "no finished run" in sizing.read_runs([deck], tmp_path)[0].error
+    (folder / "deck.spice").write_text(deck.text)
+    (folder / "ngspice.log").write_text((CASES / "truncated_ss_m40.txt").read_text())
+    assert "missing from the ngspice output" in sizing.read_runs([deck], tmp_path)[0].error
+
+
+def test_type_4_gate_precharges_in_the_cycle_before_its_evaluate():
+    timing = COLD.timing
+    at = marks(GATE_TYPES["t4"], timing, 1)
+    assert at.opens == pytest.approx(timing.cycle_start(1))
+    assert at.precharge_end == pytest.approx(timing.cycle_start(0) + timing.period - timing.gap)
+
+
+@pytest.mark.parametrize("family", ["short_inverter", "nand3"])
+def test_hold_turns_a_bottom_control_device_on_after_the_precharge(family):
+    point = Point(FAMILIES[family], FAMILIES[family].present)
+    built = sizing.hold_deck(point, plain_wiring(), H0, L1)
+    gate = point.gate
+    timing = sizing.HOT.timing
+    rise = min(rise for rise, _ in sizing.windows(timing, gate.control, range(2)) if rise >= built.precharge_end)
+    assert rise > built.precharge_end
+    assert f"Bcontrol_held control_held 0 v=pwl(time, 0.000000e+00, 0, {rise - timing.edge / 2:.6e}, 0" in built.deck.text
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_shared_binding_rule_passes_the_choice_to_the_next_worst(reverse):
+    shared = sizing.Slack("aoi22 hold", -0.5, "")
+    first = sizing.Choice(0.06, 0.47, slacks=[shared, sizing.Slack("inverter hold", -0.4, "")])
+    second = sizing.Choice(0.07, 0.47, slacks=[shared, sizing.Slack("inverter hold", -0.1, "")])
+    pair = [first, second][::-1] if reverse else [first, second]
+    assert sizing.best_choice(pair) is second

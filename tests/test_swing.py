@@ -11,10 +11,12 @@ from flank_quad.swing import (
     GATES,
     NetlistError,
     Read,
+    SlotError,
     Timing,
     capacitances,
     chain_deck,
     chain_reads,
+    chain_timing,
     check_chain,
     check_reads,
     instance,
@@ -24,12 +26,16 @@ from flank_quad.swing import (
     lowest_high_read_by,
     may_drive,
     nand3_evaluate_deck,
+    precharge_width,
     random_bits,
+    read_short_slots,
     source_points,
 )
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "fq.toml"
+SLOT_CASES = Path(__file__).resolve().parent / "cases" / "swing"
+SLOTS = SLOT_CASES / "short_slots.toml"
 H0 = 0.12
 L1 = 0.45
 
@@ -153,6 +159,76 @@ def test_chain_that_reads_no_nand3_has_no_nand3_input_level():
         lowest_high_read_by(reads, figures, "t2")
 
 
+# Short slots
+
+def test_short_slots_are_read_for_every_point():
+    slots = read_short_slots(SLOTS)
+    assert sorted(slots) == sorted(f"{corner}_{temp}" for corner in ("tt", "ss") for temp in ("m40", "25", "125"))
+    ss_m40 = slots["ss_m40"]
+    assert (ss_m40.w1, ss_m40.w3, ss_m40.w3_register) == pytest.approx((2.10e-9, 11.50e-9, 1.20e-9))
+    assert ss_m40.nand3_mhz == 28.0
+    # at the rated clock exactly, the limit itself
+    assert slots["tt_125"].nand3_mhz == 100.0
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("missing_point.toml", r"no table \[ss_125\]"),
+        ("missing_key.toml", r"\[tt_25\] has no w3_register_ns"),
+        ("zero_width.toml", r"\[ss_m40\] w1_ns must be positive, got 0"),
+        ("negative_clock.toml", r"\[ss_25\] nand3_mhz must be positive, got -40"),
+        ("text_width.toml", r"\[tt_m40\] w3_ns is not a number"),
+        ("nan_width.toml", r"\[ss_m40\] w3_register_ns is not a number: nan"),
+        ("above_rated.toml", r"\[tt_125\] nand3_mhz of 100.5 is above the rated clock of 100 MHz"),
+        ("garbled.toml", "not valid TOML"),
+    ],
+)
+def test_garbled_short_slot_file_fails(case, message):
+    with pytest.raises(SlotError, match=message):
+        read_short_slots(SLOT_CASES / case)
+
+
+def test_missing_short_slot_file_fails(tmp_path):
+    with pytest.raises(SlotError, match="short-slot file not found"):
+        read_short_slots(tmp_path / "short_slots.toml")
+
+
+def test_value_of_true_is_not_a_number(tmp_path):
+    text = SLOTS.read_text().replace("nand3_mhz = 90.0", "nand3_mhz = true")
+    (tmp_path / "short_slots.toml").write_text(text)
+    with pytest.raises(SlotError, match=r"\[tt_25\] nand3_mhz is not a number: True"):
+        read_short_slots(tmp_path / "short_slots.toml")
+
+
+def test_main_reports_a_garbled_short_slot_file(tmp_path, capsys):
+    out = tmp_path / "out.md"
+    code = swing.main(
+        ["--netlist-dir", str(CELLS), "--out", str(out), "--config", str(CONFIG)]
+        + ["--slots", str(SLOT_CASES / "missing_key.toml")]
+    )
+    assert code == 2
+    assert "has no w3_register_ns" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_each_chain_takes_its_own_widths_and_clock():
+    slots = swing.ShortSlots(w1=1.6e-9, w3=4.2e-9, w3_register=1.2e-9, nand3_mhz=80.0)
+    register = chain_timing(CHAINS["inverters"], CORNERS["tt"], slots)
+    nand3 = chain_timing(CHAINS["nand3"], CORNERS["tt"], slots)
+    assert (register.period, register.short_slot, register.p3_slot) == pytest.approx((10e-9, 1.6e-9, 1.2e-9))
+    assert (nand3.period, nand3.short_slot, nand3.p3_slot) == pytest.approx((12.5e-9, 1.6e-9, 4.2e-9))
+
+
+def test_single_cell_decks_precharge_for_their_own_short_slot():
+    slots = swing.ShortSlots(w1=1.6e-9, w3=4.2e-9, w3_register=1.2e-9, nand3_mhz=80.0)
+    assert precharge_width(GATES["t1"], slots) == 1.6e-9
+    assert precharge_width(GATES["t3"], slots) == 1.2e-9
+    netlists = swing.load_netlists(CELLS)
+    deck = swing.precharge_deck(GATES["t3"], CORNERS["tt"], netlists, H0, 1e-15, 1.2e-9)
+    assert f"at={swing.START + 1.2e-9 + swing.EDGE / 2:.6e}" in deck.text
+
+
 # Capacitance
 
 def test_capacitance_from_the_delivered_charge():
@@ -186,6 +262,65 @@ def test_period_without_a_long_slot_is_refused():
     Timing(shortest + 2e-12)
     with pytest.raises(ValueError, match="no long slot"):
         Timing(shortest - 2e-12)
+
+
+@pytest.mark.parametrize("p1, p3", [(2e-9, 7e-9), (7e-9, 2e-9)])
+def test_p3_width_apart_from_p1_moves_only_the_second_half(p1, p3):
+    timing = Timing(20e-9, short_slot=p1, p3_slot=p3)
+    edges = timing.phase_edges()
+    assert edges["P1"] == pytest.approx((0.0, p1))
+    assert edges["P2"] == pytest.approx((0.0, 10e-9 - swing.GAP))
+    assert edges["P3"] == pytest.approx((10e-9, 10e-9 + p3))
+    assert edges["P4"] == pytest.approx((10e-9, 20e-9 - swing.GAP))
+
+
+def test_p3_width_defaults_to_the_p1_width():
+    timing = Timing(20e-9, short_slot=2e-9)
+    assert timing.p3_slot == 2e-9
+    assert timing.phase_edges()["P3"] == pytest.approx((10e-9, 12e-9))
+
+
+@pytest.mark.parametrize("wide", ["P1", "P3"])
+def test_either_half_without_a_long_slot_is_refused(wide):
+    # The other half keeps a long slot of several nanoseconds
+    period = 20e-9
+    widest = period / 2 - swing.GAP - swing.EDGE
+
+    def timing(width):
+        widths = {"P1": 1.5e-9, "P3": 1.5e-9, wide: width}
+        return Timing(period, short_slot=widths["P1"], p3_slot=widths["P3"])
+
+    timing(widest - 2e-12)
+    with pytest.raises(ValueError, match=f"no long slot after a {wide} width"):
+        timing(widest + 2e-12)
+
+
+@pytest.mark.parametrize("width", [swing.EDGE, 0.0])
+def test_short_slot_no_longer_than_an_edge_is_refused(width):
+    with pytest.raises(ValueError, match="not longer than a phase edge"):
+        Timing(20e-9, short_slot=1.5e-9, p3_slot=width)
+
+
+@pytest.mark.parametrize("name", CHAINS)
+@pytest.mark.parametrize("p1, p3", [(2e-9, 7e-9), (7e-9, 2e-9)])
+def test_reads_with_unequal_short_slots_pass_the_phase_check(name, p1, p3):
+    timing = Timing(20e-9, short_slot=p1, p3_slot=p3)
+    kinds = CHAINS[name].kinds
+    reads = chain_reads(timing, kinds, random_bits())
+    check_reads(timing, kinds, reads)
+    ends = {read.reader: (read.time - timing.start) % timing.period for read in reads}
+    assert ends["t1"] == pytest.approx(10e-9 - swing.GAP)
+    assert ends["t3"] == pytest.approx(20e-9 - swing.GAP)
+    if name == "nand3":
+        assert ends["t2"] == pytest.approx(10e-9 + p3)
+
+
+def test_source_falls_after_p1_with_unequal_short_slots():
+    timing = Timing(20e-9, short_slot=2e-9, p3_slot=7e-9)
+    points = source_points(timing, [1, 0], H0, L1)
+    begin = timing.cycle_start(1)
+    assert level_at(points, begin + 2e-9) == pytest.approx(L1)
+    assert level_at(points, begin + 2e-9 + swing.SOURCE_RAMP) == pytest.approx(H0)
 
 
 def test_bits_are_fixed_and_hold_both_values():
@@ -344,7 +479,8 @@ def test_read_by_the_wrong_gate_is_caught():
 
 def test_nand3_chain_deck_drives_b_and_c_at_the_lowest_1():
     netlists = swing.load_netlists(CELLS)
-    deck, reads = chain_deck(CORNERS["ss"], -40, netlists, CHAINS["nand3"], (1, 0), H0, L1, 1e-15)
+    timing = chain_timing(CHAINS["nand3"], CORNERS["ss"], read_short_slots(SLOTS)["ss_m40"])
+    deck, reads = chain_deck(CORNERS["ss"], -40, netlists, CHAINS["nand3"], timing, (1, 0), H0, L1, 1e-15)
     lines = deck.text.splitlines()
     assert f"Vside side 0 {L1:g}" in lines
     assert "Xg3 y2 side side p2 p3 y3 vdd 0 fq_nand3_t2" in lines
@@ -355,7 +491,8 @@ def test_nand3_chain_deck_drives_b_and_c_at_the_lowest_1():
 
 def test_inverter_chain_deck_has_no_side_source():
     netlists = swing.load_netlists(CELLS)
-    deck, reads = chain_deck(CORNERS["tt"], 25, netlists, CHAINS["inverters"], (1, 0), H0, L1, 1e-15)
+    timing = chain_timing(CHAINS["inverters"], CORNERS["tt"], read_short_slots(SLOTS)["tt_25"])
+    deck, reads = chain_deck(CORNERS["tt"], 25, netlists, CHAINS["inverters"], timing, (1, 0), H0, L1, 1e-15)
     assert "Vside" not in deck.text and "Xg5 y4 p3 p4 y5 vdd 0 fq_inv_t3" in deck.text.splitlines()
     assert deck.name == "chain_tt_25" and len(reads) == 2 * 4
 
@@ -404,9 +541,11 @@ def test_schematic_folders_are_found():
 
 
 def test_main_reports_a_missing_netlist(tmp_path, capsys):
-    code = swing.main(["--netlist-dir", str(tmp_path), "--out", str(tmp_path / "out.md"), "--config", str(CONFIG)])
+    code = swing.main(
+        ["--netlist-dir", str(tmp_path), "--out", str(tmp_path / "out.md"), "--config", str(CONFIG), "--slots", str(SLOTS)]
+    )
     assert code == 2
-    assert "not found" in capsys.readouterr().err
+    assert "netlist of fq_inv_t1 not found" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
 
 
@@ -416,7 +555,10 @@ def test_failed_runs_are_reported_as_failed(tmp_path, monkeypatch):
 
     monkeypatch.setattr(swing, "run_decks", failing)
     out = tmp_path / "out.md"
-    code = swing.main(["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)])
+    code = swing.main(
+        ["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)]
+        + ["--slots", str(SLOTS)]
+    )
     text = out.read_text()
     assert code == 1
     for heading in ("## Shift chain", "## Chain with fq_nand3_t2"):
@@ -429,17 +571,75 @@ def test_failed_runs_are_reported_as_failed(tmp_path, monkeypatch):
     assert "evaluate_t2_ss_m40_measured: not run, its chain run failed" in text
 
 
+def passing_runs(decks, workdir, workers):
+    # Every chain read at its right level, every other figure plausible
+    bits = random_bits()
+    outcomes = []
+    for deck in decks:
+        figures = {}
+        for figure in deck.figures:
+            if figure.startswith("y"):
+                node, bit = figure.split("_")
+                expected = bits[int(bit)] if int(node[1:]) % 2 == 0 else 1 - bits[int(bit)]
+                figures[figure] = 0.60 if expected else 0.0
+            elif figure.startswith("q"):
+                figures[figure] = -1e-16
+            else:
+                figures[figure] = {"vpre": 0.7, "tev": 1e-9}[figure]
+        outcomes.append(Outcome(deck.name, Path(workdir) / deck.name, figures=figures))
+    return outcomes
+
+
+def run_with(tmp_path, monkeypatch, slots):
+    monkeypatch.setattr(swing, "run_decks", passing_runs)
+    out = tmp_path / "out.md"
+    code = swing.main(
+        ["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)]
+        + ["--slots", str(slots)]
+    )
+    return code, out.read_text()
+
+
+def test_bench_with_every_long_slot_left_passes(tmp_path, monkeypatch):
+    code, text = run_with(tmp_path, monkeypatch, SLOTS)
+    assert code == 0 and "## Runs that failed" not in text
+    rows = [line for line in section(text, "## Short slots") if line.startswith(("| tt |", "| ss |"))]
+    assert len(rows) == 12 and all(line.endswith("| yes |") for line in rows)
+    assert "| ss | -40 | nand3 | 28 | 2.10 | 11.50 | 15.66 | 6.26 | yes |" in rows
+    assert "| ss | -40 | inverters | 50 | 2.10 | 1.20 | 7.80 | 8.70 | yes |" in rows
+    assert "sizing sweep" in section(text, "# Swing bench results")[1]
+
+
+def test_point_without_a_long_slot_fails_and_is_not_run(tmp_path, monkeypatch):
+    code, text = run_with(tmp_path, monkeypatch, SLOT_CASES / "no_long_slot.toml")
+    assert code == 1
+    slot_rows = [line for line in section(text, "## Short slots") if line.startswith(("| tt |", "| ss |"))]
+    assert "| ss | -40 | nand3 | 28 | 2.10 | 17.71 | 15.66 | 0.05 | not run |" in slot_rows
+    assert sum(line.endswith("| not run |") for line in slot_rows) == 1
+    chain = [line for line in section(text, "## Chain with fq_nand3_t2") if line.startswith("| ss | 1.08 | -40 |")]
+    assert chain == ["| ss | 1.08 | -40 | 28 | 144 | not run | not run | not run | not run | not run |"]
+    shift = [line for line in section(text, "## Shift chain") if line.startswith("| ss | 1.08 | -40 |")]
+    assert shift[0].endswith("| 0 | 0.600 | 0.000 | 60 | none |")
+    failures = section(text, "## Runs that failed")
+    assert [line for line in failures if line] == [
+        "- chain_nand3_ss_m40: not run, a period of 35.7143 ns leaves no long slot after a P3 width of 17.71 ns",
+        "- evaluate_t2_ss_m40_measured: not run, its chain was not run",
+    ]
+
+
 # Simulation
 
 def test_precharge_on_schematic_and_extracted_netlists(tmp_path):
     netlists = swing.load_netlists(CELLS)
     corner = CORNERS["tt"]
-    schematic = run_deck(swing.precharge_deck(GATES["t1"], corner, netlists, H0, 1e-15), tmp_path)
+    schematic = run_deck(swing.precharge_deck(GATES["t1"], corner, netlists, H0, 1e-15, swing.SHORT_SLOT), tmp_path)
 
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "fq_inv_t1.spice").write_text(EXTRACTED_T1)
     netlists["t1"] = load_netlist(tmp_path / "extracted", GATES["t1"])
-    extracted = run_deck(swing.precharge_deck(GATES["t1"], corner, netlists, H0, 1e-15), tmp_path / "runs")
+    extracted = run_deck(
+        swing.precharge_deck(GATES["t1"], corner, netlists, H0, 1e-15, swing.SHORT_SLOT), tmp_path / "runs"
+    )
 
     assert 0.6 < schematic["vpre"] < 0.85
     assert extracted["vpre"] == pytest.approx(schematic["vpre"], abs=0.03)

@@ -6,7 +6,7 @@ MACRO fq_inv_t1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fq_inv_t1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 6.24 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO fq_inv_t1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.655 1.85 3.955 2.55 ;
+        RECT 5.125 1.85 5.425 2.55 ;
     END
   END A
   PIN P1
@@ -30,7 +30,7 @@ MACRO fq_inv_t1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.94 0.3 3.14 3.48 ;
+        RECT 4.41 0.3 4.61 3.48 ;
     END
   END P2
   PIN Y
@@ -38,7 +38,7 @@ MACRO fq_inv_t1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.205 0.5 1.365 1.2 ;
+        RECT 1.175 0.5 1.335 1.2 ;
     END
   END Y
   PIN VDD
@@ -47,7 +47,7 @@ MACRO fq_inv_t1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 4.8 4 ;
+        RECT 0 3.56 6.24 4 ;
     END
   END VDD
   PIN VSS
@@ -56,16 +56,16 @@ MACRO fq_inv_t1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 6.24 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.325 0.58 0.485 1.38 ;
-      RECT 4.315 0.6 4.475 1.67 ;
-      RECT 0.325 1.38 4.315 1.67 ;
-      RECT 0.695 1.67 0.995 2.15 ;
-      RECT 2.89 1.85 3.19 2.15 ;
+      RECT 0.295 0.55 0.455 1.38 ;
+      RECT 5.785 0.6 5.945 1.67 ;
+      RECT 0.295 1.38 5.785 1.67 ;
+      RECT 0.665 1.67 0.965 2.15 ;
+      RECT 4.36 1.85 4.66 2.15 ;
   END
 END fq_inv_t1
 

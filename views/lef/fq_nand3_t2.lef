@@ -6,7 +6,7 @@ MACRO fq_nand3_t2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN fq_nand3_t2 0 0 ;
-  SIZE 3.36 BY 3.78 ;
+  SIZE 8.16 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -14,7 +14,7 @@ MACRO fq_nand3_t2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.19 1.9 1.49 2.6 ;
+        RECT 5.825 1.9 6.125 2.6 ;
     END
   END A
   PIN B
@@ -22,7 +22,7 @@ MACRO fq_nand3_t2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.67 1.9 1.97 2.6 ;
+        RECT 6.305 1.9 6.605 2.6 ;
     END
   END B
   PIN C
@@ -30,7 +30,7 @@ MACRO fq_nand3_t2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.15 1.9 2.45 2.6 ;
+        RECT 6.785 1.9 7.085 2.6 ;
     END
   END C
   PIN P2
@@ -46,7 +46,7 @@ MACRO fq_nand3_t2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.68 0.3 2.88 3.48 ;
+        RECT 7.35 0.3 7.55 3.48 ;
     END
   END P3
   PIN Y
@@ -54,7 +54,7 @@ MACRO fq_nand3_t2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.92 0.55 1.08 1.25 ;
+        RECT 1.055 0.55 1.215 1.25 ;
     END
   END Y
   PIN VDD
@@ -63,7 +63,7 @@ MACRO fq_nand3_t2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 3.36 4 ;
+        RECT 0 3.56 8.16 4 ;
     END
   END VDD
   PIN VSS
@@ -72,16 +72,16 @@ MACRO fq_nand3_t2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.36 0.22 ;
+        RECT 0 -0.22 8.16 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.24 0.55 0.4 1.43 ;
-      RECT 2.955 0.58 3.115 1.72 ;
-      RECT 0.24 1.43 2.955 1.72 ;
-      RECT 0.51 1.72 0.81 2.2 ;
-      RECT 2.63 1.9 2.93 2.2 ;
+      RECT 0.375 0.55 0.535 1.43 ;
+      RECT 7.625 0.66 7.785 1.72 ;
+      RECT 0.375 1.43 7.625 1.72 ;
+      RECT 0.645 1.72 0.945 2.2 ;
+      RECT 7.3 1.9 7.6 2.2 ;
   END
 END fq_nand3_t2
 

@@ -27,12 +27,12 @@ module fq_inv_t1 (A, P1, P2, Y);
 
   specify
     // precharge
-    (posedge P1 => (Y +: 1'b1)) = (0.126, 0.126);
+    (posedge P1 => (Y +: 1'b1)) = (0.203, 0.203);
     // evaluate, opened by either phase edge
-    if (P2 && A) (negedge P1 => (Y -: 1'b0)) = (1.010, 1.010);
-    if (!P1 && A) (posedge P2 => (Y -: 1'b0)) = (0.880, 0.880);
+    if (P2 && A) (negedge P1 => (Y -: 1'b0)) = (1.202, 1.202);
+    if (!P1 && A) (posedge P2 => (Y -: 1'b0)) = (1.069, 1.069);
     // an input rising while the gate evaluates
-    if (!P1 && P2) (posedge A => (Y -: 1'b0)) = (1.217, 1.217);
+    if (!P1 && P2) (posedge A => (Y -: 1'b0)) = (1.397, 1.397);
   endspecify
 endmodule
 `endcelldefine

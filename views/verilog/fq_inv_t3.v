@@ -27,12 +27,12 @@ module fq_inv_t3 (A, P3, P4, Y);
 
   specify
     // precharge
-    (posedge P3 => (Y +: 1'b1)) = (0.126, 0.126);
+    (posedge P3 => (Y +: 1'b1)) = (0.203, 0.203);
     // evaluate, opened by either phase edge
-    if (P4 && A) (negedge P3 => (Y -: 1'b0)) = (1.010, 1.010);
-    if (!P3 && A) (posedge P4 => (Y -: 1'b0)) = (0.880, 0.880);
+    if (P4 && A) (negedge P3 => (Y -: 1'b0)) = (1.202, 1.202);
+    if (!P3 && A) (posedge P4 => (Y -: 1'b0)) = (1.069, 1.069);
     // an input rising while the gate evaluates
-    if (!P3 && P4) (posedge A => (Y -: 1'b0)) = (1.217, 1.217);
+    if (!P3 && P4) (posedge A => (Y -: 1'b0)) = (1.397, 1.397);
   endspecify
 endmodule
 `endcelldefine

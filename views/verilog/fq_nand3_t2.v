@@ -27,14 +27,14 @@ module fq_nand3_t2 (A, B, C, P2, P3, Y);
 
   specify
     // precharge
-    (posedge P2 => (Y +: 1'b1)) = (0.120, 0.120);
+    (posedge P2 => (Y +: 1'b1)) = (0.206, 0.206);
     // evaluate, opened by either phase edge
-    if (P3 && A && B && C) (negedge P2 => (Y -: 1'b0)) = (1.129, 1.129);
-    if (!P2 && A && B && C) (posedge P3 => (Y -: 1'b0)) = (1.142, 1.142);
+    if (P3 && A && B && C) (negedge P2 => (Y -: 1'b0)) = (2.659, 2.659);
+    if (!P2 && A && B && C) (posedge P3 => (Y -: 1'b0)) = (2.792, 2.792);
     // an input rising while the gate evaluates
-    if (!P2 && P3 && B && C) (posedge A => (Y -: 1'b0)) = (1.040, 1.040);
-    if (!P2 && P3 && A && C) (posedge B => (Y -: 1'b0)) = (1.247, 1.247);
-    if (!P2 && P3 && A && B) (posedge C => (Y -: 1'b0)) = (1.302, 1.302);
+    if (!P2 && P3 && B && C) (posedge A => (Y -: 1'b0)) = (2.702, 2.702);
+    if (!P2 && P3 && A && C) (posedge B => (Y -: 1'b0)) = (2.889, 2.889);
+    if (!P2 && P3 && A && B) (posedge C => (Y -: 1'b0)) = (2.915, 2.915);
   endspecify
 endmodule
 `endcelldefine

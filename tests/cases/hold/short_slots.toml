@@ -1,0 +1,25 @@
+# Placeholder short slots in the sizing sweep's format, written for the hold bench's own runs
+# until the sweep writes benches/short_slots.toml. The numbers are round values, not measured.
+[tt_m40]
+w1_ns = 1.5
+w3_ns = 2.0
+
+[tt_25]
+w1_ns = 1.5
+w3_ns = 2.0
+
+[tt_125]
+w1_ns = 1.5
+w3_ns = 2.0
+
+[ss_m40]
+w1_ns = 2.0
+w3_ns = 3.0
+
+[ss_25]
+w1_ns = 2.0
+w3_ns = 2.5
+
+[ss_125]
+w1_ns = 2.0
+w3_ns = 2.5

@@ -13,7 +13,7 @@ Two commands do all set-up on a fresh machine. Both make a Python environment in
 | `make` | builds every cell, extracts it, characterises it, writes its views, runs the second simulations, the swing bench and the phases bench on the extracted netlists, places and routes the block, simulates and times it, checks its coupling, and runs `signoff run signoff/fq.toml` |
 | `make test` | runs the tests |
 
-`.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them. `make vectors` writes the logic vectors of the dynamic gates into `signoff/fq.toml` again after a change of a gate's inputs or of its arc sequence.
+`.ci/run` runs the same steps in stages and prints the time of each. `make update-views` copies freshly built LEF, CDL, Liberty and Verilog over the committed views after a change that moves them. `make vectors` writes the logic vectors of the dynamic gates into `signoff/fq.toml` again after a change of a gate's inputs or of its arc sequence. `make hold` writes the hold bench again after a change of a dynamic cell, its levels or the short slots, and a test fails while the committed bench differs. `make sizing` runs the joint sizing sweep, about an hour on six workers, and writes `benches/short_slots.toml`; it stays out of CI.
 
 ## Tools
 
@@ -34,17 +34,17 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 
 | cell | type | function | pins | size | fanout limit |
 |---|---|---|---|---|---|
-| fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 10 sites, 4.80 um by 3.78 um | 1 dynamic input |
-| fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 10 sites, 4.80 um by 3.78 um | 1 dynamic input |
-| fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 7 sites, 3.36 um by 3.78 um | none stated, its chain fails |
+| fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 13 sites, 6.24 um by 3.78 um | 1 dynamic input |
+| fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 13 sites, 6.24 um by 3.78 um | 1 dynamic input |
+| fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 17 sites, 8.16 um by 3.78 um | none stated, its chain fails |
 | fq_ss | static CMOS | SS1 = CLK, SS2 = CLK delayed by w | CLK, SS1, SS2, VDD, VSS | 20 sites, 9.60 um by 3.78 um | 60 fF, five fq_cs_x1 |
 | fq_cs_x1 | static CMOS | P1 = SS1 & !SS2, P2 = SS1, P3 = !SS1 & SS2, P4 = !SS1 | SS1, SS2, P1, P2, P3, P4, VDD, VSS | 38 sites, 18.24 um by 3.78 um | 100 fF on each phase line |
 
-The fanout limit of a dynamic output comes from its capacitance ratio, the capacitance of the driver's own node and wiring over the gate capacitance of one receiver. The swing bench measures it at 1.96 at tt (2.14 at ss) for one type 1 or type 3 receiver with 1 fF of wiring, where the type 3 and type 1 chain keeps 88 mV at every corner and temperature. With two receivers the ratio halves to 0.98, and the same chain keeps 68 mV at ss -40 C but only 22 mV at tt 25 C, where the slower evaluate leaves its held 0 at 58 mV, so the limit is one dynamic input. These two-receiver figures are from a probe that adds receivers to the chain deck of the swing bench on the extracted cells, not from a committed bench. The static cells' limits are the largest loads of their Liberty tables.
+The fanout limit of a dynamic output comes from its capacitance ratio, the capacitance of the driver's own node and wiring over the gate capacitance of one receiver. The swing bench measures it at 3.09 at tt (3.46 at ss) for one type 1 or type 3 receiver with 1 fF of wiring (`make swing` on the cells of this change). The limit of one dynamic input comes from a probe at the earlier sizes, which added receivers to the chain deck of the swing bench on the extracted cells: with two receivers the chain kept only 22 mV at tt 25 C. It has not been run again at the present sizes. The static cells' limits are the largest loads of their Liberty tables.
 
-A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge device is 0.8 um wide and 0.5 um long, the control device 0.3 by 0.13 um and the logic device 0.5 by 0.8 um, and Y carries 1.5 um of extra diffusion (`node_length`). The driver's own share of a dynamic net is then 5.1 fF at tt, against 0.7 fF before (`make swing`, capacitance table). These sizes come from the sizing sweep (`make sizing`, about an hour on six workers, report "Sizing of the four-phase gates"): the long logic device evaluates a 1 at the lowest 1 several times faster per square than a 0.3 um one, and the node capacitance divides the steps that the falling precharge and control phases couple onto a held 1.
+A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high (t2) and holds its output through t3 and t4. A type 3 gate does the same with P3 and P4, half a cycle later. The precharge device is diode connected from the phase to Y, and the control device sits at Y, so a held output is cut off from the logic device while its input moves. The precharge device is 0.4 um wide and 0.5 um long, the control device 0.3 by 0.13 um and the logic device 0.5 by 0.8 um, and Y carries 3.0 um of extra diffusion (`node_length`), about 8 fF. The driver's own share of a dynamic net is then 8.6 fF at tt (`make swing`, capacitance table). These sizes come from the joint sizing sweep (`make sizing`, report "Sizing of the four-phase gates"), which chooses every gate type's devices and node capacitance together with the two levels and the short slots. The node capacitance buys hold and divides the steps that the falling phases couple onto a held 1, and the long logic device evaluates a 1 at the lowest 1 faster per square than a short one.
 
-fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic and control devices are 0.8 um wide and the precharge device 0.4 um.
+fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic devices are 0.8 by 0.3 um, the control device 0.96 by 0.13 um and the precharge device 0.4 by 0.3 um, and Y carries 4.5 um of extra diffusion, about 12 fF, which it needs to hold 200 ns at tt and 125 C. It then takes 23 ns to evaluate at ss -40 C at the lowest 1, so a block that holds it runs at 18 MHz there (see Short slots).
 
 The phase cells are static CMOS. fq_ss buffers CLK into SS1 and delays it into SS2 through an interim chain of four inverters with 0.9 um gates. fq_cs_x1 decodes SS1 and SS2 into P1 to P4. Its non-overlap generator is a pair of NOR gates, each of which waits for the other half's driven phase line to fall, so the gaps follow the real load. P1 is P2 while SS2 is still low, and P3 is P4 while SS2 is still high. Each phase driver has two fingers and is sized for about 40 fF, the estimated load of a four-bit slice. The functions in the table are those of the settled outputs, and the Liberty gives them as combinational cells.
 
@@ -105,7 +105,7 @@ The method, the figures and the second simulations are in the report "Characteri
 
 `signoff`'s logic check and our characteriser both run each dynamic gate through the `vectors` of its `[[cell]]` entry in `signoff/fq.toml`. `python -m flank_quad.vectors` writes them. Each list starts with a sequence that shows every arc once, in the order of the clocking, and goes on with one clock cycle for every input combination, in a random order from a fixed seed. In each of those cycles the inputs move while the gate precharges, and the output is judged at the evaluate and through the hold that follows. A test rewrites the lists and fails if the configuration differs from them or if a combination never reaches an evaluate.
 
-At ss the logic check fails fq_nand3_t2 in the three states with two inputs high (011, 110 and 101). `signoff` lengthens each vector to 120 ns to fit the cell's slowest arc, so the hold step is read 348 ns after the precharge ends, with the control device on for 120 ns of that time, and by then the held 1 has fallen to 0.32 to 0.44 V at 125 C (signoff stage of the CI run of this change, read from its logic deck). The specification asks for a 200 ns hold, which the NAND3 does not yet meet either (its hold is part of the joint sizing), so both items stand in `signoff/pending`. Before the combinations were added the vectors evaluated the NAND3 only at 000, 111 and 101, and never held a 1 with two inputs high through a whole hold step.
+With the 12 fF of the joint sizing, fq_nand3_t2 also passes the logic check at ss in the three states with two inputs high (011, 110 and 101), which it failed with its earlier sizes. `signoff` lengthens each of its vectors to 120 ns to fit the cell's slowest arc, so a held 1 there is read 348 ns after its precharge, with the control device on for 120 ns of that time, and the earlier NAND3 had fallen to 0.32 to 0.44 V by then at 125 C.
 
 ## Static cells
 
@@ -153,20 +153,23 @@ OpenSTA 3.1.0 puts the reference edge of a non-sequential check at time 0 of the
 
 | corner | worst setup | worst hold | static input to its opening edge | dynamic input to its opening edge |
 |---|---|---|---|---|
-| tt | 0.044 ns | 0.285 ns | 2.43 ns | 0.87 ns |
-| ss | 0.075 ns | 0.451 ns | 3.53 ns | 1.67 ns |
-| ss_m40 | 0.078 ns | 0.451 ns | 2.83 ns | -2.67 ns, listed miss |
+| tt | 0.051 ns | 0.287 ns | 2.55 ns | -0.70 ns, listed miss |
+| ss | 0.088 ns | 0.456 ns | 3.70 ns | -0.32 ns, listed miss |
+| ss_m40 | 0.089 ns | 0.456 ns | 2.81 ns | -8.48 ns, listed miss |
 
-These slacks are from the blocksta stage of the CI run of this change.
+These slacks are from `make blocksta` on the block routed with the cells of this change.
 
-The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The dynamic-input column is gate_back/A every time, which is fq_nand3_t2's output read by fq_inv_t3. At ss -40 C the NAND3 takes 5.03 ns from P3 rising to discharge, and P3 is high for 1.22 ns, so the type 3 gate opens 3.81 ns before its input falls. That is the short-slot failure of the swing bench's NAND3 chain and of finding R11.
+The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The dynamic-input column is gate_back/A every time, which is fq_nand3_t2's output read by fq_inv_t3. With the 12 fF that it needs for its hold, the NAND3 takes 2.92 ns from P3 rising to discharge at tt and 10.82 ns at ss -40 C, while the interim chain of fq_ss keeps P3 high for about 1 to 2 ns, so the type 3 gate opens before its input falls at every corner. That is the short-slot failure of findings R11 and J1, which waits for w3 from the NAND3 replica.
 
-That failure stands as a listed miss, bounded by each launching edge that reaches the input with negative slack and a floor under each slack. The floors lie about 5 % below the slacks of the ss_m40 run. A negative slack from any other edge, or one below its floor, fails the run.
+That failure stands as a listed miss at each corner, bounded by each launching edge that reaches the input with negative slack and a floor under each slack. The floors lie about 5 % below the slacks of the run above. A negative slack from any other edge, or one below its floor, fails the run.
 
-| launching edge at gate_back/A, ss_m40 | slack | floor |
-|---|---|---|
-| P3 rising at gate_nand/P3 | -2.67 ns | -2.80 ns |
-| P2 falling at gate_nand/P2, through the NAND3's arc from P2 | -1.64 ns | -1.72 ns |
+| corner | launching edge at gate_back/A | slack | floor |
+|---|---|---|---|
+| tt | P3 rising at gate_nand/P3 | -0.70 ns | -0.73 ns |
+| tt | P2 falling at gate_nand/P2, through the NAND3's arc from P2 | -0.23 ns | -0.24 ns |
+| ss | P3 rising at gate_nand/P3 | -0.32 ns | -0.34 ns |
+| ss_m40 | P3 rising at gate_nand/P3 | -8.48 ns | -8.91 ns |
+| ss_m40 | P2 falling at gate_nand/P2 | -7.08 ns | -7.43 ns |
 
 The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous, the last holding the reset flops' recovery and removal, and fails a summary that lacks one or has another. P1 opens only the non_seq checks of the type 1 gates, which the runner takes itself, so it has no group of its own.
 
@@ -184,13 +187,13 @@ The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous
 
 The last three gates are held to their own inputs as the simulation sees them, so a gate that misses shows on its own output alone, and the gates it feeds are judged on what they really read. A copy of the block whose gate_c reads dyn_nand in place of dyn_back fails on dyn_c in every cycle (`tests/cases/blocksim`).
 
-Every net but dyn_back agrees in every cycle, in both netlists. dyn_back is a listed miss. In the cell models P3 is high for 1.079 ns and fq_nand3_t2 takes 1.142 ns, so fq_inv_t3 opens its evaluate on a dyn_nand that is still precharged and discharges dyn_back in every cycle. dyn_back therefore reads 0 wherever dyn_nand ends low, which happens in 49 of the 200 cycles at seed 1, in the RTL and the routed netlist alike. The miss is bounded by that count at the bench's seed and cycle count and by its direction, so any other count, or a mismatch that reads 1, fails the run. At another seed or cycle count only the direction is judged.
+Every net but dyn_back agrees in every cycle, in both netlists. dyn_back is a listed miss. In the cell models P3 is high for 1.079 ns and fq_nand3_t2 takes 2.792 ns, so fq_inv_t3 opens its evaluate on a dyn_nand that is still precharged and discharges dyn_back in every cycle. dyn_back therefore reads 0 wherever dyn_nand ends low, which happens in 49 of the 200 cycles at seed 1, in the RTL and the routed netlist alike. The miss is bounded by that count at the bench's seed and cycle count and by its direction, so any other count, or a mismatch that reads 1, fails the run. At another seed or cycle count only the direction is judged.
 
-STA passes the same input at tt by 0.87 ns for two reasons. Its t3 at the pins is 1.24 ns with the block's light phase loads, where the models take their delays at 40 fF, and the Liberty lets the input fall up to 0.86 ns after the opening edge, which the Verilog model does not allow. Both views agree that this input has no margin to spare until w comes from the evaluate replica.
+With the earlier NAND3, STA passed this input at tt by 0.87 ns while the simulation failed it, since the Liberty lets the input fall up to about 1 ns after the opening edge and the Verilog model does not. With the present NAND3 both fail it at tt, and both agree that it has no margin until w3 comes from the NAND3 replica.
 
 ### Coupling
 
-`make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.08 V over 1.2 V (6.67 %).
+`make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.06 V over 1.2 V (5.00 %). Below a highest 0 of 0.056 V the held-0 budget would bind. While the block's extraction cannot see coupling past 0.42 um, a highest 0 that low is a risk the check cannot judge.
 
 The check has not measured coupling on the block. The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. In the flow's SPEF each of the five dynamic nets has coupling entries to phase lines, LFSR bits or other dynamic nets, and every one of them is exactly 0 fF. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. All five nets of fq_block are undecided, and they stand as a listed miss that names exactly those five nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
 
@@ -216,14 +219,39 @@ Every dynamic output is held either below the highest 0 or above the lowest 1, a
 
 | level | value |
 |---|---|
-| highest 0 | 0.08 V |
-| lowest 1 | 0.45 V |
+| highest 0 | 0.06 V |
+| lowest 1 | 0.47 V |
 
-The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check, the characteriser and the swing bench all read them there. They were first fixed from `make swing`, the swing bench on the netlists that `signoff extract` writes, whose figures are in the report "Swing of the type 1 and type 3 inverters". In that run no held low of the type 3 and type 1 chain rose above 4 mV at tt or ss at -40, 25 or 125 C, and the lowest held high was 0.476 V, at ss and -40 C.
+The two values are given once, as the `levels` of each dynamic cell in `signoff/fq.toml`. The logic check, the characteriser, the cross-check, the hold bench and the swing bench all read them there. The joint sizing sweep chose them together with the sizes (report "Sizing of the four-phase gates"), from highest 0s of 0.06, 0.07 and 0.08 V and lowest 1s of 0.45, 0.47 and 0.49 V. A lower highest 0 buys hold, since a held input leaks less, and a higher lowest 1 buys evaluate speed but leaves a held 1 less room. The highest 0 stops at 0.06 V because a short-slot gate must pull its node 50 mV below it before its slot closes, and because the held-0 coupling budget binds below 0.056 V.
 
-We set the highest 0 to 0.08 V rather than the first target of 0.12 V because of the hold row. With the input of a held node at 0.12 V, a probe on the extracted fq_inv_t1 at ss and 125 C held its 1 for only 107 ns, and at 0.08 V for 258 ns, against the 200 ns of the row. The price is a smaller tolerance to coupling from full-swing neighbours, which the routed block has to respect.
+On the extracted cells the swing bench's type 3 and type 1 chain reads no wrong value at the six points, with a lowest held high of 0.482 V at tt and 125 C and a highest held low of -7 mV, but it keeps only 12 to 47 mV of the 50 mV margin (`make swing` on the cells of this change). The levels are therefore a listed miss of the joint sizing, `sizing:joint_point` in `signoff/pending`, along with the hold at tt.
 
-With the sizes of the sizing sweep the extracted type 3 and type 1 chain keeps 88 mV at every point, its lowest held high being 0.547 V at ss and -40 C and its highest held low -8 mV (`make swing` on the cells of this change), where the earlier sizes kept 26 mV. We set the levels again from that run and kept them. Raising the lowest 1 toward the chain's 0.547 V, less the 50 mV margin, would speed up every evaluate at the stated level, but the chain with fq_nand3_t2 in t3 still fails at five of its six points, and its inputs sit closest to the lowest 1, so the levels wait until the short slot is settled. A probe on the extracted fq_inv_t1 at ss and 125 C, with its input at 0.08 V, the control phase high, a type 3 receiver and 1 fF of wiring, held its 1 above 0.45 V for 258 ns after precharge and above 0.468 V, which counts the 18 mV step of the falling control phase, for about 233 ns. The earlier sizes held 202 ns to 0.45 V in the same probe, and their control-phase step was 46 mV. The lowest CLK frequency and the Verilog maximum period wait for the hold bench.
+## Short slots
+
+The sweep also names the short slots that the gates need, at the phase pins, for each corner and temperature. `benches/short_slots.toml` holds them, written by `make sizing`, and the swing bench and the hold bench read them there.
+
+| point | w1 (ns) | w3, block with fq_nand3_t2 (ns) | w3, block without it (ns) | highest clock of the NAND3 chain (MHz) |
+|---|---|---|---|---|
+| tt -40 C | 2.12 | 9.45 | 0.31 | 40.3 |
+| tt 25 C | 1.61 | 6.88 | 0.33 | 51.7 |
+| tt 125 C | 1.30 | 5.34 | 0.38 | 61.2 |
+| ss -40 C | 4.73 | 23.01 | 1.47 | 18.0 |
+| ss 25 C | 2.79 | 12.55 | 1.11 | 30.3 |
+| ss 125 C | 1.83 | 7.85 | 0.94 | 43.9 |
+
+fq_ss still has its interim delay chain, so these widths are not yet what the phase cells give (`phases:w_interim_chain`). The register slice, whose only t3 gate is the LDN inverter, fits its rated clock at every point but tt -40 C, where its first half needs 5.05 of 5 ns. A block that holds fq_nand3_t2 does not reach the rated clock at any point.
+
+## Hold
+
+The signoff bench `hold` (`benches/hold.spice`, written by `make hold` from the cell netlists and `signoff/fq.toml`) runs the specification's hold row on every dynamic cell. It finds each cell's precharge device, control device and logic block from its netlist, and every input state in which one off logic device keeps Y from the bottom terminal, which is A = 0 for the inverters and 011, 101 and 110 for fq_nand3_t2. Each cell is precharged once and then holds Y with its control device on, off inputs at the highest 0, on inputs at the lowest 1 and one reader on Y. A second copy drops the control phase 200 ns after the precharge, and the step that this couples onto Y is added to the lowest 1. The figure is the shortest hold over the cells.
+
+| cell | tt, 125 C | ss, 125 C |
+|---|---|---|
+| fq_inv_t1, fq_inv_t3 | 151.9 ns | 285.6 ns |
+| fq_nand3_t2, state 011 | 268.4 ns | 790.0 ns |
+| fq_nand3_t2, control device off after the longest w3 | at least 1000 ns | at least 1000 ns |
+
+These figures are from `signoff sim signoff/fq.toml hold` on the cells of this change. The row passes at ss and misses at tt on the inverters, which stands in `signoff/pending` (`fq:spec:hold`). The third figure passes nothing and shows how much a type 2 gate gains once its control device turns off after its slot. `make hold-check` compares the inverters' figure at ss with C times the integral of dV over I(V) from the threshold to Y's start: 284.6 ns against 285.6 ns, within its 5 % tolerance. The lowest CLK frequency and the Verilog maximum period wait for the row to be met.
 
 ## Planted faults
 

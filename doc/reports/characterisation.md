@@ -21,7 +21,7 @@ Each gate is a latch in Liberty. Its enable is the evaluate condition (control p
 | control phase to Y fall | rising_edge | evaluate opened by the control phase, the usual case in types 2 and 4 |
 | input to Y fall | negative_unate | an input that rises while the gate evaluates |
 
-The inputs are driven at the stated levels of `signoff/fq.toml` (0.08 V and 0.45 V) and the phases from 0 V to the supply. Every table has three input slews by three loads. Phase pins use 0.05, 0.15 and 0.5 ns and data pins 0.1, 0.4 and 1.6 ns, since a data pin is driven by another dynamic gate. The loads are 1, 3 and 8 fF. A delay runs from the input's 50 % point to the middle of the output's own excursion, and a slew is the time between 20 % and 80 % of that excursion, because a dynamic output never reaches the supply.
+The inputs are driven at the stated levels of `signoff/fq.toml` (0.06 V and 0.47 V since the joint sizing, 0.08 V and 0.45 V before) and the phases from 0 V to the supply. Every table has three input slews by three loads. Phase pins use 0.05, 0.15 and 0.5 ns and data pins 0.1, 0.4 and 1.6 ns, since a data pin is driven by another dynamic gate. The loads are 1, 3 and 8 fF. A delay runs from the input's 50 % point to the middle of the output's own excursion, and a slew is the time between 20 % and 80 % of that excursion, because a dynamic output never reaches the supply.
 
 ### Sequences
 
@@ -116,6 +116,10 @@ The NAND3's cold figures are the cost of its present sizes at ss and -40 C, whic
 | fq_nand3_t2 A capacitance (small signal at 0.265 V) | 1.318 fF | 1.334 fF | within a factor of 1.35 |
 
 The three constraints of fq_inv_t1's input were each tried at two shares of their value, and every trial kept or lost the value as expected.
+
+With the joint sizing the cross-check drives its inputs at the stated levels, read from `signoff/fq.toml`, where it had 0.08 and 0.45 V written into its decks. Before that change the NAND3's three delays came out 21 % longer than the Liberty, which the characteriser had taken at 0.47 V. On the cells of this change (`make crosscheck`) they are 2.607 against 2.702 ns, 2.790 against 2.915 ns and 2.565 against 2.659 ns.
+
+A twelfth comparison takes the leakage of fq_inv_t1 holding a 1 (A, P1 and P2 high) at ss -40 C from the ss_m40 Liberty. It is about 5 fW, and `signoff`'s arcs check solves its operating point to an abstol of 1e-9 A and reads 3.464 fW against the Liberty's 4.708 fW, past its factor of 1.35. The same deck with `signoff`'s options gives 0.44 fW, so that figure follows the solver's tolerance. Our deck solves the state to 1e-18 A and gets 4.678 fW, within the factor. The two leakage items of the type 1 and type 3 inverters stand in `signoff/pending` with reasons that start with "tool:".
 
 The table above is from the run that first made the crosscheck. With the sized inverters the second simulation of fq_inv_t1's A capacitance is 3.08 fF against 2.13 fF in Liberty, a ratio of 1.44, outside the factor of 1.35. It stands as a listed miss that is excused only for a ratio from 1.35 to 1.55. A ratio outside that band, a figure that is not positive and a comparison that passes again all fail the run.
 

@@ -2,182 +2,142 @@
 
 ## Design
 
-Every four-phase gate of the library is one of two templates, each made only of `sg13_lv_nmos` devices, k + 2 of them for k inputs. The inverter template is the gate of types 1 and 3, which differ only in their phases. Its precharge device is diode connected from the top phase to Y, its control device sits at Y and its logic device runs from the control device to the top phase. The NAND3 template is the type 2 gate, with the precharge device, three logic devices in series from Y and the control device at the bottom. A node capacitor from Y to VSS is the third variable. How the layout gives Y that capacitance is decided later, so it is given here in fF.
+The sizing is one joint choice of every gate type's devices and node capacitance, the two stated levels (the highest 0 and the lowest 1) and the short-slot widths w1 and w3. Each gate type is a schematic template made only of `sg13_lv_nmos` devices. A node capacitor from Y to VSS stands for the extra diffusion on Y that the placer draws as `node_length`.
 
-| template | device | earlier sizes, W/L (um) | swept |
-|---|---|---|---|
-| inverter (types 1 and 3) | precharge | 0.4/0.3 | W 0.4, 0.8 by L 0.3, 0.5 |
-| | control | 0.3/0.13 | W 0.3, 0.6, L 0.13 |
-| | logic | 0.5/0.3 | W 0.3, 0.5, 1.0 by L 0.3, 0.5, 0.8 |
-| NAND3 (type 2) | precharge | 0.4/0.3 | as the inverter |
-| | logic, three in series | 0.8/0.3 | W 0.8, 1.2, 1.6 by L 0.3, 0.5 |
-| | control | 0.8/0.13 | W 0.8, 1.6, L 0.13 |
-| both | node capacitor | none | 0, 1, 2 and 4 fF |
+| template | stands for | logic block | control device | inputs |
+|---|---|---|---|---|
+| inverter | fq_inv_t1 and fq_inv_t3 | one device | at Y | A dynamic |
+| short_inverter | fq_inv_t4, and beside it the LDN gate fq_inv_t2 of fq_reg4 | one device | at the bottom | A dynamic, LD static for the LDN gate |
+| nand3 | fq_nand3_t2 | three devices in series | at the bottom | A, B, C dynamic |
+| aoi22 | fq_aoi22_t3 | two strips of two devices | at Y | A1 (LD) and A2 (D) static, B1 (LDN) and B2 (the stored bit) dynamic |
+| rotator | a fq_rot8_y strip | eight strips of three selects and one data device | at Y | X[7:0] dynamic, S and SN static |
 
-The earlier sizes are those of the cells when the sweep was set up, with which the extracted type 3 and type 1 chain keeps 26 mV at ss -40 C. The module's tables call them the present sizes. The grid is the full product of these values, 288 inverter points and 192 NAND3 points, each run at five corner points.
+Static inputs swing between 0 V and VDD, and dynamic inputs move between the stated levels as their driver's output does. The rotator template puts the selects next to the control device, so that a strip that is not selected hides its inner nodes from Y. Its slot map is not settled, and the template stands for one arrangement of it.
+
+w1 and w3 are not chosen but follow from the gates. w1 is the longer of the type 4 inverter's evaluate and the type 1 precharge, and for a block that holds the rotator also the rotator's precharge. w3 of fq_reg4 is the longer of the LDN gate's evaluate and the AOI22's precharge, and w3 of a block with fq_nand3_t2 is the longest of the NAND3's evaluate and the type 3 precharges. Both are widths at the phase pins. `fq_ss` adds its decode and driver delays on top of them.
 
 ## How a point is run
 
-`flank_quad.sizing` writes the two gate netlists of each point from its sizes and runs them on ngspice, one thread per run, one folder per run and a fixed number of workers. The gate under test drives its real receiver. A type 1 inverter drives a type 3 inverter of the same sizes, node capacitor included, and the NAND3 drives a type 3 inverter at the earlier sizes. The nested phases are those of the swing bench, with a short slot of 1.5 ns, gaps of 0.1 ns and 50 ps edges, at the corner's clock. The inputs are driven at the stated levels of `signoff/fq.toml` and move as their driver's output would. An input rises to the lowest 1 when its driver precharges and, for a 0, falls back to the highest 0 when its driver's evaluate opens.
+`python -m flank_quad.sizing` (`make sizing`) writes each template's netlist from its sizes and runs it on ngspice, one thread per run and one folder per run. Each gate drives its real reader. The inverter drives an inverter of its own sizes, and every other template drives the inverter that was drawn when the sweep was set up (0.8/0.5, 0.3/0.13 and 0.5/0.8 um with 4 fF). Y also carries the wiring of the extracted cell of its type, summed by the net it reaches, and the templates without a layout take the wiring of the drawn cell of their top phase and control place.
 
-Y also carries the wiring of the extracted cell. The capacitors of every Y piece in the extracted netlist are summed by the net at their other end and kept on that net, so the share that couples to a phase still moves with the phase. The extracted fq_inv_t1 has 0.172 fF on Y, of which 0.117 fF is to P1, and fq_nand3_t2 has 0.161 fF, of which 0.112 fF is to P2.
+Every point runs at six corner points with ideal nested phases, a 1.5 ns short slot, 0.1 ns gaps and 50 ps edges, at the rated clock of its process.
 
-| corner point | models | supply | temperature | clock | long slot |
-|---|---|---|---|---|---|
-| ss -40 C | mos_ss | 1.08 V | -40 C | 50 MHz | 8.4 ns |
-| ss 25 C | mos_ss | 1.08 V | 25 C | 50 MHz | 8.4 ns |
-| ss 125 C | mos_ss | 1.08 V | 125 C | 50 MHz | 8.4 ns |
-| tt 25 C | mos_tt | 1.2 V | 25 C | 100 MHz | 3.4 ns |
-| ff -40 C | mos_ff | 1.32 V | -40 C | 100 MHz | 3.4 ns |
+| corner point | models | supply | clock |
+|---|---|---|---|
+| ss at -40, 25 and 125 C | mos_ss | 1.08 V | 50 MHz |
+| tt at -40, 25 and 125 C | mos_tt | 1.2 V | 100 MHz |
 
-The fast point uses the kit's mos_ff section at 1.32 V, the supply of the kit's fast standard-cell Liberty at -40 C.
-
-Types 1 and 3 see the same ideal phases half a cycle apart, so the inverter is swept as a type 1 gate only. The earlier sizes were also run as a type 3 gate driving a type 1 gate, and every figure agreed with the type 1 run within 0.1 mV and 1 ps.
-
-### Figures
+Two more runs give the hold at tt and at ss at 125 C.
 
 | figure | definition |
 |---|---|
-| precharged high | V(Y) once the precharge phase has fully fallen, inputs at the highest 0 |
-| held high | the lowest V(Y) from the control phase fully fallen to the end of the reader's evaluate, inputs at the highest 0 |
-| highest held low | the highest V(Y) from the start of the falling control phase to the next precharge, after an evaluate at the lowest 1 |
-| evaluate time | from the 50 % point of the edge that opens the evaluate to V(Y) at the highest 0, inputs at the lowest 1 |
-| hold | at ss 125 C only, the time from the 50 % fall of the precharge phase until V(Y) falls below the lowest 1 plus the control-phase step, with the control phase held high |
-| capacitance ratio | the charge that Y takes from the highest 0 to the lowest 1, with the gate holding and its receiver evaluating, over the receiver's own share of it |
-| width | the sites that the slot-map placer gives the gate's netlist, with no extra node diffusion |
-| chain margin | the least, over the five corner points, of held high less the lowest 1 and of the highest 0 less the highest held low |
+| held high | the lowest V(Y) from the fall of the control phase to the end of the reader's evaluate, after a precharge from a 0, in the worst held state of the template |
+| highest held low | the highest V(Y) after an evaluate, up to the next precharge, leaving out the reader's own precharge |
+| evaluate | from the edge that opens the evaluate to V(Y) at the highest 0, with the control phase held on for a 30 ns window |
+| settle | the same, to the highest 0 less 50 mV. A gate with its control device at Y is credited with the step that its falling control phase puts on a low Y, read 10 ps after that edge. A short-slot gate gets no credit, since its node is still falling when its slot ends |
+| precharge | for a gate with its control device at Y, from the rise of its top phase until Y reaches the lowest 1 plus 50 mV plus what the held copy loses after its precharge, with the top phase held on |
+| hold | from the fall of the top phase until Y falls below the lowest 1 plus the control-phase step, with the control device on and the inputs in each state in which a strip is cut by one off device, at tt and at ss at 125 C |
+| half cycle | gap41 plus w1 plus the longest first-half evaluate, and gap23 plus w3 plus the longest second-half evaluate, with the gaps of the extracted fq_cs_x1 (221 and 225 ps at tt, 362 and 369 ps at ss) |
 
-Each figure is taken after the worse of the two previous bits. A held high is precharged from a 0, since the previous cycle evaluated, and an evaluate starts from a held 1, which precharges higher. For the NAND3 the held high is also taken with A and B at the lowest 1 and C at the highest 0, the state in which n1 and n2 share charge with Y, and the lower of the two is kept. That state gave the lower held high at every NAND3 point. The hold of the NAND3 is the shortest of the states 000, 011, 101 and 110. State 011 was the shortest at every point, since A is then the only device off, with all of Y across it.
+## Rules
 
-The control-phase step is measured on a second copy whose control phase falls 200 ns after the precharge ends, at the hold row, and is read 0.5 ns after that edge against the copy that stays on. It is taken there because it grows as the node droops.
+A point is judged by these rules together, each as a slack that is positive when the rule holds, in units of its own limit.
 
-A held low is lifted while the reader precharges, by up to 0.25 V with the earlier sizes, because the reader's top phase rises under the reader's logic device. That device has its source high then and cannot conduct, so the reader's precharge slot is left out of the highest held low, up to the end of the falling edge that opens the reader's evaluate. The results file gives the lifted level as well.
+- Every held high stays 50 mV above the lowest 1 at every corner point, and every held low of a long-slot gate 50 mV below the highest 0.
+- Every template holds 200 ns at 125 C at tt and at ss.
+- fq_reg4 fits each half of its rated clock (5 ns at tt, 10 ns at ss) at every corner point: gap41, w1 and the type 1 inverter's settle in the first half, gap23, w3 and the AOI22's settle in the second.
 
-## Rule
+The register slice takes the inverter, the type 4 inverter and the AOI22 whose slacks, sorted from the worst up, are best, so that a rule that binds every set passes the choice on to the next one. The NAND3 is then the one that meets its own rules and gives the highest clock of a block that holds it beside the rotator strip. The rotator strip is judged by the same rules and reported, but it does not choose the levels, since its arrangement is not settled. The level pair is chosen in the same way from the sets of all pairs.
 
-The best point of a template has the largest chain margin among the points that meet all of these:
+## Search
 
-- it holds for at least 200 ns at ss 125 C,
-- it evaluates within its slot at every corner point, the long slot for the inverter and the 1.5 ns short slot for the NAND3,
-- its highest held low stays 50 mV or more below the highest 0 at every corner point,
-- the placer draws it.
+The grid is fixed and bounded by count, and it is searched in two stages.
 
-A tie goes to the narrower gate, then to the faster evaluate at ss -40 C. A point meets the chain_margin row when its chain margin is 50 mV or more.
+| template | precharge W/L (um) | control W/L (um) | logic W/L (um) | node (fF) | points |
+|---|---|---|---|---|---|
+| inverter | 0.4/0.5, 0.8/0.5 | 0.3/0.13 | 0.3/0.5, 0.5/0.5, 0.3/0.8, 0.5/0.8 | 4, 6, 8 | 24 |
+| short_inverter | 0.4/0.3, 0.8/0.5 | 0.96/0.13 | 0.8/0.3, 0.8/0.5, 0.96/0.5 | 0, 2, 4, 8 | 24 |
+| nand3 | 0.4/0.3, 0.8/0.5 | 0.96/0.13 | 0.8/0.3, 0.8/0.5, 0.96/0.5 | 0, 4, 8, 12 | 24 |
+| aoi22 | 0.8/0.5 | 0.3/0.13 | 0.5/0.5, 0.8/0.5, 0.5/0.8, 0.8/0.8 | 4, 6, 8 | 12 |
+| rotator | 0.8/0.5 | 0.3/0.13 | data 0.5/0.5, 0.5/0.8, selects 0.5/0.13, 0.8/0.13 | 4, 8 | 8 |
 
-The placer draws one strip with the NWell above it, so no device can be wider than 0.96 um. The inverters with 1.0 um logic devices and every NAND3 with a 1.2 or 1.6 um device are refused. Their figures are in the results file, with their width in sites, but they cannot be the best point.
+The first stage runs all 92 points at a highest 0 of 0.07 V and a lowest 1 of 0.47 V. From each template the points that no other point beats in both its worst own slack and its slowest settle go on, at most three spread along that front (two for the rotator), and the second stage runs those 14 points at every pair of a highest 0 of 0.06, 0.07 or 0.08 V and a lowest 1 of 0.45, 0.47 or 0.49 V. A point that the first stage left out cannot be chosen. The inverter with a 0.8/0.5 um precharge device, 0.5/0.8 um logic and 8 fF, for one, held 25 mV more than the chosen one in the first stage but was not on its front.
 
-## Types 1 and 3
+The highest 0 starts at 0.06 V. A short-slot gate has to pull Y 50 mV below the highest 0 before its slot ends, with no credit for a control step, and at 0.05 V that is 0 V, which Y never reaches. The held-0 coupling budget sets a floor of 0.056 V as well (design review J2). The lowest 1 stops at 0.49 V, since the held highs of the first stage leave little above 0.47 V plus 50 mV.
 
-The best inverter has a precharge device of 0.8/0.5 um, the control device of 0.3/0.13 um, a logic device of 0.5/0.8 um and 4 fF on Y. It keeps a chain margin of 88 mV, so the 50 mV of the chain_margin row is reached at ss -40 C. Seventeen grid points meet the row and the rule, all of them with 4 fF on Y.
+The whole sweep took 45 min on six workers (`make sizing`), and the runs of the type 4 inverter were added afterwards and run with `--resume`, which reads the runs of unchanged decks from the work folder and runs only the others.
 
-| figure | earlier sizes | earlier sizes with 4 fF | best point |
-|---|---|---|---|
-| precharge, control, logic W/L (um) | 0.4/0.3, 0.3/0.13, 0.5/0.3 | 0.4/0.3, 0.3/0.13, 0.5/0.3 | 0.8/0.5, 0.3/0.13, 0.5/0.8 |
-| node capacitor | none | 4 fF | 4 fF |
-| precharged high, ss -40 C | 0.468 V | 0.540 V | 0.566 V |
-| held high, ss -40 C | 0.362 V | 0.500 V | 0.540 V |
-| held high less the lowest 1, ss -40 C | -88 mV | 50 mV | 90 mV |
-| highest 0 less the highest held low, ss -40 C | 111 mV | 90 mV | 89 mV |
-| chain margin | -88 mV | 50 mV | 88 mV |
-| evaluate, ss -40 C (long slot 8.4 ns) | 2.01 ns | 5.52 ns | 3.78 ns |
-| evaluate, tt 25 C (long slot 3.4 ns) | 0.57 ns | 1.35 ns | 2.07 ns |
-| evaluate, ff -40 C (long slot 3.4 ns) | 0.46 ns | 1.05 ns | 1.59 ns |
-| hold, ss 125 C | 44 ns | 288 ns | 210 ns |
-| control-phase step in the hold | 105 mV | 32 mV | 22 mV |
-| Y at ss -40 C | 1.78 fF | 5.73 fF | 7.07 fF |
-| receiver gate at ss -40 C | 0.90 fF | 0.86 fF | 1.82 fF |
-| capacitance ratio | 1.98 | 6.65 | 3.88 |
-| width | 5 sites | 5 sites | 7 sites |
-| misses | hold, held high at three ss points | none | none |
+## Result
 
-The held highs at the other corner points of the best point are 0.574 V at ss 25 C, 0.617 V at ss 125 C, 0.725 V at tt and 0.844 V at ff, and its highest held low is -8 to -12 mV everywhere.
+No point meets every rule. The chosen point has a highest 0 of 0.06 V and a lowest 1 of 0.47 V, and the rule that binds is the AOI22's hold at tt and 125 C, 90 ns against 200 ns. At ss only the AOI22 (177 ns) and the rotator strip (175 ns) hold less than 200 ns.
 
-Node capacitance is what the earlier sizes lack. Without it, Y is 1.8 fF, and the two falling phase edges take 149 and 103 mV from the held high, because their overlap and channel charge land on a small node. With 4 fF they take 56 and 31 mV, which alone brings the earlier sizes to 50 mV, as well as the hold to 288 ns. The extra capacitance slows the evaluate roughly in proportion, from 2.0 to 5.5 ns at ss -40 C, still inside the 8.4 ns slot.
-
-The devices then add up to another 38 mV. Lengthening the precharge device to 0.5 um raises the precharged high by 14 to 25 mV, and widening it alone does nothing. A longer logic device is stronger per square at a 0.45 V gate (the reverse short-channel effect in "flank-quad architecture", section "Voltage levels and sizing"), so 0.5/0.8 um evaluates faster than 0.5/0.3 um into twice the receiver gate, and that gate adds to the node that takes the control device's charge. The cost is leakage at 125 C, which brings the hold down from 288 to about 200 ns. A 0.6 um control device loses 18 to 62 mV of held high against 0.3 um in every combination, through its own channel charge.
-
-The best point holds only 10 ns longer than the row. Where a larger hold is worth some margin, the front below has 0.4/0.5 um precharge, 0.3/0.5 um logic and 4 fF at 69 mV and 280 ns in six sites.
-
-## Type 2
-
-No NAND3 point meets the rule, so there is no best point for type 2. Not one of the 192 points evaluates within the 1.5 ns short slot at ss -40 C, and only one does at ss 25 C. A held 1 is not the problem. The earlier sizes with 4 fF hold 0.575 V at ss -40 C, 125 mV above the lowest 1. The chain margin of every point is lost to an evaluate that has not finished when its slot closes, which leaves the highest held low at 0.28 to 0.78 V.
-
-| figure | earlier sizes | earlier sizes with 4 fF | fastest drawn point | fastest point |
+| template | precharge W/L (um) | control W/L (um) | logic W/L (um) | node (fF) |
 |---|---|---|---|---|
-| precharge, control, logic W/L (um) | 0.4/0.3, 0.8/0.13, 0.8/0.3 | 0.4/0.3, 0.8/0.13, 0.8/0.3 | 0.4/0.3, 0.8/0.13, 0.8/0.5 | 0.4/0.3, 1.6/0.13, 1.6/0.5 |
-| node capacitor | none | 4 fF | none | none |
-| precharged high, ss -40 C | 0.548 V | 0.602 V | 0.547 V | 0.564 V |
-| held high, ss -40 C, state 110 | 0.486 V | 0.575 V | 0.473 V | 0.468 V |
-| evaluate, ss -40 C | 6.21 ns | 13.49 ns | 3.42 ns | 2.05 ns |
-| evaluate, ss 125 C | 1.62 ns | 3.34 ns | 1.84 ns | 1.29 ns |
-| evaluate, tt 25 C | 1.49 ns | 3.15 ns | 1.50 ns | 1.02 ns |
-| highest held low, ss -40 C | 0.737 V | 0.684 V | 0.546 V | 0.281 V |
-| hold, ss 125 C, state 011 | 120 ns | 242 ns | 78 ns | 42 ns |
-| capacitance ratio | 2.50 | 6.94 | 2.50 | 3.35 |
-| width | 7 sites | 7 sites | 8 sites | 8 sites, refused |
+| inverter (fq_inv_t1, fq_inv_t3) | 0.4/0.5 | 0.3/0.13 | 0.5/0.8 | 8 |
+| short_inverter (fq_inv_t4, fq_inv_t2) | 0.4/0.3 | 0.96/0.13 | 0.8/0.3 | 8 |
+| nand3 (fq_nand3_t2) | 0.4/0.3 | 0.96/0.13 | 0.8/0.3 | 12 |
+| aoi22 (fq_aoi22_t3) | 0.8/0.5 | 0.3/0.13 | 0.8/0.5 | 6 |
+| rotator strip | 0.8/0.5 | 0.3/0.13 | data 0.5/0.5, selects 0.5/0.13 | 4 |
 
-Sizing cannot close this. A NAND3 trades its hold against its cold evaluate at a nearly fixed ratio. Over the whole grid the hold at ss 125 C is at most 24 times the evaluate at ss -40 C, while 200 ns of hold and an evaluate of 1.5 ns need 133 times. The inverter reaches 76 at most, since a series stack of three pays on the evaluate side only. The four drawn points that hold for 200 ns all take 13.5 to 14.5 ns to evaluate at ss -40 C, which is more than the 10 ns half cycle at 50 MHz.
+| rule at the chosen point | figure | slack |
+|---|---|---|
+| AOI22 hold, tt 125 C | 90 ns | -55 % |
+| inverter hold, tt 125 C | 161 ns | -20 % |
+| AOI22 hold, ss 125 C | 177 ns | -12 % |
+| inverter held high, ss -40 C | 48 mV above the lowest 1 | -4 % |
+| AOI22 held high, ss -40 C | 49 mV | -3 % |
+| AOI22 held low, tt -40 C | 49 mV below the highest 0 | -1 % |
+| fq_reg4 half cycle, tt -40 C | 5.05 of 5.00 ns | -1 % |
+| fq_reg4 half cycle, ss -40 C | 9.42 of 10.00 ns | +6 % |
+| type 4 inverter hold, tt 125 C | 224 ns | +12 % |
+| NAND3 hold, tt 125 C | 297 ns | +49 % |
 
-The levers that the sweep leaves for type 2 are therefore the short slot and the levels, and after them the topology. The short slot w would have to be at least 3.4 ns at ss -40 C for the fastest drawn point, and that point holds 78 ns. The levels move the ratio itself. The best inverter holds 0.540 V at ss -40 C, so the lowest 1 could rise by about 40 mV and keep the chain's 50 mV, and the probes in "flank-quad architecture", section "Voltage levels and sizing", found a 1 at 0.50 V instead of 0.45 V to evaluate 2.9 times faster. The sweep did not vary the levels. A shorter stack is the remaining choice.
+The hold at tt is the lever that binds. At 125 C the tt devices leak about twice as much as the ss devices, and the inverter and the AOI22 hold about half as long at tt as at ss. A template holds longer with more node capacitance, but its evaluate slows in proportion, and the register slice's half cycle at tt -40 C is already full. The AOI22 leaks through both strips in states 0101 and 1010 and pays two devices in series on its evaluate. It holds 30 ns at tt 125 C per ns of its settle at tt -40 C, half of the inverter's 60.
 
-## Front
+### Short slots and half cycles
 
-A point is on the front when no other point has at least its chain margin, hold and cold evaluate and no more sites, and is better in one of them. These are the inverter points on the front among those that meet the rule and reach 50 mV. The results file holds the front of all drawn points for both templates.
+| corner | w1 (ns) | w3 fq_reg4 (ns) | fq_reg4 halves (ns) | w1 block (ns) | w3 block (ns) | block halves (ns) | block clock (MHz) |
+|---|---|---|---|---|---|---|---|
+| ss -40 C | 4.72 | 1.42 | 9.42, 7.00 of 10 | 9.98 | 23.01 | 16.73, 28.59 | 17.5 |
+| ss 25 C | 2.79 | 0.93 | 6.68, 5.13 of 10 | 3.49 | 12.55 | 8.40, 16.75 | 29.9 |
+| ss 125 C | 1.83 | 0.74 | 5.34, 4.21 of 10 | 1.83 | 7.85 | 5.80, 11.37 | 44.0 |
+| tt -40 C | 2.12 | 0.23 | 5.05, 3.45 of 5 | 2.12 | 9.45 | 6.14, 12.67 | 39.5 |
+| tt 25 C | 1.60 | 0.24 | 4.38, 3.08 of 5 | 1.60 | 6.88 | 4.89, 9.73 | 51.4 |
+| tt 125 C | 1.30 | 0.28 | 4.11, 2.98 of 5 | 1.30 | 5.34 | 4.40, 8.16 | 61.3 |
 
-| precharge W/L (um) | logic W/L (um) | node (fF) | held high ss -40 C (V) | chain margin (mV) | evaluate ss -40 C (ns) | evaluate tt 25 C (ns) | hold ss 125 C (ns) | ratio | sites |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.8/0.5 | 0.5/0.8 | 4 | 0.540 | 88 | 3.78 | 2.07 | 210 | 3.88 | 7 |
-| 0.8/0.5 | 0.5/0.5 | 4 | 0.530 | 80 | 3.69 | 1.50 | 200 | 5.30 | 6 |
-| 0.8/0.5 | 0.3/0.8 | 4 | 0.529 | 77 | 5.80 | 2.73 | 265 | 5.81 | 7 |
-| 0.4/0.5 | 0.3/0.8 | 4 | 0.523 | 73 | 5.53 | 2.63 | 268 | 5.45 | 7 |
-| 0.8/0.3 | 0.5/0.8 | 4 | 0.521 | 71 | 3.60 | 2.02 | 222 | 3.88 | 6 |
-| 0.8/0.5 | 0.3/0.5 | 4 | 0.521 | 71 | 5.98 | 2.06 | 261 | 8.19 | 6 |
-| 0.4/0.5 | 0.3/0.5 | 4 | 0.519 | 69 | 5.72 | 1.98 | 280 | 7.66 | 6 |
-| 0.8/0.3 | 0.5/0.5 | 4 | 0.512 | 61 | 3.53 | 1.47 | 213 | 5.30 | 6 |
-| 0.8/0.3 | 0.3/0.8 | 4 | 0.510 | 60 | 5.54 | 2.67 | 291 | 5.81 | 6 |
-| 0.4/0.3 | 0.3/0.8 | 4 | 0.505 | 55 | 5.29 | 2.57 | 284 | 5.46 | 6 |
-| 0.8/0.3 | 0.3/0.5 | 4 | 0.502 | 52 | 5.73 | 2.01 | 291 | 8.20 | 6 |
-| 0.4/0.3 | 0.3/0.5 | 4 | 0.501 | 51 | 5.49 | 1.94 | 297 | 7.66 | 6 |
-| 0.8/0.3 | 0.5/0.3 | 4 | 0.501 | 51 | 5.76 | 1.40 | 284 | 7.11 | 5 |
-| 0.4/0.3 | 0.5/0.3 | 4 | 0.500 | 50 | 5.52 | 1.35 | 288 | 6.65 | 5 |
+fq_reg4 fits 50 MHz at every ss point and 100 MHz at tt but at -40 C, where its first half is 1 % too long, so its rated clock at tt -40 C is 99 MHz. The plan expected that a block with fq_nand3_t2 does not reach 100 MHz at tt -40 C under the hold row. It reaches 39.5 MHz there, 60 % short, and 17.5 MHz at ss -40 C, 65 % short of 50 MHz. Holding 200 ns at tt and 125 C takes 12 fF on the NAND3, and the three devices in series at the lowest 1 then need 23 ns at ss -40 C. The faster NAND3 points miss the hold. In the second stage 0.96/0.5 um logic with 8 fF holds 141 ns and settles in 9.4 ns at ss -40 C, and in the first stage 0.8/0.3 um with 8 fF held 191 ns and took 16.4 ns. In the block, w1 is set by the rotator strip's precharge at ss -40 C (9.98 ns), since its selected strip precharges three inner nodes with Y.
 
-Every one of them has the 0.3/0.13 um control device.
+`benches/short_slots.toml` holds w1, w3 of the NAND3 chain, w3 of fq_reg4 and the highest clock of the swing bench's chain with fq_nand3_t2 (the block without the rotator and the AOI22) at each point, written by this run.
+
+### Hold of every template
+
+| template | worst state | tt 125 C (ns) | ss 125 C (ns) |
+|---|---|---|---|
+| inverter | 0 | 161 | 297 |
+| type 4 inverter | 0 | 224 | > 400 |
+| AOI22 | 0101, 1010 | 90 | 177 |
+| NAND3 | 011 | 297 | > 400 |
+| rotator strip | selected strip cut by its data device | 164 | 175 |
+
+### Rotator strip
+
+No rotator strip of the grid meets its own rules. At ss -40 C its held high is 32 mV below the lowest 1 and its precharge takes 10 ns, because its selected strip's inner nodes precharge with Y through a diode-connected device. A run of the same decks outside the grid, with 0.5/0.3 and 0.5/0.5 um selects at 0.07 V and 0.47 V, held their highs 41 to 97 mV below the lowest 1 at their worst corner point, worse again, since longer selects add capacitance to the same nodes. The strip's arrangement is to be settled before fq_rot8_y is drawn.
 
 ## The drawn cells
 
-fq_inv_t1 and fq_inv_t3 take the best point's devices, 0.8/0.5 um precharge, 0.3/0.13 um control and 0.5/0.8 um logic. Its 4 fF of node capacitance is drawn as 1.5 um of extra diffusion on Y (`node_length` in the slot map), with the NWell cut back over it, which makes each cell 10 sites wide. The sweep's width column does not count that diffusion. On the extracted cells the swing bench's type 3 and type 1 chain keeps 88 mV at tt and ss at -40, 25 and 125 C, with a lowest held high of 0.547 V at ss -40 C (CI run of commit 85bbf84, `make swing`). The driver's own share of the net there is 5.09 fF at tt, against 0.67 fF at the earlier sizes.
+fq_inv_t1 and fq_inv_t3 take the inverter's devices, and 8 fF is drawn as 3.0 um of node diffusion. fq_nand3_t2 takes the NAND3's devices and 4.5 um of node diffusion for its 12 fF. The node diffusion gives 2.64 fF per um on the extracted fq_inv_t1 and 2.69 fF per um on fq_nand3_t2, from a charge ramp of Y between 0.07 and 0.47 V at tt on netlists extracted with 0 and 3 um.
 
-fq_nand3_t2 keeps its sizes, since no point of the grid works. A trial with 0.96/0.5 um logic devices and a 0.96/0.13 um control device, outside the grid, evaluated faster in the swing chain but let a held 1 at ss and 125 C fall to 0.449 V within the 120 ns step of the logic check, and was dropped.
+## Hand check of the evaluate time
 
-## Second looks
+The evaluate of the drawn inverter and NAND3 at ss -40 C is estimated as t = C times the integral of dV over I(V) from the highest 0 to Y at the opening edge. I(V) is a DC sweep of the stack with the control device on and the inputs at the lowest 1, and C the charge of a ramp over the same swing with the inputs at the highest 0 and the reader in the phases of the gate's evaluate slot. The estimate must lie within 15 % of the simulated evaluate.
 
-The evaluate time of each earlier-size gate at ss -40 C was estimated as t = C times the integral of dV / I(V) from the highest 0 to Y at the opening edge. I(V) is a DC sweep of the stack at the same corner, control device on and inputs at the lowest 1. C is the charge that a ramp over the same swing puts on Y, with the control device on, the inputs at the highest 0 and the receiver holding, divided by that swing. The module runs both decks after the sweep.
+| gate | levels | Y at opening | C | estimate | simulated | result |
+|---|---|---|---|---|---|---|
+| inverter, 8 fF | 0.06 V, 0.47 V | 0.570 V | 12.43 fF | 4.02 ns | 4.09 ns | pass |
+| NAND3, 12 fF | 0.06 V, 0.47 V | 0.704 V | 14.27 fF | 18.38 ns | 19.49 ns | pass |
 
-| gate | Y at the opening edge | C | I at mid-swing | estimate | sweep |
-|---|---|---|---|---|---|
-| inverter, earlier sizes | 0.473 V | 2.80 fF | 0.583 uA | 1.94 ns | 2.01 ns |
-| NAND3, earlier sizes | 0.878 V | 2.70 fF | 0.320 uA | 6.87 ns | 6.21 ns |
+The check does not hold for every NAND3. At its earlier sizes with no node capacitor, at 0.08 V and 0.45 V, the estimate came out 26 % short with the reader in the slot's phases and 64 % long with them all low. Y then starts the evaluate at 1.03 V, lifted through the reader's gate as P3 rises, and the reader's gate capacitance changes with its phases, which one C over the swing cannot follow. With 12 fF on Y the node capacitor dominates, and the estimate holds.
 
-The inverter agrees within 4 %. The NAND3 estimate is 11 % long. Its C is an average over a swing that starts at 0.88 V, and much of it sits near the top, where the reader's channel is formed and the stack current is largest, so the average overstates C in the slow end of the swing. A test runs the same check on the inverter and holds the two within 15 %. The module judges every estimate in the same way and fails the run when it lies more than 15 % from the sweep, when C is not positive, or when Y at the opening edge is not above the highest 0, in which case no stack deck is built. The table above comes from the sweep that was run before the module judged its estimates.
+## What was not run
 
-The swing bench of "Swing of the type 1 and type 3 inverters" (section "Schematic run and the sizing sweep") keeps a lowest held high of 0.452 V at ss -40 C on the schematic cells at the earlier sizes with 1 fF of wire per net. The sweep's earlier sizes with 1 fF give 0.436 V. The sweep is lower by 16 mV because it takes the lowest level over the whole hold, after a precharge from a 0, where the chain reads each node at the end of its reader's evaluate, and because its wiring couples 0.117 fF of Y to the falling P1.
-
-## Run
-
-```
-python -m flank_quad.sizing --extracted build/sizing_extracted --workers 6
-```
-
-The sweep was run on the schematic with the wiring capacitance of build/extracted. `build/sizing_extracted` holds the three netlists of build/extracted as `signoff extract signoff/fq.toml` wrote them for the cells at the earlier sizes, because the cells were resized and extracted again while the sweep ran. Without `--extracted` the module reads `build/extracted` and stops with a message when a netlist there is missing. `--family` and `--grid present` limit a run to one template or to the earlier sizes at each node capacitance.
-
-The run made 2888 ngspice runs in 60 minutes on six workers, on a machine shared with other simulations, and wrote `build/sizing/sizing.md` and `build/sizing/sizing.csv`. Every run ended without an error.
-
-## Misses
-
-| case | figure | against |
-|---|---|---|
-| NAND3, every point | evaluate at ss -40 C of 2.05 ns or more | 1.5 ns short slot |
-| NAND3, every point | chain margin below 0 mV | 50 mV of chain_margin |
-| NAND3, drawn points that hold 200 ns | evaluate at ss -40 C of 13.5 ns or more | 1.5 ns short slot and a 10 ns half cycle |
-| inverter, earlier sizes | chain margin of -88 mV, hold of 44 ns | 50 mV, 200 ns |
-| inverter, best point | hold of 210 ns, 10 ns clear | 200 ns |
+The hold of the type 2 and type 4 templates with their control device switched off after the slot, the capture flop's input stage (fq_cap4 is not drawn), and the LDN gate's own hold were not run. The sweep's figures are from templates with one reader and the wiring of the drawn cells, not from the extracted cells.

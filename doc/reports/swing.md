@@ -1,5 +1,50 @@
 # Swing of the type 1 and type 3 inverters
 
+## Results at the joint sizing
+
+The joint sizing sweep (report "Sizing of the four-phase gates") gave fq_inv_t1 and fq_inv_t3 a 0.4/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 3.0 um of node diffusion, and fq_nand3_t2 a 0.4/0.3 um precharge device, 0.8/0.3 um logic devices, a 0.96/0.13 um control device and 4.5 um of node diffusion. The levels are a highest 0 of 0.06 V and a lowest 1 of 0.47 V. The bench now runs P1 and P3 with the widths that the sweep names for each point, read from `benches/short_slots.toml`. The shift chain runs at the rated clock with w1 and the P3 width of a block without fq_nand3_t2, and the chain with fq_nand3_t2 at the highest clock that the sweep gives that chain, with its longer w3. The phases are still ideal, with 0.1 ns gaps. These figures come from `make swing` on the netlists that `signoff extract` wrote from the layouts of this change.
+
+| corner | temp (C) | chain | clock (MHz) | w1 (ns) | w3 (ns) | t2 (ns) | t4 (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | inverters | 100 | 2.12 | 0.31 | 2.78 | 4.59 |
+| tt | -40 | nand3 | 40.3 | 2.12 | 9.45 | 10.18 | 2.86 |
+| tt | 25 | inverters | 100 | 1.61 | 0.33 | 3.29 | 4.57 |
+| tt | 25 | nand3 | 51.7 | 1.61 | 6.88 | 7.97 | 2.69 |
+| tt | 125 | inverters | 100 | 1.30 | 0.38 | 3.60 | 4.52 |
+| tt | 125 | nand3 | 61.2 | 1.30 | 5.34 | 6.77 | 2.72 |
+| ss | -40 | inverters | 50 | 4.73 | 1.47 | 5.18 | 8.43 |
+| ss | -40 | nand3 | 18 | 4.73 | 23.01 | 22.95 | 4.66 |
+| ss | 25 | inverters | 50 | 2.79 | 1.11 | 7.12 | 8.79 |
+| ss | 25 | nand3 | 30.3 | 2.79 | 12.55 | 13.62 | 3.85 |
+| ss | 125 | inverters | 50 | 1.83 | 0.94 | 8.07 | 8.96 |
+| ss | 125 | nand3 | 43.9 | 1.83 | 7.85 | 9.46 | 3.44 |
+
+| chain | corner | temp (C) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) | wrong reads by node |
+|---|---|---|---|---|---|---|---|---|
+| inverters | tt | -40 | 96 | 0 | 0.494 | -0.009 | 24 | none |
+| inverters | tt | 25 | 96 | 0 | 0.490 | -0.010 | 20 | none |
+| inverters | tt | 125 | 96 | 0 | 0.482 | -0.011 | 12 | none |
+| inverters | ss | -40 | 96 | 0 | 0.517 | -0.007 | 47 | none |
+| inverters | ss | 25 | 96 | 0 | 0.513 | -0.008 | 43 | none |
+| inverters | ss | 125 | 96 | 0 | 0.506 | -0.008 | 36 | none |
+| nand3 | tt | -40 | 144 | 0 | 0.597 | 0.057 | 3 | none |
+| nand3 | tt | 25 | 144 | 5 | 0.604 | 0.065 | -5 | y1 5 |
+| nand3 | tt | 125 | 144 | 5 | 0.591 | 0.074 | -14 | y1 5 |
+| nand3 | ss | -40 | 144 | 9 | 0.514 | 0.095 | -35 | y1 9 |
+| nand3 | ss | 25 | 144 | 9 | 0.522 | 0.090 | -30 | y1 9 |
+| nand3 | ss | 125 | 144 | 9 | 0.522 | 0.092 | -32 | y1 9 |
+
+The shift chain reads no wrong value at any point but keeps 12 to 47 mV of the 50 mV asked, the held highs of the type 3 gates setting it. At tt they precharge for only 0.31 to 0.38 ns, the slot in which the sweep's template reaches the lowest 1 plus 50 mV after its losses, and the extracted chain holds 26 to 38 mV less than that. The NAND3's own reads are right at every point. Every wrong read of its chain is on y1, the first fq_inv_t3, whose 0 stays at 65 to 95 mV at the end of t4. Its P3 is as long as the NAND3's w3, so it precharges far higher than after the 1.5 ns of the sweep's deck, and its evaluate then outlasts a t4 of 2.7 to 4.7 ns. The sweep times every evaluate from a 1.5 ns precharge and cannot see that, and both misses stand in `signoff/pending` (`fq:spec:chain_margin`, `swing:nand3_chain`).
+
+| net | corner | wire (fF) | driver (fF) | receiver gate (fF) | total (fF) | (wire + driver) / receiver |
+|---|---|---|---|---|---|---|
+| fq_inv_t1 Y to fq_inv_t3 A | tt | 1.00 | 8.64 | 3.12 | 12.76 | 3.09 |
+| fq_inv_t1 Y to fq_inv_t3 A | ss | 1.00 | 9.82 | 3.13 | 13.95 | 3.46 |
+
+The sections below give the figures of the earlier cells and levels, as they were measured before the joint sizing, and the bench as it was then, with one 1.5 ns short slot for both P1 and P3.
+
+## The earlier cells
+
 fq_inv_t1 and fq_inv_t3 have the same three devices. The precharge device is diode connected from the phase to Y, the control device sits at Y, and one logic device runs from the control device to the phase.
 
 | device | W (um) | L (um) | reason |
@@ -23,7 +68,7 @@ The bench also runs the type 2 gate fq_nand3_t2, so that the short slot t3 is tr
 
 The bench builds every chain from the type sequencing of the architecture (a type 1 gate drives types 2 and 3, a type 2 gate drives type 3, a type 3 gate drives types 4 and 1) and refuses a chain that breaks it. Before a chain runs, each of its reads is checked against the phases alone. The reader must stop evaluating at the read, and the driver must not have precharged or evaluated again since it formed the bit.
 
-## Results with the sized cells
+## Results with the first sized cells
 
 The sizing sweep (report "Sizing of the four-phase gates") gave fq_inv_t1 and fq_inv_t3 a 0.8/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 1.5 um of extra diffusion on Y. These figures come from `python -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md --workers 4` on the netlists that `signoff extract` wrote from the layouts committed with the sized cells. fq_nand3_t2 keeps its sizes.
 
