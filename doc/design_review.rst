@@ -182,10 +182,10 @@ Findings of the review
        125 C.
      - The row is set to 200 ns, and the measured figure sets the lowest CLK
        frequency and the Verilog maximum period.
-     - The specification row stands at 200 ns. The highest 0 was set to
-       0.08 V so that a probe on the extracted fq_inv_t1 holds 258 ns at ss
-       and 125 C ("Probes of the second review", case 4). The bench is open,
-       ``fq:spec:hold``.
+     - The specification row stands at 200 ns, and the signoff bench
+       ``hold`` runs it at tt and ss at 125 C. At the joint sizing's highest
+       0 of 0.06 V the inverters hold 285.6 ns at ss but 151.9 ns at tt, so
+       the row stays open, ``fq:spec:hold``.
    * - R14
      - Capturing M on the rising edge of P1 left a setup window of one gap and
        put the flop edges on top of the phase-line charge.

@@ -1850,7 +1850,7 @@ def point_row(result, run):
 POINT_HEAD = (
     "| precharge W/L (um) | control W/L (um) | logic W/L (um) | node (fF) | precharged high ss -40 C (V) "
     "| held high ss -40 C (V) | held high - lowest 1 (mV) | highest 0 - held low (mV) | chain margin (mV) "
-    "| evaluate ss -40 C (ns) | hold ss 125 C (ns) | capacitance ratio ss -40 C | width (sites) |"
+    "| evaluate ss -40 C (ns) | hold 125 C, shorter of tt and ss (ns) | capacitance ratio ss -40 C | width (sites) |"
 )
 POINT_RULE = "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 
@@ -1933,7 +1933,8 @@ def results_text(run, command, extracted):
             hold = result.hold
             if hold is not None:
                 lines.append(
-                    f"Hold at ss 125 C: {hold_cell(hold)} ns in state {hold.state}, step {hold.step * 1e3:.1f} mV."
+                    f"Hold at 125 C, the shorter of tt and ss: {hold_cell(hold)} ns in state {hold.state}, "
+                    f"step {hold.step * 1e3:.1f} mV."
                 )
             lines.append(f"Misses: {'; '.join(misses(result, h0, l1)) or 'none'}.")
         lines += ["", "### front", "", POINT_HEAD, POINT_RULE]
