@@ -61,11 +61,11 @@ The grid is fixed and bounded by count, and it is searched in two stages.
 | aoi22 | 0.8/0.5 | 0.3/0.13 | 0.5/0.5, 0.8/0.5, 0.5/0.8, 0.8/0.8 | 4, 6, 8 | 12 |
 | rotator | 0.8/0.5 | 0.3/0.13 | data 0.5/0.5, 0.5/0.8, selects 0.5/0.13, 0.8/0.13 | 4, 8 | 8 |
 
-The first stage runs all 92 points at a highest 0 of 0.07 V and a lowest 1 of 0.47 V. From each template the points that no other point beats in both its worst own slack and its slowest settle go on, at most three spread along that front (two for the rotator), and the second stage runs those 14 points at every pair of a highest 0 of 0.06, 0.07 or 0.08 V and a lowest 1 of 0.45, 0.47 or 0.49 V. A point that the first stage left out cannot be chosen. The inverter with a 0.8/0.5 um precharge device, 0.5/0.8 um logic and 8 fF, for one, held 25 mV more than the chosen one in the first stage but was not on its front.
+The first stage runs all 92 points at a highest 0 of 0.07 V and a lowest 1 of 0.47 V. From each template the points that no other point beats in both its worst own slack and its slowest settle go on, at most three spread along that front (two for the rotator), and the second stage runs those 12 points at every pair of a highest 0 of 0.06, 0.07 or 0.08 V and a lowest 1 of 0.45, 0.47 or 0.49 V. A point that the first stage left out cannot be chosen. The inverter with a 0.8/0.5 um precharge device, 0.5/0.8 um logic and 8 fF, for one, held 25 mV more than the chosen one in the first stage but was not on its front.
 
 The highest 0 starts at 0.06 V. A short-slot gate has to pull Y 50 mV below the highest 0 before its slot ends, with no credit for a control step, and at 0.05 V that is 0 V, which Y never reaches. The held-0 coupling budget sets a floor of 0.056 V as well (design review J2). The lowest 1 stops at 0.49 V, since the held highs of the first stage leave little above 0.47 V plus 50 mV.
 
-The whole sweep took 45 min on six workers (`make sizing`), and the runs of the type 4 inverter were added afterwards and run with `--resume`, which reads the runs of unchanged decks from the work folder and runs only the others.
+The sweep without the type 4 inverter took 45 min on six workers (`python -m flank_quad.sizing`, which `make sizing` runs). The type 4 inverter's runs were added afterwards with `--resume`, which reads the runs of unchanged decks from the work folder and runs only the others, and the figures here come from that last run.
 
 ## Result
 
