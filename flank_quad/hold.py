@@ -8,7 +8,7 @@ from pathlib import Path
 
 from flank_quad.netlist import NetlistError, read_cell
 from flank_quad.ngspice import Deck, SimulationError, parse_figures, run_decks
-from flank_quad.sizing import HOLD_ROW, HOLD_STEP, LIMIT_GUARD, STEP_READ, limit_source
+from flank_quad.sizing import HOLD_ROW, HOLD_STEP, LIMIT_GUARD, STEP_READ, limit_source, positive
 from flank_quad.swing import CAP_RAMP, CORNERS, EDGE, GAP, SHORT_SLOT, STEP, waveform
 
 CONFIG = Path("signoff/fq.toml")
@@ -519,10 +519,6 @@ RAMP_PAUSE = 5e-9
 # 125 C. 5 % leaves room for other sizes and still catches a leakage path or
 # a piece of Y that one side misses, each of which is worth more than that.
 HAND_TOLERANCE = 0.05
-
-
-def positive(value):
-    return value is not None and math.isfinite(value) and value > 0
 
 
 @dataclass

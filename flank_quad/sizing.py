@@ -1427,7 +1427,7 @@ def run_levels(points, level_list, extracted, workdir, workers, cells=Path("cell
     return [runs[levels] for levels in level_list]
 
 
-def run_sweep(points, extracted, workdir, workers, highest_0, lowest_1, cells=Path("cells"), symmetry=False):
+def run_sweep(points, extracted, workdir, workers, highest_0, lowest_1, cells=Path("cells"), symmetry=True):
     return run_levels(points, [(highest_0, lowest_1)], extracted, workdir, workers, cells, symmetry)[0]
 
 
