@@ -84,16 +84,27 @@ update-views: views
 	cp $(CDL) views/cdl/
 	$(foreach c,$(CORNERS),cp build/lib/$(c)/flank_quad_$(c).lib views/lib/$(c)/;)
 
+# The chain with fq_nand3_t2 runs on fq_ss and fq_cs_x1 at the block clocks that the phases bench writes.
 swing: extract
-	$(PYTHON) -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md
+	$(PYTHON) -m flank_quad.swing --netlist-dir build/extracted --out build/swing/swing.md \
+		--clocks benches/block_clocks.toml --workers $(WORKERS)
 
-# The start-up case runs on the schematic netlists: its 128 runs take about 25 CPU minutes
-# on the extracted cells, and the feedback states it starts from are the same in both.
+# The signoff deck and the block clocks are committed, and this checks both against fresh ones.
+# The start-up case runs on the schematic netlists, since the states it starts from are the same in
+# both. Here it starts fq_ss's latch and replica nodes in every combination (32 runs). phases-startup
+# adds every state of fq_cs_x1's feedback nodes, 158 runs or about 100 CPU minutes, and stays out of CI.
+.PHONY: phases-startup
+
 phases: extract
+	$(PYTHON) -m flank_quad.phases --deck benches/phases.spice --check
 	$(PYTHON) -m flank_quad.phases --case steady --netlist-dir build/extracted --out build/phases/phases.md \
-		--work build/phases/steady --workers $(WORKERS)
-	$(PYTHON) -m flank_quad.phases --case startup --netlist-dir cells --out build/phases/startup.md \
-		--work build/phases/startup --workers $(WORKERS)
+		--work build/phases/steady --workers $(WORKERS) --clocks benches/block_clocks.toml --check
+	$(PYTHON) -m flank_quad.phases --case startup --startup-cells fq_ss --netlist-dir cells \
+		--out build/phases/startup.md --work build/phases/startup --workers $(WORKERS)
+
+phases-startup: setup
+	$(PYTHON) -m flank_quad.phases --case startup --netlist-dir cells --out build/phases/startup_all.md \
+		--work build/phases/startup_all --workers $(WORKERS)
 
 SHORT_SLOTS ?= benches/short_slots.toml
 

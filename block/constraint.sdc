@@ -1,7 +1,16 @@
 current_design fq_block
 
+# The flow times the block at its clock at tt 25 C, the one that the phases bench writes into
+# benches/block_clocks.toml. A block with fq_nand3_t2 does not reach the rated 100 MHz.
 if { ![info exists clk_period] } {
-  set clk_period 10.0
+  set clocks_path [file join $::env(PROJECT_DIR) benches block_clocks.toml]
+  set clocks_file [open $clocks_path r]
+  set clocks_text [read $clocks_file]
+  close $clocks_file
+  if { ![regexp {\[tt_25\][^\[]*\nmhz\s*=\s*([0-9.]+)} $clocks_text -> block_mhz] || $block_mhz <= 0 } {
+    error "constraint.sdc: no clock for tt_25 in $clocks_path"
+  }
+  set clk_period [expr {1000.0 / $block_mhz}]
 }
 set clk_io_pct 0.2
 

@@ -16,10 +16,12 @@ proc need_file {path} {
 
 # corners
 # The kit has no slow Liberty at -40 C, so ss_m40 pairs our slow -40 C views with the kit's slow 125 C cells.
+# The period is the block clock of the corner's point, which flank_quad.blocksta reads from
+# benches/block_clocks.toml.
 set corners {
-  tt     {kit sg13g2_stdcell_typ_1p20V_25C.lib  period 10.0}
-  ss     {kit sg13g2_stdcell_slow_1p08V_125C.lib period 20.0}
-  ss_m40 {kit sg13g2_stdcell_slow_1p08V_125C.lib period 20.0}
+  tt     {kit sg13g2_stdcell_typ_1p20V_25C.lib}
+  ss     {kit sg13g2_stdcell_slow_1p08V_125C.lib}
+  ss_m40 {kit sg13g2_stdcell_slow_1p08V_125C.lib}
 }
 set non_sequential_roles {{non-sequential setup} {non-sequential hold}}
 set path_limit 10000
@@ -233,7 +235,10 @@ set our_library [get_name [lindex $our_libraries 0]]
 read_verilog $netlist
 link_design fq_block
 read_spef $spef
-set clk_period [dict get $corners $corner period]
+set clk_period [need_env BLOCKSTA_PERIOD]
+if { ![string is double -strict $clk_period] || $clk_period <= 0 } {
+  error "blocksta: BLOCKSTA_PERIOD must be a positive number of ns, not \"$clk_period\""
+}
 source $sdc
 set_propagated_clock [all_clocks]
 

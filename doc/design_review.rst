@@ -159,7 +159,10 @@ Findings of the review
      - w is taken from a replica of the slowest short-slot evaluate, t1 and t3
        are budgeted at the phase pins, and the fmax rows run at all three
        temperatures.
-     - Open, ``phases:w_interim_chain``, ``fq:spec:chain_errors`` and
+     - fq_ss times w1 from a replica of the type 4 evaluate and w3 from a
+       replica of fq_nand3_t2, and the phases bench finds t1 1.26 to 1.38
+       and t3 1.21 to 1.29 times the works at the six points. Open,
+       ``phases:replica_mismatch``, ``fq:spec:chain_errors`` and
        ``fq:spec:fmax_ss``.
    * - R12
      - The gaps measured only the trailing phases, so an overlap of P2 and P4
@@ -317,8 +320,8 @@ together with the levels and the short slots. We enter them as J1 to J3.
        -40 C, while a block with fq_nand3_t2 reaches 17.5 MHz at ss -40 C
        and 39.5 MHz at tt -40 C (report "Sizing of the four-phase gates").
        The swing bench runs P1 and P3 with these separate widths. fq_ss
-       still has its interim chain, so the replicas stay open,
-       ``phases:w_interim_chain``.
+       now takes w1 and w3 from the two replicas, and the phases bench
+       judges each half of the block clock with the slots they give.
      - ``test_half_cycle_just_past_the_rated_clock_fails`` and
        ``test_short_slots_are_the_longest_work_of_each_slot`` in
        ``tests/test_sizing.py``, the Timing tests of

@@ -1,10 +1,13 @@
 import argparse
+import math
 import os
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from flank_quad.clocks import BLOCK_CLOCKS, ClockError, block_period_ns
 
 BENCH = Path("block/sim/fq_block_tb.v")
 TOP = "fq_block_tb"
@@ -14,7 +17,7 @@ KIT_MODELS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 SIGNALS = ("random", "parity", "dyn_a", "dyn_b", "dyn_c", "dyn_nand", "dyn_back")
 BITS = SIGNALS[1:]
 LOW_KEYS = tuple(f"{signal}_low" for signal in BITS)
-SUMMARY_KEYS = ("cycles", "seed") + SIGNALS + LOW_KEYS + ("x", "result")
+SUMMARY_KEYS = ("cycles", "seed", "period_ps") + SIGNALS + LOW_KEYS + ("x", "result")
 DIRECTIONS = ("low", "high")
 REPORT = "blocksim.md"
 
@@ -34,17 +37,8 @@ class ListedMiss:
 # Signals that mismatch and stay in, each with its reason and the bound of what it excuses: the count at
 # the bench's own seed and cycle count, and the direction of every mismatch (low reads 0 where 1 is
 # expected). Any other mismatch, any unknown value, a listed signal outside its bound and a listed
-# signal that matches again all fail. The type 2 gate's evaluate in the short slot t3 is the weak spot
-# that the report "Swing of the type 1 and type 3 inverters", section Chain with fq_nand3_t2, finds at
-# five of its six points.
-LISTED_MISSES = {
-    "dyn_back": ListedMiss(
-        "In the cell models fq_nand3_t2 pulls dyn_nand low 2.792 ns after P3 rises, but fq_ss and fq_cs_x1 hold P3 "
-        "high for only 1.079 ns, so gate_back opens its evaluate as P3 falls on a dyn_nand that is still "
-        "precharged and discharges dyn_back in every cycle. It reads low wherever dyn_nand ends low.",
-        seed=1, cycles=200, count=49, direction="low",
-    ),
-}
+# signal that matches again all fail. None stands at present.
+LISTED_MISSES = {}
 
 # fq_ss delays SS2 only in its specify block, so without -gspecify P1 and P3 never open.
 COMPILE_OPTIONS = ("-gspecify",)
@@ -76,6 +70,7 @@ class Summary:
     seed: int
     mismatches: dict
     unknown: int
+    period_ps: int
     passed: bool
     printed: tuple = ()
     low: dict = field(default_factory=dict)
@@ -127,8 +122,17 @@ def run_tool(command, log, what):
     return result
 
 
-def simulate(netlist, out, bench=BENCH, views=VIEWS, kit=None, cycles=None, seed=None):
+def block_period_ps(clocks=BLOCK_CLOCKS):
+    """The period of the block clock at tt 25 C, whose delays the cell models carry."""
+    try:
+        return int(math.ceil(block_period_ns("tt", clocks) * 1e3))
+    except ClockError as problem:
+        raise BlockSimError(str(problem)) from None
+
+
+def simulate(netlist, out, bench=BENCH, views=VIEWS, kit=None, cycles=None, seed=None, clocks=BLOCK_CLOCKS):
     """Compile the bench with the netlist and the cell and kit models, run it and read its summary."""
+    period_ps = block_period_ps(clocks)
     bench, netlist, cells, models = sources(netlist, bench, views, kit)
     files = [bench, netlist, *cells, *models]
     iverilog, vvp = tool("iverilog"), tool("vvp")
@@ -154,7 +158,7 @@ def simulate(netlist, out, bench=BENCH, views=VIEWS, kit=None, cycles=None, seed
             raise BlockSimError(f"iverilog warned outside the kit models: {line.strip()}")
 
     # run
-    command = [vvp, "-n", str(program)]
+    command = [vvp, "-n", str(program), f"+period_ps={period_ps}"]
     if cycles is not None:
         command.append(f"+cycles={cycles}")
     if seed is not None:
@@ -165,6 +169,8 @@ def simulate(netlist, out, bench=BENCH, views=VIEWS, kit=None, cycles=None, seed
         raise BlockSimError(f"the bench checked {summary.cycles} cycles, not the {cycles} asked for")
     if seed is not None and summary.seed != seed:
         raise BlockSimError(f"the bench ran seed {summary.seed}, not the {seed} asked for")
+    if summary.period_ps != period_ps:
+        raise BlockSimError(f"the bench ran a period of {summary.period_ps} ps, not the {period_ps} ps asked for")
     if summary.passed and result.returncode != 0:
         raise BlockSimError(f"vvp exited with {result.returncode} after a passing summary")
     return summary
@@ -212,7 +218,8 @@ def parse_summary(text):
             printed.append(Mismatch(int(match.group(1)), match.group(2), match.group(3), match.group(4)))
     if printed and passed:
         raise BlockSimError("the simulation printed mismatches under a passing summary")
-    return Summary(counts["cycles"], counts["seed"], mismatches, counts["x"], passed, tuple(printed), low)
+    return Summary(counts["cycles"], counts["seed"], mismatches, counts["x"], counts["period_ps"], passed,
+                   tuple(printed), low)
 
 
 # verdict
@@ -293,6 +300,7 @@ def report(netlist, summary=None, error=None, views=VIEWS, misses=LISTED_MISSES)
         f"| cell models | `{views}` |",
         f"| cycles checked | {summary.cycles} |",
         f"| seed | {summary.seed} |",
+        f"| CLK period | {summary.period_ps / 1e3:g} ns, the block clock at tt 25 C |",
         f"| mismatches | {total} |",
         f"| unknown values | {summary.unknown} |",
         f"| result | {result} |",

@@ -6,6 +6,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from flank_quad.clocks import BLOCK_CLOCKS, ClockError, block_period_ns
+
 ROOT = Path(__file__).resolve().parents[1]
 STA_SCRIPT = ROOT / "block" / "sta.tcl"
 CORNERS = ("tt", "ss", "ss_m40")
@@ -63,51 +65,9 @@ class ListedMiss:
 
 # Checks that fail and stay in, each with its reason and the bound of what it excuses, keyed as failures()
 # keys them. They are printed as listed misses and do not fail the run, but one that no longer fails does,
-# and so does one past its bound.
-# fq_nand3_t2 now carries 12 fF on Y so that it holds 200 ns at tt and 125 C
-# (report "Sizing of the four-phase gates"), and it evaluates in 2.92 ns at
-# tt, 3.52 ns at ss and 10.82 ns at ss -40 C from P3 rising. The interim
-# delay chain of fq_ss keeps P3 high for only about 1 to 2 ns at the pins, so
-# dyn_nand falls after gate_back has opened its evaluate at every corner.
-# The NAND3's arc from P2 falling launches the same late fall. Each floor is
-# about 5 % below the slack of its edge in that corner's summary of the
-# routed block.
-NAND3_SLOW = (
-    "fq_nand3_t2 needs its w3 from a replica of its own evaluate, which fq_ss does not have yet "
-    "(pending row block:nand3_short_slot and finding J1 of the design review)."
-)
-
-LISTED_MISSES = {
-    "tt gate_back/A": ListedMiss(
-        launches=(
-            LaunchBound("p3", "^", "gate_nand/P3", -0.73),
-            LaunchBound("p2", "v", "gate_nand/P2", -0.24),
-        ),
-        reason=(
-            "At tt fq_nand3_t2 takes 2.92 ns from P3 rising to pull dyn_nand down, longer than its short slot. "
-            "The slacks are -0.6958 ns from P3 rising (floor -0.73 ns) and -0.2329 ns from P2 falling "
-            f"(floor -0.24 ns). {NAND3_SLOW}"
-        ),
-    ),
-    "ss gate_back/A": ListedMiss(
-        launches=(LaunchBound("p3", "^", "gate_nand/P3", -0.34),),
-        reason=(
-            "At ss and 125 C fq_nand3_t2 takes 3.52 ns from P3 rising to pull dyn_nand down. The slack is "
-            f"-0.3233 ns from P3 rising (floor -0.34 ns), and P2 falling still passes. {NAND3_SLOW}"
-        ),
-    ),
-    "ss_m40 gate_back/A": ListedMiss(
-        launches=(
-            LaunchBound("p3", "^", "gate_nand/P3", -8.91),
-            LaunchBound("p2", "v", "gate_nand/P2", -7.43),
-        ),
-        reason=(
-            "At ss -40 C fq_nand3_t2 takes 10.82 ns from P3 rising to pull dyn_nand down, far longer than the "
-            "interim chain's P3. The slacks are -8.4844 ns from P3 rising (floor -8.91 ns) and -7.0788 ns from "
-            f"P2 falling (floor -7.43 ns). {NAND3_SLOW}"
-        ),
-    ),
-}
+# and so does one past its bound. None stands at present: since fq_ss times w3 from a replica of
+# fq_nand3_t2, gate_back/A passes at every corner at the block clock of benches/block_clocks.toml.
+LISTED_MISSES = {}
 
 
 @dataclass(frozen=True)
@@ -490,7 +450,11 @@ def find_spef(results):
     return flow_spef
 
 
-def run_corners(corners, results, spef, out):
+def run_corners(corners, results, spef, out, clocks=BLOCK_CLOCKS):
+    try:
+        periods = {corner: block_period_ns(corner, clocks) for corner in corners}
+    except ClockError as problem:
+        raise BlockStaError(str(problem)) from None
     sta = shutil.which("sta")
     if sta is None:
         raise BlockStaError("sta not found on PATH")
@@ -502,7 +466,8 @@ def run_corners(corners, results, spef, out):
     for corner in corners:
         path = out / f"sta_{corner}.txt"
         path.unlink(missing_ok=True)
-        env = dict(os.environ, BLOCKSTA_CORNER=corner, BLOCKSTA_RESULTS=str(results), BLOCKSTA_SPEF=str(spef))
+        env = dict(os.environ, BLOCKSTA_CORNER=corner, BLOCKSTA_RESULTS=str(results), BLOCKSTA_SPEF=str(spef),
+                   BLOCKSTA_PERIOD=f"{periods[corner]:.4f}")
         stream = path.open("w")
         process = subprocess.Popen([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(STA_SCRIPT)],
                                    env=env, stdout=stream, stderr=subprocess.STDOUT)

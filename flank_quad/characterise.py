@@ -48,6 +48,14 @@ CONSTRAINT_LOAD = LOADS[1]
 CONSTRAINT_SLOT = 20.0
 LEAST_EXCURSION = 0.05
 
+# Static outputs swing rail to rail, so an edge that ends further than this
+# share of the supply from its rail has not settled within the run.
+SETTLED_SHARE = 0.05
+
+# Bias pins
+BIAS_TOLERANCE = 1e-6
+SMALL_SIGNAL_HZ = 1e6
+
 
 class CharacteriseError(RuntimeError):
     pass
@@ -90,9 +98,9 @@ def _load_toml(path):
 def read_config(path=CONFIG, root=None, logic_dir=None):
     """Corners and dynamic cells of the sign-off configuration, with its include merged in.
 
-    A library cell without a [[cell]] entry is a static cell when logic_dir
-    (by default the cells folder beside signoff/) holds its logic description;
-    static_cells reads those.
+    A library cell without a [[cell]] entry, or whose entry has no precharge,
+    is a static cell when logic_dir (by default the cells folder beside
+    signoff/) holds its logic description; static_cells reads those.
     """
     path = Path(path)
     root = Path(root) if root else path.resolve().parents[1]
@@ -116,6 +124,8 @@ def read_config(path=CONFIG, root=None, logic_dir=None):
     cells = {}
     for entry in table.get("cell", []):
         name = entry.get("name")
+        if "precharge" not in entry and description_path(logic_dir, name).is_file():
+            continue
         for key in ("precharge", "levels", "vectors", "step_ns"):
             if key not in entry:
                 raise CharacteriseError(f"{path}: cell {name} has no {key}")
@@ -142,9 +152,9 @@ def library_cells(path=CONFIG):
 
 
 def static_cells(path, logic_dir):
-    """Logic descriptions of the library cells that have no [[cell]] entry, in library order."""
+    """Logic descriptions of the library cells whose [[cell]] entry, if any, has no precharge, in library order."""
     table = _load_toml(path)
-    dynamic = {entry.get("name") for entry in table.get("cell", [])}
+    dynamic = {entry.get("name") for entry in table.get("cell", []) if "precharge" in entry}
     found = []
     for name in table.get("library", {}).get("cells", []):
         if name in dynamic:
@@ -154,6 +164,45 @@ def static_cells(path, logic_dir):
         except LogicError as problem:
             raise CharacteriseError(str(problem)) from None
     return found
+
+
+def check_signoff_bias(path, descriptions, swing):
+    """The bias that signoff's own [[cell]] entry gives a static cell must be the level we hold the pin at.
+
+    Signoff takes a bias as a typed voltage or an expression of the corner's
+    parameters, so only a plain number can be compared, and anything else fails.
+    A cell without a bias in signoff's entry is left to signoff, which then
+    drives the pin as a signal, but a bias table there must name every pin
+    that we hold.
+    """
+    entries = {entry.get("name"): entry for entry in _load_toml(path).get("cell", []) if "precharge" not in entry}
+    for description in descriptions:
+        stated = entries.get(description.name, {}).get("bias")
+        if stated is None:
+            continue
+        if not isinstance(stated, dict):
+            raise CharacteriseError(f"{path}: bias of {description.name} is not a table of pins")
+        try:
+            held = description.bias_levels(swing)
+        except LogicError as problem:
+            raise CharacteriseError(str(problem)) from None
+        unstated = [pin for pin in held if pin not in stated]
+        if unstated:
+            raise CharacteriseError(f"{path}: signoff's bias of {description.name} leaves out {', '.join(unstated)}, "
+                                    "which the logic description holds")
+        for pin, text in stated.items():
+            if pin not in held:
+                raise CharacteriseError(f"{path}: signoff holds {description.name} pin {pin} at {text!r}, "
+                                        "and its logic description gives it no bias")
+            try:
+                volts = float(text)
+            except (TypeError, ValueError):
+                raise CharacteriseError(f"{path}: signoff holds {description.name} pin {pin} at {text!r}, "
+                                        f"which is no number to compare with the {description.bias[pin]} "
+                                        f"of {held[pin]:g} V") from None
+            if abs(volts - held[pin]) > BIAS_TOLERANCE:
+                raise CharacteriseError(f"{path}: signoff holds {description.name} pin {pin} at {volts:.7g} V, "
+                                        f"and the characteriser at the {description.bias[pin]} of {held[pin]:g} V")
 
 
 def parse_vector(text, cell="?"):
@@ -860,6 +909,7 @@ class StaticResult:
     capacitance: dict = field(default_factory=dict)
     pin_energy: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    bias: dict = field(default_factory=dict)
 
 
 def static_template(description):
@@ -888,11 +938,22 @@ def output_nodesets(description, corner, state):
     return f".nodeset {values}"
 
 
-def static_circuit(name, description, ports, corner, netlist, points, load):
+def bias_sources(description, bias, small_signal=False):
+    """A DC source on each bias pin, at the volts given for it."""
+    bias = bias or {}
+    missing = [pin for pin in description.bias if pin not in bias]
+    if missing:
+        raise CharacteriseError(f"{description.name}: no voltage given for the bias pin {', '.join(missing)}")
+    extra = " ac 1" if small_signal else ""
+    return [f"v{pin.lower()} {pin.lower()} 0 dc {bias[pin]:g}{extra}" for pin in description.bias]
+
+
+def static_circuit(name, description, ports, corner, netlist, points, load, bias=None):
     lines = deck_header(corner, netlist, f"{name} at {corner.name}")
     lines += [static_instance(description, ports), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     for pin in description.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({format_pwl(points[pin])})")
+    lines += bias_sources(description, bias)
     for output in description.outputs:
         lines.append(f"cload_{output.lower()} {output.lower()} 0 {load:g}f")
     start = {pin: int(points[pin][0][1] > corner.vdd / 2) for pin in description.inputs}
@@ -901,8 +962,8 @@ def static_circuit(name, description, ports, corner, netlist, points, load):
     return lines
 
 
-def static_transient(name, description, ports, corner, netlist, points, load, stop, save_from):
-    lines = static_circuit(name, description, ports, corner, netlist, points, load)
+def static_transient(name, description, ports, corner, netlist, points, load, stop, save_from, bias=None):
+    lines = static_circuit(name, description, ports, corner, netlist, points, load, bias)
     pins = description.inputs + description.outputs
     columns = [f"v({p.lower()})" for p in pins] + ["i(vvdd)"] + [f"i(v{p.lower()})" for p in description.inputs]
     lines += [
@@ -943,7 +1004,7 @@ def static_edge_runs(description):
     return runs
 
 
-def static_arc_decks(description, ports, corner, netlist, prefix):
+def static_arc_decks(description, ports, corner, netlist, prefix, bias=None):
     decks, plan = [], []
     step = description.step
     for pin, edge, code, side, before, after, moved in static_edge_runs(description):
@@ -953,9 +1014,16 @@ def static_arc_decks(description, ports, corner, netlist, prefix):
                 points = {p: edge_points(corner, before[p], after[p], step, ramp_of(slew)) for p in description.inputs}
                 stop = 2 * step
                 decks.append(static_transient(name, description, ports, corner, netlist, points, load,
-                                              stop, step - WINDOW_LEAD))
+                                              stop, step - WINDOW_LEAD, bias))
                 plan.append((pin, edge, side, moved, i, j, stop))
     return decks, plan
+
+
+def require_settled(description, corner, output, output_edge, value, moment):
+    rail = corner.vdd if output_edge == "rise" else 0.0
+    if abs(value - rail) > SETTLED_SHARE * corner.vdd:
+        raise CharacteriseError(f"{output} is at {value:.3f} V at {moment:g} ns, short of its rail at {rail:g} V, "
+                                f"so step_ns of {description.step:g} is too short for it to settle")
 
 
 def measure_static_edge(folder, description, corner, pin, edge, moved, stop):
@@ -963,8 +1031,10 @@ def measure_static_edge(folder, description, corner, pin, edge, moved, stop):
     times = [t * 1e9 for t in wave["time"]]
     figures = {}
     for output, output_edge in moved.items():
+        values = wave[f"v({output.lower()})"]
+        require_settled(description, corner, output, output_edge, values[-1], stop)
         try:
-            delay, slew = edge_figures(times, wave[f"v({pin.lower()})"], wave[f"v({output.lower()})"], corner.vdd / 2,
+            delay, slew = edge_figures(times, wave[f"v({pin.lower()})"], values, corner.vdd / 2,
                                        edge == "rise", output_edge == "rise", description.step, stop)
         except CharacteriseError as problem:
             raise CharacteriseError(f"{output}: {problem}") from None
@@ -972,7 +1042,7 @@ def measure_static_edge(folder, description, corner, pin, edge, moved, stop):
     return figures
 
 
-def static_capacitance_decks(description, ports, corner, netlist, prefix):
+def static_capacitance_decks(description, ports, corner, netlist, prefix, bias=None):
     """The pin pulsed high and low again at the middle slew, every output on the smallest load."""
     decks, plan = [], []
     step = description.step
@@ -984,7 +1054,7 @@ def static_capacitance_decks(description, ports, corner, netlist, prefix):
                            (2 * step - ramp / 2, corner.vdd), (2 * step + ramp / 2, 0.0)]
             name = f"{prefix}.cap_{pin.lower()}.{code}"
             decks.append(static_transient(name, description, ports, corner, netlist, points,
-                                          description.loads[0], 3 * step, 0.0))
+                                          description.loads[0], 3 * step, 0.0, bias))
             plan.append((pin, side))
     return decks, plan
 
@@ -1004,22 +1074,51 @@ def measure_static_capacitance(folder, description, corner, pin, side):
     for edge, begin, end, before, after in (("rise", step / 2, 3 * step / 2, 0, 1), ("fall", 3 * step / 2, 5 * step / 2, 1, 0)):
         leak = (value_at(times, supply, begin) + value_at(times, supply, end)) / 2 * (end - begin)
         moved = switching_outputs(description, dict(side, **{pin: before}), dict(side, **{pin: after}))
+        for output, output_edge in moved.items():
+            value = value_at(times, wave[f"v({output.lower()})"], end)
+            require_settled(description, corner, output, output_edge, value, end)
         charged = sum(1 for output_edge in moved.values() if output_edge == "rise")
         energies[edge] = (integral(times, supply, begin, end) - leak) * 1e-9 - charged * load_energy
     return {"rise": rise, "fall": fall, "rise_energy": energies["rise"], "fall_energy": energies["fall"]}
 
 
-def static_leakage_deck(name, description, ports, corner, netlist, state):
+def static_leakage_deck(name, description, ports, corner, netlist, state, bias=None):
     lines = deck_header(corner, netlist, f"{name} at {corner.name}")
     lines += [static_instance(description, ports), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     for pin in description.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd if state[pin] else 0.0:g}")
+    lines += bias_sources(description, bias)
     lines.append(output_nodesets(description, corner, state))
     sources = {"vvdd": "vdd", "vvss": "vss"}
-    sources.update({f"v{p.lower()}": p.lower() for p in description.inputs})
+    sources.update({f"v{p.lower()}": p.lower() for p in (*description.inputs, *description.bias)})
     terms = " + ".join(f"(-v({node})*i({source}))" for source, node in sources.items())
     lines += [".control", "op", f"let total = {terms}", "print total", ".endc", ".end"]
     return Deck(name, "\n".join(lines) + "\n", ("total",))
+
+
+def bias_capacitance_deck(name, description, ports, corner, netlist, state, bias):
+    """Small-signal capacitance of the bias pins at their bias, the inputs held in one state.
+
+    A bias pin may not leave its level, so its charge over swing cannot be
+    taken as for an input. The AC current at the operating point gives the
+    gate capacitance of the devices on it instead.
+    """
+    lines = deck_header(corner, netlist, f"{name} at {corner.name}")
+    lines += [static_instance(description, ports), f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
+    for pin in description.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {corner.vdd if state[pin] else 0.0:g}")
+    lines += bias_sources(description, bias, small_signal=True)
+    for output in description.outputs:
+        lines.append(f"cload_{output.lower()} {output.lower()} 0 {description.loads[0]:g}f")
+    lines.append(output_nodesets(description, corner, state))
+    lines += [".control", f"ac lin 1 {SMALL_SIGNAL_HZ:g} {SMALL_SIGNAL_HZ:g}"]
+    figures = []
+    for pin in description.bias:
+        figure = f"cap_{pin.lower()}"
+        lines += [f"let {figure} = -imag(i(v{pin.lower()})) / (2 * pi * {SMALL_SIGNAL_HZ:g})", f"print {figure}"]
+        figures.append(figure)
+    lines += [".endc", ".end"]
+    return Deck(name, "\n".join(lines) + "\n", tuple(figures))
 
 
 def static_when(description, state):
@@ -1046,7 +1145,7 @@ def static_tables(description, collected):
     return tables
 
 
-def characterise_static(corner, descriptions, netlist_dir, lef_dir, schematic_dir, workdir, workers):
+def characterise_static(corner, descriptions, netlist_dir, lef_dir, schematic_dir, workdir, workers, swing=None):
     results, decks, jobs = {}, [], []
     for written in descriptions:
         name = written.name
@@ -1059,20 +1158,24 @@ def characterise_static(corner, descriptions, netlist_dir, lef_dir, schematic_di
             raise CharacteriseError(f"{name}: extracted ports {ports} differ from the schematic's {schematic}")
         try:
             description = with_port_order(written, ports)
+            bias = description.bias_levels(swing)
         except LogicError as problem:
             raise CharacteriseError(str(problem)) from None
-        result = results[name] = StaticResult(description, lef_area(Path(lef_dir) / f"{name}.lef"))
+        result = results[name] = StaticResult(description, lef_area(Path(lef_dir) / f"{name}.lef"), bias=bias)
         prefix = f"{corner.name}.{name}"
 
-        arc_decks_, plan = static_arc_decks(description, ports, corner, netlist, prefix)
+        arc_decks_, plan = static_arc_decks(description, ports, corner, netlist, prefix, bias)
         decks += arc_decks_
         jobs += [("arc", result, entry) for entry in plan]
-        cap_decks, plan = static_capacitance_decks(description, ports, corner, netlist, prefix)
+        cap_decks, plan = static_capacitance_decks(description, ports, corner, netlist, prefix, bias)
         decks += cap_decks
         jobs += [("cap", result, entry) for entry in plan]
         for n, state in enumerate(input_states(description.inputs)):
-            decks.append(static_leakage_deck(f"{prefix}.leak{n}", description, ports, corner, netlist, state))
+            decks.append(static_leakage_deck(f"{prefix}.leak{n}", description, ports, corner, netlist, state, bias))
             jobs.append(("leak", result, state))
+            if bias:
+                decks.append(bias_capacitance_deck(f"{prefix}.bias{n}", description, ports, corner, netlist, state, bias))
+                jobs.append(("bias", result, state))
 
     collected = {name: {} for name in results}
     for outcome, (kind, result, entry) in zip(run_all(decks, workdir, workers), jobs):
@@ -1093,6 +1196,9 @@ def characterise_static(corner, descriptions, netlist_dir, lef_dir, schematic_di
                 raise CharacteriseError(f"{outcome.name}: {problem}") from None
             result.capacitance.setdefault(pin, []).extend([figures["rise"], figures["fall"]])
             result.pin_energy.setdefault(pin, []).append(figures)
+        elif kind == "bias":
+            for pin in description.bias:
+                result.capacitance.setdefault(pin, []).append(outcome.figures[f"cap_{pin.lower()}"])
         else:
             result.leakage.append((static_when(description, entry), outcome.figures["total"] * 1e12))
 
@@ -1268,6 +1374,15 @@ def static_cell_text(result):
             f'      internal_power () {{ rise_power (scalar) {{ values ("{rise * 1e12:.6g}"); }} fall_power (scalar) {{ values ("{fall * 1e12:.6g}"); }} }}',
             "    }",
         ]
+    for pin, level in description.bias.items():
+        capacitance = pin_capacitance(result.capacitance[pin])
+        lines += [
+            f"    /* {pin} is held at the {level.replace('_', ' ')} of {result.bias[pin]:g} V, and its capacitance is taken small-signal at that bias. */",
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            f"      capacitance : {capacitance * 1e12:.6f};",
+            "    }",
+        ]
     arcs = static_arcs(description)
     for output in description.outputs:
         lines += [
@@ -1301,6 +1416,9 @@ def static_summary(result):
         "energy_fj": {p: [{k: v * 1e15 for k, v in e.items() if k.endswith("energy")} for e in values]
                       for p, values in result.pin_energy.items()},
         "leakage_pw": dict(result.leakage),
+        "bias_v": result.bias,
+        "bias_capacitance": {pin: "small-signal at the bias, one figure per input state"
+                             for pin in description.bias},
         "arcs": arcs,
     }
 
@@ -1343,6 +1461,7 @@ def main(argv=None):
         swing = stated_swing(args.config)
         corners, setups = read_config(args.config, logic_dir=args.schematic_dir)
         statics = static_cells(args.config, args.schematic_dir)
+        check_signoff_bias(args.config, statics, swing)
         order = library_cells(args.config)
         if args.cells:
             setups = [s for s in setups if s.name in args.cells]
@@ -1360,7 +1479,7 @@ def main(argv=None):
                                                    workdir, args.workers, swing))
             if statics:
                 results.update(characterise_static(corner, statics, args.netlist_dir, args.lef_dir, args.schematic_dir,
-                                                   workdir, args.workers))
+                                                   workdir, args.workers, swing))
             results = {name: results[name] for name in order if name in results}
             out = Path(args.out) / corner.name
             out.mkdir(parents=True, exist_ok=True)

@@ -32,7 +32,7 @@ READERS = {1: "fq_inv_t3", 2: "fq_inv_t3", 3: "fq_inv_t1"}
 CONTROL_SLOT = {2: "w3_ns", 4: "w1_ns"}
 SLOT_POINTS = ("tt_m40", "tt_25", "tt_125", "ss_m40", "ss_25", "ss_125")
 SLOT_KEYS = ("w1_ns", "w3_ns")
-KNOWN_SLOT_KEYS = (*SLOT_KEYS, "w3_register_ns", "nand3_mhz")
+KNOWN_SLOT_KEYS = (*SLOT_KEYS, "w3_register_ns", "nand3_mhz", "evaluate_ns")
 
 START = 1e-9
 WINDOW = 1000e-9

@@ -1,12 +1,15 @@
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
 SUFFIX = ".logic.toml"
-KEYS = {"slews_ns", "loads_ff", "step_ns", "function"}
+KEYS = {"slews_ns", "loads_ff", "step_ns", "function", "bias"}
 AXIS_LENGTH = 3
+
+# Levels that a bias pin can be held at, by their place in the stated swing
+BIAS_LEVELS = {"highest_0": 0, "lowest_1": 1}
 
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<constant>[01])|(?P<operator>[!&|^()]))")
 
@@ -136,10 +139,17 @@ class Description:
     slews: tuple
     loads: tuple
     step: float
+    bias: dict = field(default_factory=dict)
 
     @property
     def outputs(self):
         return tuple(self.functions)
+
+    def bias_levels(self, swing):
+        """Volts on each bias pin, from the stated (highest 0, lowest 1)."""
+        if self.bias and swing is None:
+            raise LogicError(f"{self.name}: {', '.join(self.bias)} is held at a stated level, and no stated swing was given")
+        return {pin: float(swing[BIAS_LEVELS[level]]) for pin, level in self.bias.items()}
 
 
 def description_path(folder, name):
@@ -155,6 +165,16 @@ def _axis(path, table, key, unit):
     if values[0] <= 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
         raise LogicError(f"{path}: {key} must be positive and rising, got {values}")
     return tuple(float(v) for v in values)
+
+
+def _bias(path, table):
+    written = table.get("bias", {})
+    if not isinstance(written, dict):
+        raise LogicError(f"{path}: bias must be a table of pins and level names")
+    for pin, level in written.items():
+        if not isinstance(level, str) or level not in BIAS_LEVELS:
+            raise LogicError(f"{path}: bias of {pin} is {level!r}, which is not one of {', '.join(BIAS_LEVELS)}")
+    return dict(written)
 
 
 def read_description(path, name=None):
@@ -193,23 +213,30 @@ def read_description(path, name=None):
         raise LogicError(f"{path}: {', '.join(looped)} is an output and also an input of a function")
     if not used:
         raise LogicError(f"{path}: no function depends on an input")
+    bias = _bias(path, table)
+    for pin in bias:
+        if pin in functions:
+            raise LogicError(f"{path}: {pin} is a bias and also an output")
+        if pin in used:
+            raise LogicError(f"{path}: {pin} is a bias and also an input of a function")
     return Description(name, tuple(sorted(used)), functions, texts,
-                       _axis(path, table, "slews_ns", "ns"), _axis(path, table, "loads_ff", "fF"), float(step))
+                       _axis(path, table, "slews_ns", "ns"), _axis(path, table, "loads_ff", "fF"), float(step), bias)
 
 
 def with_port_order(description, ports):
     """The description with its inputs in the netlist's port order, once every pin is a port."""
-    pins = set(description.inputs) | set(description.outputs)
+    pins = set(description.inputs) | set(description.outputs) | set(description.bias)
     missing = sorted(pins - set(ports))
     if missing:
         raise LogicError(f"{description.name}: the netlist has no port {', '.join(missing)} of the logic description")
     spare = [p for p in ports if p not in pins and p not in ("VDD", "VSS")]
     if spare:
-        raise LogicError(f"{description.name}: port {', '.join(spare)} is neither an input nor an output of the logic description")
+        raise LogicError(f"{description.name}: port {', '.join(spare)} is no input, output or bias of the logic description")
     inputs = tuple(p for p in ports if p in description.inputs)
     functions = {p: description.functions[p] for p in ports if p in description.functions}
     texts = {p: description.texts[p] for p in functions}
-    return Description(description.name, inputs, functions, texts, description.slews, description.loads, description.step)
+    bias = {p: description.bias[p] for p in ports if p in description.bias}
+    return Description(description.name, inputs, functions, texts, description.slews, description.loads, description.step, bias)
 
 
 # Arcs

@@ -1763,6 +1763,7 @@ def slots_text(choice, command):
         "# Short slots at the phase pins that the chosen sizes and levels need, from the schematic sweep, and the",
         "# highest clock, at most the rated one, at which both halves of a chain with fq_nand3_t2 in t3 fit.",
         "# w3_register covers the LDN gate's evaluate and the type 3 precharges of a block without fq_nand3_t2.",
+        "# evaluate is the inverter's settle, the slowest type 1 evaluate in t2 and type 3 evaluate in t4.",
         f"# Chosen levels: highest 0 {choice.highest_0:g} V, lowest 1 {choice.lowest_1:g} V.",
     ]
     for corner in CORNER_POINTS:
@@ -1771,7 +1772,8 @@ def slots_text(choice, command):
         # The swing bench's shift chain holds a type 3 inverter, which
         # precharges in t3, so its P3 also covers that precharge
         shift_w3 = longest(register.w3, figure(choice.inverter, corner, "precharge"))
-        values = (register.w1, chain.w3, shift_w3, chain.mhz)
+        evaluate = figure(choice.inverter, corner, "settle")
+        values = (register.w1, chain.w3, shift_w3, chain.mhz, evaluate)
         if any(value is None for value in values):
             raise SizingError(f"no short slot at {corner.name}: an evaluate or precharge ran beyond its window")
         mhz = min(chain.mhz, corner.mhz)
@@ -1782,6 +1784,7 @@ def slots_text(choice, command):
             f"w3_ns = {chain.w3 * 1e9:.3f}",
             f"w3_register_ns = {shift_w3 * 1e9:.3f}",
             f"nand3_mhz = {math.floor(mhz * 10) / 10:.1f}",
+            f"evaluate_ns = {evaluate * 1e9:.3f}",
         ]
     return "\n".join(lines) + "\n"
 

@@ -34,21 +34,31 @@ class ColumnPlanError(ValueError):
 
 @dataclass
 class Pair:
+    """The devices of one gate column; a row without a device holds None."""
     n: object
     p: object
 
     @property
+    def rows(self):
+        return [row for row in "np" if getattr(self, row) is not None]
+
+    @property
+    def devices(self):
+        return [getattr(self, row) for row in self.rows]
+
+    @property
     def net(self):
-        return self.n.gate
+        return self.devices[0].gate
 
     @property
     def length(self):
-        return self.n.l * 1e6
+        return self.devices[0].l * 1e6
 
 
 @dataclass
 class Slot:
-    """A diffusion column: the net of each row, and whether that row is contacted there."""
+    """A diffusion column: the net of each row (None where the row has no diffusion), and whether that row is
+    contacted there."""
     nets: dict
     contacted: dict = field(default_factory=dict)
     x: float = 0.0
@@ -93,6 +103,8 @@ def read_columns(path):
     for entry in columns:
         if not (isinstance(entry, list) and len(entry) == 2 and all(isinstance(n, str) for n in entry)):
             raise ColumnPlanError(f"{path}: a column is an nMOS and a pMOS name, not {entry!r}")
+        if not any(entry):
+            raise ColumnPlanError(f"{path}: a column leaves both rows empty")
     return [tuple(entry) for entry in columns]
 
 
@@ -101,26 +113,45 @@ def pairs_from_plan(cell, plan):
     used = set()
     pairs = []
     for n_name, p_name in plan:
+        if not (n_name or p_name):
+            raise ColumnPlanError(f"{cell.name}: a column leaves both rows empty")
         for name in (n_name, p_name):
+            if not name:
+                continue
             if name not in devices:
                 raise ColumnPlanError(f"{cell.name}: the column plan names {name}, which is not in the netlist")
             if name in used:
                 raise ColumnPlanError(f"{cell.name}: {name} is in two columns")
             used.add(name)
-        n, p = devices[n_name], devices[p_name]
-        if n.model != NMOS or p.model != PMOS:
-            raise ColumnPlanError(f"{cell.name}: column {n_name}, {p_name} needs an {NMOS} and an {PMOS}")
-        if n.gate != p.gate:
-            raise ColumnPlanError(f"{cell.name}: {n_name} and {p_name} have different gates ({n.gate}, {p.gate})")
-        if abs(n.l - p.l) > 1e-12:
-            raise ColumnPlanError(f"{cell.name}: {n_name} and {p_name} have different lengths")
-        if n.bulk != "VSS" or p.bulk != "VDD":
+        n = devices[n_name] if n_name else None
+        p = devices[p_name] if p_name else None
+        if (n is not None and n.model != NMOS) or (p is not None and p.model != PMOS):
+            column = ", ".join(name or '""' for name in (n_name, p_name))
+            raise ColumnPlanError(f"{cell.name}: column {column} needs an {NMOS} in the n row and an {PMOS} "
+                                  "in the p row")
+        if (n is not None and n.bulk != "VSS") or (p is not None and p.bulk != "VDD"):
             raise ColumnPlanError(f"{cell.name}: bulks must be VSS for nMOS and VDD for pMOS")
+        if n is not None and p is not None:
+            if n.gate != p.gate:
+                raise ColumnPlanError(f"{cell.name}: {n_name} and {p_name} have different gates ({n.gate}, {p.gate})")
+            if abs(n.l - p.l) > 1e-12:
+                raise ColumnPlanError(f"{cell.name}: {n_name} and {p_name} have different lengths")
         pairs.append(Pair(n, p))
     left_out = [name for name in devices if name not in used]
     if left_out:
         raise ColumnPlanError(f"{cell.name}: devices in no column: {left_out}")
     return pairs
+
+
+def sides(device, flip):
+    if device is None:
+        return (None, None)
+    return (device.source, device.drain) if flip else (device.drain, device.source)
+
+
+def joins(left, right):
+    """Two diffusion nets can share a slot when they are equal or when either row is empty."""
+    return left is None or right is None or left == right
 
 
 def orient(pairs):
@@ -129,9 +160,7 @@ def orient(pairs):
         result = []
         for n_flip in (False, True):
             for p_flip in (False, True):
-                n = (pair.n.source, pair.n.drain) if n_flip else (pair.n.drain, pair.n.source)
-                p = (pair.p.source, pair.p.drain) if p_flip else (pair.p.drain, pair.p.source)
-                result.append({"n": n, "p": p})
+                result.append({"n": sides(pair.n, n_flip), "p": sides(pair.p, p_flip)})
         return result
 
     choices = [options(pair) for pair in pairs]
@@ -142,7 +171,7 @@ def orient(pairs):
         for option in choices[index]:
             best = None
             for k, previous in enumerate(choices[index - 1]):
-                joined = previous["n"][1] == option["n"][0] and previous["p"][1] == option["p"][0]
+                joined = all(joins(previous[row][1], option[row][0]) for row in "np")
                 total = cost[-1][k] + (0 if joined else 1)
                 if best is None or total < best[0]:
                     best = (total, k)
@@ -170,21 +199,21 @@ def net_terminals(cell):
 
 def sequence(cell, pairs):
     """Diffusion slots and gate columns from left to right, with None at each diffusion break."""
-    sides = orient(pairs)
     terminals = net_terminals(cell)
     elements = []
-    for index, (pair, side) in enumerate(zip(pairs, sides)):
-        joined = index > 0 and all(elements[-1].nets[row] == side[row][0] for row in "np")
+    for index, (pair, side) in enumerate(zip(pairs, orient(pairs))):
+        joined = index > 0 and all(joins(elements[-1].nets[row], side[row][0]) for row in "np")
         if not joined:
             if elements:
                 elements.append(None)
             elements.append(Slot({row: side[row][0] for row in "np"}))
         left = elements[-1]
-        for row in "np":
+        for row in pair.rows:
+            left.nets[row] = side[row][0]
             left.widths[row] = max(left.widths.get(row, 0.0), getattr(pair, row).w * 1e6)
         elements.append(GateColumn(pair))
         right = Slot({row: side[row][1] for row in "np"})
-        for row in "np":
+        for row in pair.rows:
             right.widths[row] = getattr(pair, row).w * 1e6
         elements.append(right)
 
@@ -196,7 +225,11 @@ def sequence(cell, pairs):
             and isinstance(elements[index + 1], GateColumn)
         for row in "np":
             net = element.nets[row]
-            element.contacted[row] = not (inner and net != SUPPLIES[row] and net not in cell.ports
+            if net is None:
+                element.contacted[row] = False
+                continue
+            series = inner and all(row in elements[index + step].pair.rows for step in (-1, 1))
+            element.contacted[row] = not (series and net != SUPPLIES[row] and net not in cell.ports
                                           and terminals.get(net, 0) == 2)
     return elements
 
@@ -225,10 +258,17 @@ class StaticPlacer(Placer):
             return self.n_bottom, self.n_bottom + width
         return self.p_top - width, self.p_top
 
-    def contact_gap(self, gate):
+    def contact_gap(self, gate, slot):
         """Centre distance from a gate column to a contacted diffusion slot."""
         r = self.rules
-        return max(r["Cnt_a"] / 2 + r["Cnt_f"] + gate.pair.length / 2, self.line_pitch)
+        gap = max(r["Cnt_a"] / 2 + r["Cnt_f"] + gate.pair.length / 2, self.line_pitch)
+
+        # Where the slot is wider than this gate's device, its diffusion steps out beside the bare poly, so the
+        # step keeps Gat.d from the poly. Only long gates come that close.
+        for row in gate.pair.rows:
+            if slot.contacted[row] and slot.widths[row] > getattr(gate.pair, row).w * 1e6 + 1e-9:
+                gap = max(gap, r["Cnt_a"] / 2 + r["Cnt_c"] + r["Gat_d"] + gate.pair.length / 2)
+        return gap
 
     def place(self, elements):
         r = self.rules
@@ -250,8 +290,8 @@ class StaticPlacer(Placer):
                 elif isinstance(element, Slot) and not element.is_contacted:
                     x = previous.x
                 else:
-                    gate = element if isinstance(element, GateColumn) else previous
-                    x = previous.x + self.contact_gap(gate)
+                    gate, slot = (element, previous) if isinstance(element, GateColumn) else (previous, element)
+                    x = previous.x + self.contact_gap(gate, slot)
             element.x = self.up(x)
             previous = element
         width = elements[-1].x + EDGE_MARGIN
@@ -269,12 +309,15 @@ class StaticPlacer(Placer):
             if isinstance(element, GateColumn):
                 pair = element.pair
                 half = pair.length / 2
-                for row in "np":
+                for row in pair.rows:
                     device = getattr(pair, row)
                     y0, y1 = self.row_span(row, device.w * 1e6)
                     self.box(cell, layers.ACTIV, element.x - half - r["Act_c"], y0, element.x + half + r["Act_c"], y1)
-                self.box(cell, layers.GATPOLY, element.x - half, self.n_bottom - r["Gat_c"],
-                         element.x + half, self.p_top + r["Gat_c"])
+
+                # A single-row column's poly stops at its gate contact, clear of the other row's diffusion.
+                bottom = self.n_bottom - r["Gat_c"] if pair.n is not None else self.gate_y - self.poly_pad / 2
+                top = self.p_top + r["Gat_c"] if pair.p is not None else self.gate_y + self.poly_pad / 2
+                self.box(cell, layers.GATPOLY, element.x - half, bottom, element.x + half, top)
                 pad = max(self.poly_pad, pair.length) / 2
                 self.box(cell, layers.GATPOLY, element.x - pad, self.gate_y - self.poly_pad / 2,
                          element.x + pad, self.gate_y + self.poly_pad / 2)
@@ -282,6 +325,8 @@ class StaticPlacer(Placer):
                 self.box(cell, layers.CONT, element.x - c, self.gate_y - c, element.x + c, self.gate_y + c)
             elif isinstance(element, Slot):
                 for row in "np":
+                    if element.nets[row] is None:
+                        continue
                     if not element.contacted[row]:
                         # series node: diffusion from gate to gate at the narrower width
                         left, right = elements[index - 1], elements[index + 1]
@@ -419,17 +464,17 @@ class StaticPlacer(Placer):
         pairs = pairs_from_plan(cell_netlist, plan)
         for pair in pairs:
             if pair.length < r["Gat_a"] - 1e-9:
-                raise ColumnPlanError(f"{cell_netlist.name}: gate of {pair.n.name} shorter than Gat.a")
-            if pair.n.w * 1e6 < r["Act_a"] - 1e-9 or pair.p.w * 1e6 < r["Act_a"] - 1e-9:
-                raise ColumnPlanError(f"{cell_netlist.name}: {pair.n.name} or {pair.p.name} narrower than Act.a")
-            n_top = self.n_bottom + pair.n.w * 1e6
-            if n_top > NWELL_BOTTOM - r["NW_c"] + 1e-9:
+                raise ColumnPlanError(f"{cell_netlist.name}: gate of {pair.devices[0].name} shorter than Gat.a")
+            narrow = [d.name for d in pair.devices if d.w * 1e6 < r["Act_a"] - 1e-9]
+            if narrow:
+                raise ColumnPlanError(f"{cell_netlist.name}: {' and '.join(narrow)} narrower than Act.a")
+            if pair.n is not None and self.n_bottom + pair.n.w * 1e6 > NWELL_BOTTOM - r["NW_c"] + 1e-9:
                 raise ColumnPlanError(f"{cell_netlist.name}: {pair.n.name} does not fit under the NWell")
-            if self.p_top - pair.p.w * 1e6 < self.p_floor - 1e-9:
+            if pair.p is not None and self.p_top - pair.p.w * 1e6 < self.p_floor - 1e-9:
                 raise ColumnPlanError(f"{cell_netlist.name}: {pair.p.name} does not fit in the NWell")
         elements = sequence(cell_netlist, pairs)
-        n_top = self.n_bottom + max(p.n.w for p in pairs) * 1e6
-        p_bottom = self.p_top - max(p.p.w for p in pairs) * 1e6
+        n_top = self.n_bottom + max((p.n.w for p in pairs if p.n is not None), default=0.0) * 1e6
+        p_bottom = self.p_top - max((p.p.w for p in pairs if p.p is not None), default=0.0) * 1e6
         self.gate_y = self.snap((n_top + p_bottom) / 2)
         if self.gate_y - self.poly_pad / 2 < n_top + r["Gat_d"] or self.gate_y + self.poly_pad / 2 > p_bottom - r["Gat_d"]:
             raise ColumnPlanError(f"{cell_netlist.name}: no room for the gate contacts between the rows")
@@ -477,7 +522,7 @@ class StaticPlacer(Placer):
 
         self.sites = sites
         self.elements = elements
-        self.device_count = 2 * len(pairs)
+        self.device_count = sum(len(pair.devices) for pair in pairs)
         self.wires = wires
         return self.cell
 

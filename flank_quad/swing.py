@@ -3,16 +3,21 @@ import math
 import random
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from bisect import bisect_left
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from flank_quad.levels import CONFIG, LevelError, stated_swing
 from flank_quad.netlist import NetlistError, read_subckts
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
+from flank_quad.waves import read_wave
 
 WIRE_CAP = 1e-15
 SEED = 4
 BITS = 24
+# The chain with fq_nand3_t2 runs on the extracted phase cells, about ten
+# times slower than on ideal phases, so it reads a shorter sequence.
+NAND3_BITS = 8
 
 
 @dataclass(frozen=True)
@@ -164,6 +169,15 @@ class Timing:
     def evaluate_end(self, gate, cycle):
         return self.cycle_start(cycle) + self.phase_edges()[gate.control][1]
 
+    def windows_until(self, phase, time):
+        return phase_windows(self, phase, cycle_of(self, time) + 2)
+
+    def source_begin(self, cycle):
+        return self.cycle_start(cycle)
+
+    def source_fall(self, cycle):
+        return self.cycle_start(cycle) + self.short_slot
+
 
 # Short slots
 #
@@ -228,17 +242,46 @@ def read_short_slots(path):
     return slots
 
 
-def chain_clock(chain, corner, slots):
-    return slots.nand3_mhz if chain.holds_nand3 else CHAIN_MHZ[corner.name]
+def shift_timing(corner, slots):
+    return Timing(1e-6 / CHAIN_MHZ[corner.name], short_slot=slots.w1, p3_slot=slots.w3_register)
 
 
-def chain_widths(chain, slots):
-    return slots.w1, (slots.w3 if chain.holds_nand3 else slots.w3_register)
+# Block clocks
+#
+# The phases bench writes the clock of a block with fq_nand3_t2 for each
+# point, and the chain with fq_nand3_t2 runs at it.
+CLOCKS_FILE = Path("benches/block_clocks.toml")
 
 
-def chain_timing(chain, corner, slots):
-    w1, w3 = chain_widths(chain, slots)
-    return Timing(1e-6 / chain_clock(chain, corner, slots), short_slot=w1, p3_slot=w3)
+class ClockError(ValueError):
+    pass
+
+
+def read_block_clocks(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ClockError(f"block clock file not found: {path} (the phases bench writes it)")
+    try:
+        tables = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as problem:
+        raise ClockError(f"{path}: not valid TOML: {problem}") from None
+
+    clocks = {}
+    for corner in CORNERS.values():
+        for temp in CHAIN_TEMPS:
+            point = point_name(corner, temp)
+            table = tables.get(point)
+            if not isinstance(table, dict):
+                raise ClockError(f"{path}: no table [{point}]")
+            if "mhz" not in table:
+                raise ClockError(f"{path}: [{point}] has no mhz")
+            value = table["mhz"]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ClockError(f"{path}: [{point}] mhz is not a number: {value!r}")
+            if value <= 0:
+                raise ClockError(f"{path}: [{point}] mhz must be positive, got {value:g}")
+            clocks[point] = float(value)
+    return clocks
 
 
 def precharge_width(gate, slots):
@@ -280,12 +323,12 @@ def source_points(timing, bits, highest_0, lowest_1):
     level = highest_0
     points = [(0.0, highest_0)]
     for cycle, bit in enumerate(bits):
-        begin = timing.cycle_start(cycle)
+        begin = timing.source_begin(cycle)
         if level != lowest_1:
             points += [(begin, level), (begin + SOURCE_RAMP, lowest_1)]
             level = lowest_1
         if bit == 0:
-            fall = begin + timing.short_slot
+            fall = timing.source_fall(cycle)
             points += [(fall, lowest_1), (fall + SOURCE_RAMP, highest_0)]
             level = highest_0
     return points
@@ -301,28 +344,66 @@ def random_bits(count=BITS, seed=SEED):
 
 # Netlists
 
-def load_netlist(directory, gate):
+SOURCE_CELL = "fq_ss"
+GENERATOR_CELL = "fq_cs_x1"
+PHASE_CELL_PORTS = {
+    SOURCE_CELL: ("CLK", "REF", "SS1", "SS2", "VDD", "VSS"),
+    GENERATOR_CELL: ("SS1", "SS2", "P1", "P2", "P3", "P4", "VDD", "VSS"),
+}
+
+# Nets inside fq_ss that the operating point of the phase cells is guessed on
+SOURCE_GUESS = {"slot_low": 1, "slot_high": 0, "first_node": 1, "third_node": 1}
+
+
+def load_cell(directory, cell, expected_ports):
     # Flat folders (build/extracted) and one folder per cell (cells/) both work
-    candidates = [Path(directory) / f"{gate.cell}.spice", Path(directory) / gate.cell / f"{gate.cell}.spice"]
+    candidates = [Path(directory) / f"{cell}.spice", Path(directory) / cell / f"{cell}.spice"]
     path = next((candidate for candidate in candidates if candidate.is_file()), None)
     if path is None:
-        raise NetlistError(f"netlist of {gate.cell} not found: neither {candidates[0]} nor {candidates[1]} exists")
+        raise NetlistError(f"netlist of {cell} not found: neither {candidates[0]} nor {candidates[1]} exists")
     text = path.read_text()
 
     subckts = read_subckts(path)
-    if gate.cell not in subckts:
-        raise NetlistError(f"{path}: no .subckt {gate.cell}")
-    ports = tuple(port.upper() for port in subckts[gate.cell].ports)
-    if ports != gate.ports:
-        raise NetlistError(f"{path}: ports of {gate.cell} are {' '.join(ports)}, expected {' '.join(gate.ports)}")
+    if cell not in subckts:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    ports = tuple(port.upper() for port in subckts[cell].ports)
+    if ports != expected_ports:
+        raise NetlistError(f"{path}: ports of {cell} are {' '.join(ports)}, expected {' '.join(expected_ports)}")
 
     # An extracted netlist may end in .end, which would end the deck early
     kept = [line for line in text.splitlines() if line.strip().lower() != ".end"]
-    return "\n".join(kept)
+    return "\n".join(kept), path
+
+
+def load_netlist(directory, gate):
+    return load_cell(directory, gate.cell, gate.ports)[0]
+
+
+def netlist_nets(text):
+    words = set()
+    for line in text.splitlines():
+        if line.strip() and not line.lstrip().startswith("*"):
+            words.update(word.lower() for word in line.replace("+", " ").split() if "=" not in word)
+    return words
+
+
+def load_phase_cell(directory, cell):
+    text, path = load_cell(directory, cell, PHASE_CELL_PORTS[cell])
+    if cell == SOURCE_CELL:
+        missing = [net for net in SOURCE_GUESS if net not in netlist_nets(text)]
+        if missing:
+            raise NetlistError(
+                f"{path}: no net {', '.join(missing)} in {cell}, which the operating point guess of the chain "
+                "with fq_nand3_t2 needs"
+            )
+    return text
 
 
 def load_netlists(directory):
-    return {kind: load_netlist(directory, gate) for kind, gate in GATES.items()}
+    netlists = {kind: load_netlist(directory, gate) for kind, gate in GATES.items()}
+    for cell in PHASE_CELL_PORTS:
+        netlists[cell] = load_phase_cell(directory, cell)
+    return netlists
 
 
 # Decks
@@ -334,16 +415,20 @@ def instance(name, gate, inputs, y, phases):
 
 
 def deck_text(title, corner, temp, netlists, body, stop, measures):
+    return control_deck(title, corner, temp, netlists, body, [f"tran {STEP:.3e} {stop:.6e}", *measures])
+
+
+def control_deck(title, corner, temp, netlists, body, control, cells=()):
     lines = [
         f"* {title}",
         f".lib cornerMOSlv.lib {corner.models}",
         f".temp {temp:g}",
         *(netlists[kind] for kind in GATES),
+        *(netlists[cell] for cell in cells),
         f"Vdd vdd 0 {corner.vdd:g}",
         *body,
         ".control",
-        f"tran {STEP:.3e} {stop:.6e}",
-        *measures,
+        *control,
         ".endc",
         ".end",
         "",
@@ -470,29 +555,38 @@ class Read:
         return f"{self.node}_{self.bit:02d}"
 
 
-def chain_reads(timing, kinds, bits):
+def read_plan(kinds, bits):
     # Node y(n) is the output of gate n and holds bit k, inverted at odd n. It
     # is read when gate n + 1 stops evaluating, in the first of that gate's
     # evaluate slots after gate n evaluated.
     check_chain(kinds)
-    reads = []
+    plan = []
     for k, bit in enumerate(bits):
         slot = 4 * k + EVALUATE_SLOT[SOURCE_TYPE]
         for position, kind in enumerate(kinds):
-            gate = GATES[kind]
-            slot = next_evaluate(slot, gate.type)
+            slot = next_evaluate(slot, GATES[kind].type)
             if position:
                 expected = bit if position % 2 == 0 else 1 - bit
-                time = timing.evaluate_end(gate, slot // 4)
-                reads.append(Read(f"y{position}", k, expected, time, kind))
-    return reads
+                plan.append((f"y{position}", k, expected, kind, slot // 4))
+    return plan
 
 
-def evaluate_windows(timing, gate, cycles):
+def chain_reads(timing, kinds, bits):
+    return [
+        Read(node, bit, expected, timing.evaluate_end(GATES[kind], cycle), kind)
+        for node, bit, expected, kind, cycle in read_plan(kinds, bits)
+    ]
+
+
+def chain_cycles(kinds, bits):
+    return max(cycle for *_, cycle in read_plan(kinds, bits)) + 1
+
+
+def evaluate_windows(phases, gate):
     # A gate evaluates while its control phase is high and its top phase low
-    tops = phase_windows(timing, gate.precharge, cycles)
+    tops = phases[gate.precharge]
     windows = []
-    for rise, fall in phase_windows(timing, gate.control, cycles):
+    for rise, fall in phases[gate.control]:
         opens = max([rise] + [top_fall for top_rise, top_fall in tops if top_rise < fall and top_fall <= fall])
         if opens < fall - TOLERANCE:
             windows.append((opens, fall))
@@ -504,9 +598,9 @@ def check_reads(timing, kinds, reads):
     # slot arithmetic of chain_reads. The reader must stop evaluating at the
     # read, and the driver must hold, with its top and control phases low,
     # from the end of the evaluate that formed the bit until the read.
-    cycles = cycle_of(timing, max(read.time for read in reads)) + 2
-    phases = {phase: phase_windows(timing, phase, cycles) for phase in PHASES}
-    evaluates = {kind: evaluate_windows(timing, GATES[kind], cycles) for kind in set(kinds)}
+    last = max(read.time for read in reads)
+    phases = {phase: timing.windows_until(phase, last) for phase in PHASES}
+    evaluates = {kind: evaluate_windows(phases, GATES[kind]) for kind in set(kinds)}
 
     def high_within(phase, begin, end):
         return any(rise < end - TOLERANCE and fall > begin + TOLERANCE for rise, fall in phases[phase])
@@ -515,8 +609,9 @@ def check_reads(timing, kinds, reads):
     for read in reads:
         paths.setdefault(read.bit, {})[read.node] = read
     for bit, path in paths.items():
-        settled = timing.cycle_start(bit) + timing.short_slot + SOURCE_RAMP
-        first = [end for opens, end in evaluates[kinds[0]] if opens >= settled and end <= timing.cycle_start(bit + 1)]
+        settled = timing.source_fall(bit) + SOURCE_RAMP
+        moves = timing.source_begin(bit + 1)
+        first = [end for opens, end in evaluates[kinds[0]] if opens >= settled and end <= moves]
         if len(first) != 1:
             raise ValueError(f"bit {bit}: {GATES[kinds[0]].cell} does not evaluate once while the source holds it")
         formed = first[0]
@@ -538,15 +633,8 @@ def check_reads(timing, kinds, reads):
             formed = read.time
 
 
-def chain_deck(corner, temp, netlists, chain, timing, bits, highest_0, lowest_1, wire_cap):
-    reads = chain_reads(timing, chain.kinds, bits)
-    check_reads(timing, chain.kinds, reads)
-    cycles = cycle_of(timing, max(read.time for read in reads)) + 1
-    phases = {phase: phase.lower() for phase in PHASES}
-    body = [
-        waveform(phase, phase.lower(), pulse_points(phase_windows(timing, phase, cycles), corner.vdd)) for phase in PHASES
-    ]
-    body.append(waveform("source", "source", source_points(timing, bits, highest_0, lowest_1)))
+def chain_body(chain, phases, lowest_1, wire_cap):
+    body = []
 
     # The other inputs of a NAND3 stand for type 1 outputs that hold a 1 and
     # are driven at the lowest 1
@@ -560,12 +648,275 @@ def chain_deck(corner, temp, netlists, chain, timing, bits, highest_0, lowest_1,
         inputs = (driven, *("side" for _ in gate.inputs[1:]))
         body += [instance(f"g{index}", gate, inputs, node, phases), f"C{node} {node} 0 {wire_cap:.6e}"]
         driven = node
+    return body
+
+
+def chain_deck(corner, temp, netlists, chain, timing, bits, highest_0, lowest_1, wire_cap):
+    reads = chain_reads(timing, chain.kinds, bits)
+    check_reads(timing, chain.kinds, reads)
+    cycles = cycle_of(timing, max(read.time for read in reads)) + 1
+    phases = {phase: phase.lower() for phase in PHASES}
+    body = [
+        waveform(phase, phase.lower(), pulse_points(phase_windows(timing, phase, cycles), corner.vdd)) for phase in PHASES
+    ]
+    body.append(waveform("source", "source", source_points(timing, bits, highest_0, lowest_1)))
+    body += chain_body(chain, phases, lowest_1, wire_cap)
 
     measures = [f"meas tran {read.figure} find v({read.node}) at={read.time:.6e}" for read in reads]
     name = f"{chain.prefix}_{corner.name}_{temp_label(temp)}"
     stop = timing.cycle_start(cycles)
     text = deck_text(name, corner, temp, netlists, body, stop, measures)
     return Deck(name, text, tuple(read.figure for read in reads)), reads
+
+
+# Chain on the phases of fq_ss and fq_cs_x1
+#
+# The chain with fq_nand3_t2 runs on the phases that fq_ss and fq_cs_x1 make
+# from an ideal CLK, with REF at the lowest 1, and its reads are timed after
+# the run from the 50 % crossings of P1 to P4 in the run's own waveform.
+# Cycle k runs from a 50 % rise of CLK to the next. CLK runs one cycle
+# before cycle 0 from the CLK-low state that the .nodeset guesses, and a
+# phase that has not settled by cycle 0 fails the edge check. The source
+# moves while CLK is high: it ramps to the lowest 1 from SOURCE_DELAY after
+# the rise of CLK and, for a 0, back to the highest 0 from a quarter period
+# after that rise. The read check confirms that it holds while the first
+# gate evaluates and until P4 has fallen.
+#
+# Each phase line carries the 40 fF stand-in of the phases bench for the
+# block's gates and routing, and the chain's own gates on top of it.
+#
+# The simulator runner stops a run at its hang guard, and a run on the
+# extracted cells at ss and -40 C gets through only about 800 ns of
+# simulated time before that. The bits are therefore split over decks of at
+# most DECK_SPAN each. A deck also runs the bit before its first read bit,
+# unread, so that every read node held the same bit before as in one run.
+PHASE_STAND_IN = 40e-15
+WARMUP_CYCLES = 1
+LEAD_BITS = 1
+DECK_SPAN = 600e-9
+SOURCE_DELAY = 1e-9
+PHASE_STEP = 1e-12
+PHASE_MAX_STEP = 5e-12
+WAVE_FILE = "wave.txt"
+FIRST_HALF = ("P1", "P2")
+
+
+class PhaseError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Clock:
+    period: float
+
+    def __post_init__(self):
+        if self.period / 4 <= SOURCE_DELAY + SOURCE_RAMP:
+            raise ValueError(
+                f"a clock period of {self.period * 1e9:g} ns leaves the bench source no time to settle, "
+                f"it needs more than {4 * (SOURCE_DELAY + SOURCE_RAMP) * 1e9:g} ns"
+            )
+
+    def rise(self, cycle):
+        return START + EDGE / 2 + (cycle + WARMUP_CYCLES) * self.period
+
+    def source_begin(self, cycle):
+        return self.rise(cycle) + SOURCE_DELAY
+
+    def source_fall(self, cycle):
+        return self.rise(cycle) + self.period / 4
+
+    def stop(self, cycles):
+        # Half a cycle past the last one, so that the P4 fall that ends it is in the file
+        return self.rise(cycles) + self.period / 2
+
+
+@dataclass(frozen=True)
+class Part:
+    start: int
+    first: int
+    end: int
+
+    @property
+    def label(self):
+        return f"bits{self.first:02d}_{self.end - 1:02d}"
+
+
+def deck_parts(count, clock, kinds):
+    # A deck of n read bits after a lead bit holds the cycles of n + 1 bits
+    # and the cycles in which the last bit passes the rest of the chain
+    drain = chain_cycles(kinds, [0]) - 1
+    cycles = 0
+    while clock.stop(cycles + 1) <= DECK_SPAN:
+        cycles += 1
+    capacity = cycles - LEAD_BITS - drain
+    if capacity < 1:
+        raise ValueError(
+            f"a clock period of {clock.period * 1e9:g} ns fits no read bit into a deck of {DECK_SPAN * 1e9:g} ns"
+        )
+    decks = math.ceil(count / capacity)
+    bounds = [round(index * count / decks) for index in range(decks + 1)]
+    return [Part(max(0, first - LEAD_BITS), first, end) for first, end in zip(bounds, bounds[1:])]
+
+
+def clock_source(corner, clock):
+    high = clock.period / 2 - EDGE
+    return f"Vclk clk 0 pulse(0 {corner.vdd:g} {START:.6e} {EDGE:.6e} {EDGE:.6e} {high:.6e} {clock.period:.6e})"
+
+
+def phase_nodeset(corner):
+    # Newton from a zero guess fails on fq_ss and fq_cs_x1 at some points, so
+    # the operating point starts from a guess of the CLK-low state, with the
+    # slot latch reset and both replica nodes precharged.
+    guess = {"ss1": 0, "ss2": 0, "p1": 0, "p2": 0, "p3": 0, "p4": 1}
+    guess.update({f"xsource.{net}": level for net, level in SOURCE_GUESS.items()})
+    return ".nodeset " + " ".join(f"v({node})={level * corner.vdd:g}" for node, level in guess.items())
+
+
+def wave_nodes(chain):
+    return (*(phase.lower() for phase in PHASES), *(f"y{position}" for position in range(1, len(chain.kinds))))
+
+
+def phases_chain_deck(name, corner, temp, netlists, clock, bits, highest_0, lowest_1, wire_cap):
+    chain = CHAINS["nand3"]
+    stop = clock.stop(chain_cycles(chain.kinds, bits))
+    phases = {phase: phase.lower() for phase in PHASES}
+    body = [
+        clock_source(corner, clock),
+        f"Vref ref 0 {lowest_1:.6g}",
+        f"Xsource clk ref ss1 ss2 vdd 0 {SOURCE_CELL}",
+        f"Xgenerator ss1 ss2 p1 p2 p3 p4 vdd 0 {GENERATOR_CELL}",
+        *(f"C{phase.lower()} {phase.lower()} 0 {PHASE_STAND_IN:.6e}" for phase in PHASES),
+        waveform("source", "source", source_points(clock, bits, highest_0, lowest_1)),
+        *chain_body(chain, phases, lowest_1, wire_cap),
+        phase_nodeset(corner),
+    ]
+    columns = " ".join(f"v({node})" for node in wave_nodes(chain))
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        # wrdata keeps six digits by default, too few for the times of a long run
+        "set numdgt=12",
+        f"save {columns}",
+        # With a 20 ps max step, runs of fq_ss and fq_cs_x1 sometimes stopped
+        # with a timestep too small at a CLK edge, so the step is held to 5 ps
+        f"tran {PHASE_STEP:.3e} {stop:.6e} 0 {PHASE_MAX_STEP:.3e}",
+        f"wrdata {WAVE_FILE} {columns}",
+    ]
+    text = control_deck(name, corner, temp, netlists, body, control, (SOURCE_CELL, GENERATOR_CELL))
+    return Deck(name, text, ()), stop
+
+
+@dataclass(frozen=True)
+class SimulatedPhases:
+    clock: Clock
+    windows: dict
+
+    def evaluate_end(self, gate, cycle):
+        windows = self.windows[gate.control]
+        if not 0 <= cycle < len(windows):
+            raise PhaseError(f"{gate.control} has no window in cycle {cycle}")
+        return windows[cycle][1]
+
+    def windows_until(self, phase, time):
+        return list(self.windows[phase])
+
+    def source_begin(self, cycle):
+        return self.clock.source_begin(cycle)
+
+    def source_fall(self, cycle):
+        return self.clock.source_fall(cycle)
+
+
+def wave_column(wave, node):
+    key = f"v({node})"
+    if key not in wave:
+        raise PhaseError(f"the run's waveform has no column {key}")
+    return wave[key]
+
+
+def crossings(times, values, level):
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after or before > level >= after:
+            share = (level - before) / (after - before)
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
+    return found
+
+
+def simulated_phases(wave, clock, cycles, level):
+    # P1 and P2 rise once while CLK is high and P3 and P4 once while it is
+    # low, and each falls within a period of its rise
+    if "time" not in wave:
+        raise PhaseError("the run's waveform has no time column")
+    times = wave["time"]
+    windows = {}
+    for phase in PHASES:
+        edges = crossings(times, wave_column(wave, phase.lower()), level)
+        rises = [time for time, rising in edges if rising]
+        falls = [time for time, rising in edges if not rising]
+        half = "high" if phase in FIRST_HALF else "low"
+        offset = 0.0 if phase in FIRST_HALF else clock.period / 2
+        found = []
+        for cycle in range(cycles):
+            begin = clock.rise(cycle) + offset
+            inside = [time for time in rises if begin <= time < begin + clock.period / 2]
+            if len(inside) != 1:
+                raise PhaseError(
+                    f"{phase} rises {len(inside)} times while CLK is {half} in cycle {cycle} "
+                    f"({begin * 1e9:.3f} to {(begin + clock.period / 2) * 1e9:.3f} ns), not once"
+                )
+            rise = inside[0]
+            fall = next((time for time in falls if time > rise), None)
+            if fall is None or fall >= begin + clock.period:
+                raise PhaseError(f"{phase} does not fall within a period of its rise at {rise * 1e9:.3f} ns")
+            found.append((rise, fall))
+        stray = [time for time in rises if clock.rise(0) <= time < clock.rise(cycles)]
+        if len(stray) != cycles:
+            extra = sorted(set(stray) - {rise for rise, _ in found})
+            raise PhaseError(f"{phase} also rises at {', '.join(f'{time * 1e9:.3f}' for time in extra)} ns")
+        windows[phase] = tuple(found)
+    return SimulatedPhases(clock, windows)
+
+
+def value_at(times, values, time):
+    index = bisect_left(times, time)
+    if index < len(times) and times[index] == time:
+        return values[index]
+    if index == 0 or index == len(times):
+        raise PhaseError(f"no waveform at {time * 1e9:.3f} ns")
+    share = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def measure_phases_chain(wave, clock, corner, bits, lead=0, offset=0):
+    # The first lead bits are not read, and bit k of the deck is bit k + offset of the chain
+    chain = CHAINS["nand3"]
+    phases = simulated_phases(wave, clock, chain_cycles(chain.kinds, bits), corner.vdd / 2)
+    reads = [read for read in chain_reads(phases, chain.kinds, bits) if read.bit >= lead]
+    check_reads(phases, chain.kinds, reads)
+    times = wave["time"]
+    reads = [replace(read, bit=read.bit + offset) for read in reads]
+    figures = {read.figure: value_at(times, wave_column(wave, read.node), read.time) for read in reads}
+    return phases, reads, figures
+
+
+def least_slots(phases):
+    # The slots as the phases bench times them, the least of each over the cycles
+    least = {}
+    for cycle in range(len(phases.windows["P1"])):
+        (rise1, fall1), (rise2, fall2), (rise3, fall3), (rise4, fall4) = (
+            phases.windows[phase][cycle] for phase in PHASES
+        )
+        slots = {
+            "t1": min(fall1, fall2) - max(rise1, rise2),
+            "t2": fall2 - fall1,
+            "t3": min(fall3, fall4) - max(rise3, rise4),
+            "t4": fall4 - fall3,
+        }
+        for slot, width in slots.items():
+            least[slot] = min(least.get(slot, width), width)
+    return least
 
 
 def temp_label(temp):
@@ -631,8 +982,14 @@ class Settings:
     lowest_1: float
     slots: dict
     slots_path: Path
+    clocks: dict
+    clocks_path: Path
     wire_cap: float = WIRE_CAP
     bits: tuple = ()
+    nand3_bits: tuple = ()
+
+    def chain_bits(self, chain):
+        return self.nand3_bits if chain.holds_nand3 else self.bits
 
 
 @dataclass
@@ -643,6 +1000,7 @@ class Results:
     capacitance: dict = field(default_factory=dict)
     measured: dict = field(default_factory=dict)
     nand3_inputs: dict = field(default_factory=dict)
+    phase_slots: dict = field(default_factory=dict)
     not_run: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
@@ -653,9 +1011,78 @@ class Results:
         return outcome.figures[figure]
 
 
+@dataclass(frozen=True)
+class ChainRun:
+    chain: Chain
+    decks: tuple
+    reads: tuple = ()
+    clock: Clock | None = None
+    parts: tuple = ()
+
+
+def chain_mhz(settings, chain, corner, temp):
+    return settings.clocks[point_name(corner, temp)] if chain.holds_nand3 else CHAIN_MHZ[corner.name]
+
+
+def chain_run(settings, netlists, chain, corner, temp):
+    levels = (settings.highest_0, settings.lowest_1)
+    if chain.holds_nand3:
+        clock = Clock(1e-6 / chain_mhz(settings, chain, corner, temp))
+        decks = []
+        parts = []
+        for part in deck_parts(len(settings.nand3_bits), clock, chain.kinds):
+            name = f"{chain.prefix}_{point_name(corner, temp)}_{part.label}"
+            bits = settings.nand3_bits[part.start:part.end]
+            deck, stop = phases_chain_deck(name, corner, temp, netlists, clock, bits, *levels, settings.wire_cap)
+            decks.append(deck)
+            parts.append((part, stop))
+        return decks, ChainRun(chain, tuple(deck.name for deck in decks), clock=clock, parts=tuple(parts))
+    timing = shift_timing(corner, settings.slots[point_name(corner, temp)])
+    deck, reads = chain_deck(corner, temp, netlists, chain, timing, settings.bits, *levels, settings.wire_cap)
+    return [deck], ChainRun(chain, (deck.name,), reads=tuple(reads))
+
+
+def measure_parts(run, outcomes, corner, bits):
+    reads = []
+    figures = {}
+    slots = []
+    for outcome, (part, stop) in zip(outcomes, run.parts):
+        try:
+            wave = read_wave(outcome.folder / WAVE_FILE, stop, PHASE_MAX_STEP)
+            phases, part_reads, part_figures = measure_phases_chain(
+                wave, run.clock, corner, bits[part.start:part.end], part.first - part.start, part.start
+            )
+        except ValueError as problem:
+            raise PhaseError(f"{part.label}: {problem}") from None
+        reads += part_reads
+        figures.update(part_figures)
+        slots.append(least_slots(phases))
+    expected = len(bits) * run.chain.reads_per_bit
+    if len(figures) != expected or len(reads) != expected:
+        raise PhaseError(f"the decks read {len(figures)} values, not {expected}")
+    return reads, figures, {slot: min(least[slot] for least in slots) for slot in slots[0]}
+
+
 def first_round(settings, netlists, results):
     decks = []
     chains = {}
+
+    # The chains on the phase cells run longest, so they start first
+    for chain in sorted(CHAINS.values(), key=lambda chain: not chain.holds_nand3):
+        for corner in CORNERS.values():
+            for temp in CHAIN_TEMPS:
+                # A point whose chain cannot be timed is a failure of that
+                # point, so the other chains still run
+                try:
+                    chain_decks, run = chain_run(settings, netlists, chain, corner, temp)
+                except ValueError as problem:
+                    name = f"{chain.prefix}_{corner.name}_{temp_label(temp)}"
+                    results.not_run[(chain.name, corner.name, temp)] = str(problem)
+                    results.failures.append(f"{name}: not run, {problem}")
+                    continue
+                decks += chain_decks
+                chains[(chain.name, corner.name, temp)] = run
+
     for corner in CORNERS.values():
         own = settings.slots[point_name(corner, corner.temp)]
         for kind in INVERTERS:
@@ -669,23 +1096,6 @@ def first_round(settings, netlists, results):
             )
         decks.append(capacitance_deck(corner, netlists, settings.highest_0, settings.lowest_1, settings.wire_cap))
         for temp in CHAIN_TEMPS:
-            slots = settings.slots[point_name(corner, temp)]
-            for chain in CHAINS.values():
-                # A point whose widths leave no long slot is a failure of that
-                # point, so the other chains still run
-                levels = (settings.highest_0, settings.lowest_1)
-                try:
-                    timing = chain_timing(chain, corner, slots)
-                    deck, reads = chain_deck(
-                        corner, temp, netlists, chain, timing, settings.bits, *levels, settings.wire_cap
-                    )
-                except ValueError as problem:
-                    name = f"{chain.prefix}_{corner.name}_{temp_label(temp)}"
-                    results.not_run[(chain.name, corner.name, temp)] = str(problem)
-                    results.failures.append(f"{name}: not run, {problem}")
-                    continue
-                decks.append(deck)
-                chains[(chain.name, corner.name, temp)] = (deck.name, reads)
             decks.append(
                 nand3_evaluate_deck(
                     corner, temp, netlists, "stated", settings.lowest_1, settings.lowest_1, settings.highest_0,
@@ -744,14 +1154,22 @@ def run_bench(settings, workdir, workers):
         if not outcome.ok:
             results.failures.append(outcome.error)
 
-    for (name, corner, temp), (deck_name, reads) in chains.items():
-        outcome = results.outcomes[deck_name]
-        if not outcome.ok:
+    for (name, corner, temp), run in chains.items():
+        outcomes = [results.outcomes[deck] for deck in run.decks]
+        if not all(outcome.ok for outcome in outcomes):
             continue
-        levels = (settings.highest_0, settings.lowest_1)
-        results.chains[(name, corner, temp)] = judge_chain(reads, outcome.figures, *levels)
-        if CHAINS[name].holds_nand3:
-            results.nand3_inputs[(corner, temp)] = lowest_high_read_by(reads, outcome.figures, "t2")
+        try:
+            if run.clock is None:
+                reads, figures = run.reads, outcomes[0].figures
+            else:
+                reads, figures, least = measure_parts(run, outcomes, CORNERS[corner], settings.nand3_bits)
+                results.phase_slots[(corner, temp)] = least
+            levels = (settings.highest_0, settings.lowest_1)
+            results.chains[(name, corner, temp)] = judge_chain(reads, figures, *levels)
+            if run.chain.holds_nand3:
+                results.nand3_inputs[(corner, temp)] = lowest_high_read_by(reads, figures, "t2")
+        except ValueError as problem:
+            results.failures.append(f"{run.chain.prefix}_{corner}_{temp_label(temp)}: {problem}")
 
     for corner in CORNERS.values():
         outcome = results.outcomes[f"capacitance_{corner.name}"]
@@ -787,20 +1205,37 @@ def long_slot(mhz, width):
 
 def slot_rows(results):
     rows = [
-        "| corner | temp (C) | chain | clock (MHz) | w1 (ns) | w3 (ns) | t2 (ns) | t4 (ns) | run |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| corner | temp (C) | clock (MHz) | w1 (ns) | w3 (ns) | t2 (ns) | t4 (ns) | run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner in CORNERS.values():
+        mhz = CHAIN_MHZ[corner.name]
+        for temp in CHAIN_TEMPS:
+            slots = results.settings.slots[point_name(corner, temp)]
+            w1, w3 = slots.w1, slots.w3_register
+            run = "not run" if ("inverters", corner.name, temp) in results.not_run else "yes"
+            rows.append(
+                f"| {corner.name} | {temp:g} | {mhz:g} | {w1 * 1e9:.2f} | {w3 * 1e9:.2f} "
+                f"| {long_slot(mhz, w1) * 1e9:.2f} | {long_slot(mhz, w3) * 1e9:.2f} | {run} |"
+            )
+    return rows
+
+
+def phase_rows(results):
+    rows = [
+        "| corner | temp (C) | clock (MHz) | t1 (ns) | t2 (ns) | t3 (ns) | t4 (ns) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS.values():
         for temp in CHAIN_TEMPS:
-            slots = results.settings.slots[point_name(corner, temp)]
-            for chain in CHAINS.values():
-                mhz = chain_clock(chain, corner, slots)
-                w1, w3 = chain_widths(chain, slots)
-                run = "not run" if (chain.name, corner.name, temp) in results.not_run else "yes"
-                rows.append(
-                    f"| {corner.name} | {temp:g} | {chain.name} | {mhz:g} | {w1 * 1e9:.2f} | {w3 * 1e9:.2f} "
-                    f"| {long_slot(mhz, w1) * 1e9:.2f} | {long_slot(mhz, w3) * 1e9:.2f} | {run} |"
-                )
+            head = f"| {corner.name} | {temp:g} | {results.settings.clocks[point_name(corner, temp)]:g}"
+            least = results.phase_slots.get((corner.name, temp))
+            if ("nand3", corner.name, temp) in results.not_run:
+                rows.append(f"{head} | not run | not run | not run | not run |")
+            elif least is None:
+                rows.append(f"{head} | failed | failed | failed | failed |")
+            else:
+                rows.append(f"{head} | {' | '.join(f'{least[slot] * 1e9:.2f}' for slot in ('t1', 't2', 't3', 't4'))} |")
     return rows
 
 
@@ -813,10 +1248,10 @@ def chain_rows(results, chain):
     for corner in CORNERS.values():
         for temp in CHAIN_TEMPS:
             figures = results.chains.get((chain.name, corner.name, temp))
-            mhz = chain_clock(chain, corner, results.settings.slots[point_name(corner, temp)])
+            mhz = chain_mhz(results.settings, chain, corner, temp)
             head = (
                 f"| {corner.name} | {corner.vdd:g} | {temp:g} | {mhz:g} "
-                f"| {len(results.settings.bits) * chain.reads_per_bit}"
+                f"| {len(results.settings.chain_bits(chain)) * chain.reads_per_bit}"
             )
             if (chain.name, corner.name, temp) in results.not_run:
                 rows.append(f"{head} | not run | not run | not run | not run | not run |")
@@ -838,27 +1273,41 @@ def results_text(results, command):
         "# Swing bench results",
         "",
         f"Netlists from `{settings.netlist_dir}`, made by `{command}`. The short slots are those that the sizing "
-        f"sweep names for each point, read from `{settings.slots_path}`.",
+        f"sweep names for each point, read from `{settings.slots_path}`, and the clocks of the chain with "
+        f"fq_nand3_t2 are the block clocks read from `{settings.clocks_path}`.",
         "",
         "| setting | value |",
         "|---|---|",
         f"| highest 0 | {settings.highest_0:g} V |",
         f"| lowest 1 | {settings.lowest_1:g} V |",
         f"| wire capacitance per dynamic net | {settings.wire_cap * 1e15:g} fF |",
-        f"| gaps, phase edges (0 to 100 %) | {GAP * 1e9:g} ns, {EDGE * 1e12:g} ps |",
+        f"| ideal phases: gaps, edges (0 to 100 %) | {GAP * 1e9:g} ns, {EDGE * 1e12:g} ps |",
         f"| source ramp | {SOURCE_RAMP * 1e9:g} ns |",
-        f"| chain bits, seed | {len(settings.bits)}, {SEED} |",
+        f"| chain bits, seed | {len(settings.bits)} for the shift chain, {len(settings.nand3_bits)} for the chain with fq_nand3_t2, {SEED} |",
         f"| B and C of fq_nand3_t2 | the lowest 1, {settings.lowest_1:g} V |",
+        f"| REF of fq_ss | the lowest 1, {settings.lowest_1:g} V |",
+        f"| CLK of fq_ss | {EDGE * 1e12:g} ps edges (0 to 100 %), 50 % duty, {WARMUP_CYCLES} cycle before a deck's "
+        "first bit |",
+        f"| decks of the chain with fq_nand3_t2 | at most {DECK_SPAN * 1e9:g} ns each, {LEAD_BITS} unread bit ahead |",
+        f"| load on each phase line of fq_cs_x1 | {PHASE_STAND_IN * 1e15:g} fF and the chain's gates |",
+        f"| max step on fq_ss and fq_cs_x1 | {PHASE_MAX_STEP * 1e12:g} ps |",
         "",
-        "## Short slots",
+        "## Short slots of the shift chain",
         "",
         "The widths come from the sizing sweep and are taken as the widths of P1 (w1) and P3 (w3) at the gate pins. "
-        "The shift chain runs at the rated clock with the P3 width of the register slice, and the chain with "
-        "fq_nand3_t2 at the highest clock that the sweep gives a block with that gate, with the P3 width of such a "
-        "block. A chain whose widths leave no long slot (t2 or t4 not longer than a phase edge) is not run, and "
-        "that point fails.",
+        "The shift chain runs at the rated clock with the P3 width of the register slice. A point whose widths "
+        "leave no long slot (t2 or t4 not longer than a phase edge) is not run, and fails.",
         "",
         *slot_rows(results),
+        "",
+        "## Phases of the chain with fq_nand3_t2",
+        "",
+        "fq_ss, with REF at the lowest 1, drives fq_cs_x1 from an ideal CLK at the block clock of the point. The "
+        "slots are timed between the 50 % points of P1 to P4 in the chain's own run, as the phases bench times "
+        "them, and each is the least over the cycles of the chain's decks. A clock too fast for the bench "
+        "source, or too slow for one read bit in a deck, is not run and fails.",
+        "",
+        *phase_rows(results),
         "",
         "## Precharged high",
         "",
@@ -963,10 +1412,11 @@ def results_text(results, command):
         "",
         "## Chain with fq_nand3_t2",
         "",
-        f"{nand3.describe()} (the last one only a load), read and judged as the shift chain. Each fq_nand3_t2 takes "
-        "the chain on A, evaluates in t3 and is read by the type 3 gate after it when t4 ends. Its B and C are held "
-        "at the lowest 1. The clock is the one that the sizing sweep gives a block with fq_nand3_t2, at most the "
-        "rated clock.",
+        f"{nand3.describe()} (the last one only a load) on the phases of fq_ss and fq_cs_x1 in the table above, "
+        "judged as the shift chain. Each fq_nand3_t2 takes the chain on A, evaluates in t3 and is read by the type 3 "
+        "gate after it when t4 ends. Its B and C are held at the lowest 1. Each node is read at the 50 % fall of "
+        "its reader's control phase as simulated in the same run, and each read is checked against the simulated "
+        "phase windows.",
         "",
         *chain_rows(results, nand3),
     ]
@@ -993,6 +1443,9 @@ def parse_arguments(arguments):
     parser.add_argument(
         "--slots", type=Path, default=SLOTS_FILE, help="short slots per point, as the sizing sweep writes them"
     )
+    parser.add_argument(
+        "--clocks", type=Path, default=CLOCKS_FILE, help="block clocks per point, as the phases bench writes them"
+    )
     return parser.parse_args(arguments)
 
 
@@ -1009,14 +1462,22 @@ def main(arguments=None):
     except SlotError as problem:
         print(f"swing: {problem}", file=sys.stderr)
         return 2
+    try:
+        clocks = read_block_clocks(options.clocks)
+    except ClockError as problem:
+        print(f"swing: {problem}", file=sys.stderr)
+        return 2
     settings = Settings(
         netlist_dir=options.netlist_dir,
         highest_0=highest_0,
         lowest_1=lowest_1,
         slots=slots,
         slots_path=options.slots,
+        clocks=clocks,
+        clocks_path=options.clocks,
         wire_cap=options.wire_cap * 1e-15,
         bits=tuple(random_bits()),
+        nand3_bits=tuple(random_bits(NAND3_BITS)),
     )
     try:
         results = run_bench(settings, options.work, options.workers)

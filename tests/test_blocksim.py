@@ -9,13 +9,18 @@ HERE = CASES / "blocksim"
 RTL = ROOT / "block" / "rtl" / "fq_block.v"
 
 LOWS = "parity_low=0 dyn_a_low=0 dyn_b_low=0 dyn_c_low=0 dyn_nand_low=0 dyn_back_low=0"
-PASSING = ("BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=0 "
+PASSING = ("BLOCKSIM summary cycles=200 seed=1 period_ps=10000 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=0 "
            f"{LOWS} x=0 result=PASS")
 FAILING = ("BLOCKSIM mismatch cycle=3 signal=dyn_back seen=0 expected=1\n"
-           "BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=1 "
+           "BLOCKSIM summary cycles=200 seed=1 period_ps=10000 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=1 "
            f"{LOWS.replace('dyn_back_low=0', 'dyn_back_low=1')} x=0 result=FAIL")
-LISTED = ("BLOCKSIM summary cycles=200 seed=1 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=49 "
+LISTED = ("BLOCKSIM summary cycles=200 seed=1 period_ps=10000 random=0 parity=0 dyn_a=0 dyn_b=0 dyn_c=0 dyn_nand=0 dyn_back=49 "
           f"{LOWS.replace('dyn_back_low=0', 'dyn_back_low=49')} x=0 result=FAIL")
+
+
+# The listing that excused dyn_back while fq_ss had its interim delay chain, kept as a case for the checks
+EARLIER = {"dyn_back": bs.ListedMiss("fq_nand3_t2 pulled dyn_nand low after its short slot had closed", 1, 200, 49,
+                                     "low")}
 
 
 def listed(back, low, cycles=200, seed=1):
@@ -26,6 +31,7 @@ def listed(back, low, cycles=200, seed=1):
 def simulate(netlist, out, **options):
     options.setdefault("bench", ROOT / bs.BENCH)
     options.setdefault("views", ROOT / bs.VIEWS)
+    options.setdefault("clocks", ROOT / "benches" / "block_clocks.toml")
     return bs.simulate(netlist, out, **options)
 
 
@@ -38,7 +44,7 @@ def path_delays(model):
     delays = {}
     for line in model.read_text().splitlines():
         path, equals, values = line.strip().rpartition(" = (")
-        if equals:
+        if equals and path.startswith(("(", "if (")):
             delays[path] = tuple(float(v) for v in values.rstrip(");").split(","))
     return delays
 
@@ -60,19 +66,17 @@ def test_rtl_ports_and_type_1_gates_match(rtl):
     assert [rtl.mismatches[s] for s in ("random", "parity", "dyn_a", "dyn_b")] == [0, 0, 0, 0]
 
 
-def test_rtl_mismatches_only_on_the_listed_signals(rtl):
-    assert not rtl.passed
-    assert {signal for signal, count in rtl.mismatches.items() if count} == set(bs.LISTED_MISSES)
+def test_rtl_matches_in_every_cycle(rtl):
+    assert rtl.passed
+    assert not any(rtl.mismatches.values())
     assert bs.failures(rtl) == []
 
 
-def test_rtl_run_exits_zero_and_reports_the_listed_misses(tmp_path):
+def test_rtl_run_exits_zero_and_reports_a_pass(tmp_path):
     assert run(RTL, tmp_path) is None
     text = (tmp_path / bs.REPORT).read_text()
-    assert "| result | pass with listed misses |" in text
-    assert "## Listed misses" in text
-    for signal, miss in bs.LISTED_MISSES.items():
-        assert f"| {signal} | {miss.count} | {miss.bound} | {miss.reason} |" in text
+    assert "| result | pass |" in text
+    assert "## Listed misses" not in text
 
 
 def test_listed_miss_that_matches_fails_the_run(tmp_path, monkeypatch):
@@ -85,12 +89,11 @@ def test_listed_miss_that_matches_fails_the_run(tmp_path, monkeypatch):
     assert "| parity | 0 | 0 | FAIL, listed but matches |" in text
 
 
-def test_unlisted_mismatch_fails_the_run(tmp_path, monkeypatch):
-    monkeypatch.delitem(bs.LISTED_MISSES, "dyn_back")
-    with pytest.raises(SystemExit, match="outside the listed misses: dyn_back") as stop:
-        run(RTL, tmp_path)
-    assert stop.value.code not in (0, None)
-    assert re.search(r"\| dyn_back \| [1-9]\d* \| [1-9]\d* \| FAIL \|", (tmp_path / bs.REPORT).read_text())
+def test_block_clock_past_the_nand3_slot_fails(tmp_path):
+    summary = simulate(RTL, tmp_path, clocks=HERE / "block_clocks_100mhz.toml")
+    assert summary.period_ps == 10000
+    assert summary.mismatches["dyn_back"] > 0
+    assert any(problem.startswith("mismatches outside the listed misses") for problem in bs.failures(summary))
 
 
 def test_gate_reading_the_wrong_net_fails_on_its_own_output(tmp_path):
@@ -101,13 +104,10 @@ def test_gate_reading_the_wrong_net_fails_on_its_own_output(tmp_path):
 
 
 def test_type_2_and_type_1_gates_are_judged_on_their_own_inputs(rtl):
-    assert rtl.mismatches["dyn_c"] == rtl.mismatches["dyn_nand"] == 0
-    miss = bs.LISTED_MISSES["dyn_back"]
-    assert (rtl.seed, rtl.cycles) == (miss.seed, miss.cycles)
-    assert rtl.mismatches["dyn_back"] == rtl.low["dyn_back"] == miss.count
+    assert rtl.mismatches["dyn_c"] == rtl.mismatches["dyn_nand"] == rtl.mismatches["dyn_back"] == 0
 
 
-def test_listed_reason_carries_the_model_figures():
+def test_model_p3_outlasts_the_nand3_discharge():
     views = ROOT / bs.VIEWS
     split, driver = path_delays(views / "fq_ss.v"), path_delays(views / "fq_cs_x1.v")
     nand = path_delays(views / "fq_nand3_t2.v")
@@ -116,10 +116,7 @@ def test_listed_reason_carries_the_model_figures():
     opened = split["(CLK +=> SS1)"][1] + driver["(SS1 -=> P3)"][0]
     closed = split["(CLK +=> SS2)"][1] + driver["(SS2 +=> P3)"][1]
     discharge = nand["if (!P2 && A && B && C) (posedge P3 => (Y -: 1'b0))"][0]
-    reason = bs.LISTED_MISSES["dyn_back"].reason
-    assert discharge > closed - opened
-    assert f"{discharge:.3f} ns after P3 rises" in reason
-    assert f"P3 high for only {closed - opened:.3f} ns" in reason
+    assert closed - opened > discharge
 
 
 def test_seed_and_cycles_reach_the_bench(tmp_path):
@@ -201,19 +198,19 @@ def test_netlist_without_the_loop_nets_does_not_compile(tmp_path):
 def test_bench_without_a_summary_fails(tmp_path):
     path = bench(tmp_path / "bench.v", '    $display("BLOCKSIM mismatch cycle=0 signal=dyn_a seen=0 expected=1");')
     with pytest.raises(bs.BlockSimError, match="0 summary lines"):
-        simulate(RTL, tmp_path, bench=path)
+        simulate(RTL, tmp_path, bench=path, clocks=HERE / "block_clocks_100mhz.toml")
 
 
 def test_summary_of_other_cycles_fails(tmp_path):
     path = bench(tmp_path / "bench.v", f'    $display("{PASSING}");')
     with pytest.raises(bs.BlockSimError, match="not the 20 asked for"):
-        simulate(RTL, tmp_path, bench=path, cycles=20)
+        simulate(RTL, tmp_path, bench=path, cycles=20, clocks=HERE / "block_clocks_100mhz.toml")
 
 
 def test_passing_summary_with_an_error_exit_fails(tmp_path):
     path = bench(tmp_path / "bench.v", f'    $display("{PASSING}");\n    $fatal(1, "late");')
     with pytest.raises(bs.BlockSimError, match="vvp exited with 1"):
-        simulate(RTL, tmp_path, bench=path)
+        simulate(RTL, tmp_path, bench=path, clocks=HERE / "block_clocks_100mhz.toml")
 
 
 def test_summary_is_read():
@@ -254,8 +251,8 @@ def test_garbled_summary_fails(text, message):
 def test_listed_mismatches_alone_pass():
     summary = bs.parse_summary(LISTED)
     assert not summary.passed
-    assert bs.failures(summary) == []
-    text = bs.report("6_final.v", summary)
+    assert bs.failures(summary, EARLIER) == []
+    text = bs.report("6_final.v", summary, misses=EARLIER)
     assert "| result | pass with listed misses |" in text
     assert "## Failures" not in text
     assert "| dyn_back | 49 | 49 | listed miss |" in text
@@ -271,15 +268,15 @@ def test_listed_mismatches_alone_pass():
     (listed(30, 29, cycles=120), "dyn_back has 1 mismatches that do not read low"),
 ])
 def test_verdict_past_the_listed_misses_fails(text, message):
-    problems = bs.failures(bs.parse_summary(text))
+    problems = bs.failures(bs.parse_summary(text), EARLIER)
     assert len(problems) == 1
     assert message in problems[0]
 
 
 def test_other_seed_judges_only_the_direction():
     summary = bs.parse_summary(listed(31, 31, seed=7))
-    assert bs.failures(summary) == []
-    assert "at seed 7 in 200 cycles only the direction is judged" in bs.report("6_final.v", summary)
+    assert bs.failures(summary, EARLIER) == []
+    assert "at seed 7 in 200 cycles only the direction is judged" in bs.report("6_final.v", summary, misses=EARLIER)
 
 
 def test_listed_miss_reading_high_fails_on_a_low_mismatch():
@@ -296,17 +293,17 @@ def test_listed_miss_with_an_unknown_direction_fails():
 
 
 def test_listed_signal_the_bench_does_not_check_fails():
-    misses = dict(bs.LISTED_MISSES, dyn_d=bs.ListedMiss("a gate the block does not have", 1, 200, 1, "low"))
+    misses = dict(EARLIER, dyn_d=bs.ListedMiss("a gate the block does not have", 1, 200, 1, "low"))
     assert bs.failures(bs.parse_summary(LISTED), misses) == [
         "listed signals dyn_d are not one-bit signals checked by the bench"]
 
 
 def test_report_lists_each_signal():
-    text = bs.report("6_final.v", bs.parse_summary(FAILING))
+    text = bs.report("6_final.v", bs.parse_summary(FAILING), misses=EARLIER)
     assert "| dyn_back | 1 | 1 | FAIL, outside its bound |" in text
     assert "| random | 0 |  | pass |" in text
     assert "| dyn_nand | 0 | 0 | pass |" in text
-    miss = bs.LISTED_MISSES["dyn_back"]
+    miss = EARLIER["dyn_back"]
     assert f"| dyn_back | 1 | {miss.bound} | {miss.reason} |" in text
     assert "| 3 | dyn_back | 0 | 1 |" in text
     assert "| result | FAIL |" in text
@@ -317,3 +314,33 @@ def test_empty_list_passes_only_a_clean_run():
     assert bs.failures(bs.parse_summary(PASSING), {}) == []
     assert "| result | pass |" in bs.report("6_final.v", bs.parse_summary(PASSING), misses={})
     assert bs.failures(bs.parse_summary(LISTED), {})
+
+
+# block clock
+
+def test_missing_block_clocks_fail(tmp_path):
+    with pytest.raises(bs.BlockSimError, match="not found"):
+        simulate(RTL, tmp_path, clocks=tmp_path / "block_clocks.toml")
+
+
+@pytest.mark.parametrize("text", ["[tt_25]\nmhz = 0\n", "[tt_25]\nmhz = \"fast\"\n", "[ss_125]\nmhz = 40.0\n",
+                                  "[tt_25\nmhz = 40.0\n"])
+def test_garbled_block_clock_fails(tmp_path, text):
+    clocks = tmp_path / "block_clocks.toml"
+    clocks.write_text(text)
+    with pytest.raises(bs.BlockSimError):
+        simulate(RTL, tmp_path, clocks=clocks)
+
+
+def test_period_follows_block_clock(tmp_path):
+    clocks = tmp_path / "block_clocks.toml"
+    clocks.write_text("[tt_25]\nmhz = 40.0\n")
+    assert bs.block_period_ps(clocks) == 25000
+    clocks.write_text("[tt_25]\nmhz = 30.0\n")
+    assert bs.block_period_ps(clocks) == 33334
+
+
+def test_summary_reads_period():
+    assert bs.parse_summary(PASSING).period_ps == 10000
+    with pytest.raises(bs.BlockSimError, match="lacks period_ps"):
+        bs.parse_summary(PASSING.replace("period_ps=10000 ", ""))

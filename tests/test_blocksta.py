@@ -225,7 +225,19 @@ def test_unknown_line_fails(tmp_path):
 # listed misses
 
 SLOW_EVALUATE = bs.ListedMiss((bs.LaunchBound("p3", "^", "gate_nand/P3", -0.50),), "a known slow evaluate")
-REAL_MISS = bs.LISTED_MISSES["ss_m40 gate_back/A"]
+# The listing that excused gate_back/A at ss_m40 while fq_ss had its interim delay chain, kept to judge the
+# summary of that block in ss_m40.txt
+REAL_MISS = bs.ListedMiss(
+    launches=(
+        bs.LaunchBound("p3", "^", "gate_nand/P3", -8.91),
+        bs.LaunchBound("p2", "v", "gate_nand/P2", -7.43),
+    ),
+    reason=(
+        "At ss -40 C fq_nand3_t2 takes 10.82 ns from P3 rising to pull dyn_nand down, far longer than the "
+        "interim chain's P3. The slacks are -8.4844 ns from P3 rising (floor -8.91 ns) and -7.0788 ns from "
+        "P2 falling (floor -7.43 ns)."
+    ),
+)
 
 
 def finished(name):
@@ -381,17 +393,17 @@ def test_listed_misses_name_a_corner_and_give_a_reason_and_a_bound():
             assert f"floor {launch.floor:.2f} ns" in miss.reason
 
 
-# the listed miss of the routed block, on its ss_m40 summary
+# the listed miss of the block routed with the interim chain, on its ss_m40 summary
 
 def real(path):
-    return bs.collect(["ss_m40"], {"ss_m40": (0, path)})
+    return bs.collect(["ss_m40"], {"ss_m40": (0, path)}, {"ss_m40 gate_back/A": REAL_MISS})
 
 
 def test_real_ss_m40_summary_passes_as_a_listed_miss():
     reports, problems, seen = real(HERE / "ss_m40.txt")
     assert problems == []
     assert seen == {"ss_m40 gate_back/A": "non-sequential slack -8.4844 ns at gate_back/A, data launched by p3 ^"}
-    text = bs.markdown(["ss_m40"], reports, problems, seen, "a SPEF", "results")
+    text = bs.markdown(["ss_m40"], reports, problems, seen, "a SPEF", "results", {"ss_m40 gate_back/A": REAL_MISS})
     assert "| ss_m40 gate_back/A | non-sequential slack -8.4844 ns at gate_back/A, data launched by p3 ^ | " \
            "P3 rising at gate_nand/P3 down to -8.91 ns and P2 falling at gate_nand/P2 down to -7.43 ns | " \
            f"{REAL_MISS.reason} |" in text

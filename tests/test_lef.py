@@ -79,3 +79,12 @@ def test_static_cell_directions_come_from_the_netlist(tmp_path):
     text = write_macro(tmp_path / "fq_cs_x1.gds", netlist, "fq_cs_x1")
     assert "PIN SS1\n    DIRECTION INPUT ;" in text
     assert "PIN P2\n    DIRECTION OUTPUT ;" in text
+
+
+def test_bias_pin_is_an_input_in_port_order(tmp_path):
+    netlist = ROOT / "cells/fq_ss/fq_ss.spice"
+    build_static(netlist, tmp_path / "fq_ss.gds", ROOT / "cells/fq_ss/fq_ss.columns.toml")
+    text = write_macro(tmp_path / "fq_ss.gds", netlist, "fq_ss")
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == ["CLK", "REF", "SS1", "SS2", "VDD", "VSS"]
+    assert "PIN REF\n    DIRECTION INPUT ;\n    USE SIGNAL ;" in text

@@ -794,11 +794,23 @@ def test_slots_file_gives_every_corner_and_refuses_a_missing_settle():
     text = sizing.slots_text(choice, "python -m flank_quad.sizing")
     table = __import__("tomllib").loads(text)
     assert sorted(table) == sorted(corner.name for corner in CORNER_POINTS)
-    assert table["ss_m40"] == {"w1_ns": 1.0, "w3_ns": 4.0, "w3_register_ns": 0.5, "nand3_mhz": 50.0}
+    assert table["ss_m40"] == {
+        "w1_ns": 1.0, "w3_ns": 4.0, "w3_register_ns": 0.5, "nand3_mhz": 50.0, "evaluate_ns": 2.0
+    }
     assert table["tt_m40"]["nand3_mhz"] == pytest.approx(math.floor(0.5e-6 / (0.225e-9 + 4e-9 + 2e-9) * 10) / 10)
     choice.nand3.corners[COLD.name].settle = None
     with pytest.raises(SizingError, match="no short slot at ss_m40"):
         sizing.slots_text(choice, "python -m flank_quad.sizing")
+
+
+def test_slots_file_gives_the_inverter_settle_as_the_evaluate():
+    choice = sizing.Choice(H0, L1, joint_result("inverter", settle=2.5e-9, cold={"settle": 4.25e-9}),
+                           joint_result("aoi22", settle=3e-9), joint_result("nand3", sizes=NAND3, precharge=None),
+                           joint_result("rotator", settle=3.5e-9),
+                           joint_result("short_inverter", settle=1e-9, load=0.5e-9, precharge=None))
+    table = __import__("tomllib").loads(sizing.slots_text(choice, "python -m flank_quad.sizing"))
+    assert table["ss_m40"]["evaluate_ns"] == 4.25
+    assert table["tt_25"]["evaluate_ns"] == 2.5
 
 
 @pytest.mark.parametrize("text", ["0.06", "0.5:0.4", "a:b"])

@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT
 from flank_quad import characterise as ch
 from flank_quad.liberty import find_cell, find_pin, find_timing, read_liberty, read_table
+from flank_quad.levels import LevelError, stated_swing
 from flank_quad.logic import (
     Description,
     LogicError,
@@ -36,6 +37,10 @@ def clock_generator():
     return read_description(description_path(CELLS, "fq_cs_x1"))
 
 
+def signal_source():
+    return read_description(description_path(CELLS, "fq_ss"))
+
+
 def written(tmp_path, text, name="fq_test"):
     path = tmp_path / f"{name}.logic.toml"
     path.write_text(text)
@@ -53,8 +58,9 @@ def sides(arc, output_edge):
 # reading the descriptions
 
 def test_descriptions_of_the_phase_cells():
-    source = read_description(description_path(CELLS, "fq_ss"))
+    source = signal_source()
     assert (source.inputs, source.outputs) == (("CLK",), ("SS1", "SS2"))
+    assert source.bias == {"REF": "lowest_1"}
     generator = clock_generator()
     assert (generator.inputs, generator.outputs) == (("SS1", "SS2"), ("P1", "P2", "P3", "P4"))
     assert generator.slews == (0.05, 0.15, 0.5) and generator.loads == (10.0, 40.0, 100.0)
@@ -87,6 +93,49 @@ def test_broken_description_fails(tmp_path, change, message):
         read_description(written(tmp_path, GOOD.replace(*change)))
 
 
+# bias pins
+
+BIASED = GOOD.replace("step_ns = 10", 'step_ns = 10\nbias = {REF = "lowest_1"}')
+
+
+def test_bias_is_no_input_of_the_functions(tmp_path):
+    description = read_description(written(tmp_path, BIASED))
+    assert description.bias == {"REF": "lowest_1"}
+    assert description.inputs == ("SS1", "SS2")
+    assert all("REF" not in (arc.pin, arc.output) for arc in static_arcs(description))
+
+
+@pytest.mark.parametrize("bias, message", [
+    ('{REF = "lowest_one"}', "bias of REF is 'lowest_one', which is not one of highest_0, lowest_1"),
+    ('{REF = "vdd"}', "bias of REF is 'vdd', which is not one of"),
+    ("{REF = 0.47}", "bias of REF is 0.47, which is not one of"),
+    ('"lowest_1"', "bias must be a table of pins and level names"),
+    ('{SS2 = "lowest_1"}', "SS2 is a bias and also an input of a function"),
+    ('{P1 = "lowest_1"}', "P1 is a bias and also an output"),
+])
+def test_broken_bias_fails(tmp_path, bias, message):
+    text = GOOD.replace("step_ns = 10", f"step_ns = 10\nbias = {bias}")
+    with pytest.raises(LogicError, match=message):
+        read_description(written(tmp_path, text))
+
+
+def test_bias_takes_its_level_from_the_stated_swing():
+    description = signal_source()
+    assert description.bias_levels((0.06, 0.47)) == {"REF": 0.47}
+    assert description.bias_levels((0.1, 0.52)) == {"REF": 0.52}
+    assert description.bias_levels(stated_swing(ROOT / "signoff/fq.toml")) == {"REF": stated_swing(ROOT / "signoff/fq.toml")[1]}
+    with pytest.raises(LogicError, match="REF is held at a stated level, and no stated swing was given"):
+        description.bias_levels(None)
+    assert clock_generator().bias_levels(None) == {}
+
+
+def test_bias_pin_is_a_port():
+    ordered = with_port_order(signal_source(), ["CLK", "REF", "SS1", "SS2", "VDD", "VSS"])
+    assert (ordered.inputs, ordered.outputs, ordered.bias) == (("CLK",), ("SS1", "SS2"), {"REF": "lowest_1"})
+    with pytest.raises(LogicError, match="the netlist has no port REF of the logic description"):
+        with_port_order(signal_source(), ["CLK", "SS1", "SS2", "VDD", "VSS"])
+
+
 def test_description_without_functions_fails(tmp_path):
     with pytest.raises(LogicError, match=r"no \[function\] table"):
         read_description(written(tmp_path, GOOD.split("[function]")[0]))
@@ -98,7 +147,7 @@ def test_pins_must_be_the_netlist_ports():
     assert ordered.inputs == ("SS2", "SS1") and ordered.outputs == ("P4", "P3", "P2", "P1")
     with pytest.raises(LogicError, match="the netlist has no port P4 of the logic description"):
         with_port_order(generator, ["SS1", "SS2", "P1", "P2", "P3", "VDD", "VSS"])
-    with pytest.raises(LogicError, match="port EN is neither an input nor an output"):
+    with pytest.raises(LogicError, match="port EN is no input, output or bias"):
         with_port_order(generator, ["SS1", "SS2", "EN", "P1", "P2", "P3", "P4", "VDD", "VSS"])
 
 
@@ -208,7 +257,8 @@ def test_edge_energy_leaves_out_leakage_and_the_charged_loads(tmp_path):
         current = -leak
         if 10e-9 <= t < 11e-9 or 20e-9 <= t < 21e-9:
             current -= charge / 1e-9
-        lines.append(f"{t:.6e} 0 0 {current:.6e} 0")
+        output = 1.2 if 11e-9 <= t < 21e-9 else 0.0
+        lines.append(f"{t:.6e} 0 {output:g} {current:.6e} 0")
     (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
     result = ch.measure_static_capacitance(tmp_path, description, corner, "A", ())
     supplied = charge * 1.2
@@ -216,6 +266,34 @@ def test_edge_energy_leaves_out_leakage_and_the_charged_loads(tmp_path):
     # the edges come one step apart, so each window holds its edge and the step's leakage
     assert result["rise_energy"] == pytest.approx(supplied - load, rel=0.02)
     assert result["fall_energy"] == pytest.approx(supplied, rel=0.02)
+
+
+# settling within the step
+
+def settle_wave(tmp_path, final):
+    lines = ["time v(clk) v(ss1) i(vvdd) i(vclk)"]
+    for k in range(201):
+        t = k * 0.1
+        clk = 1.2 if t >= 10.0 else 0.0
+        ss1 = final if t >= 12.0 else 0.0
+        lines.append(f"{t * 1e-9:.6e} {clk:g} {ss1:g} 0 0")
+    (tmp_path / "wave.txt").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+@pytest.mark.parametrize("short, fails", [(0.059, False), (0.061, True)])
+def test_output_short_of_its_rail_fails(tmp_path, short, fails):
+    description = Description("fq_test", ("CLK",), {"SS1": parse_function("CLK")}, {"SS1": "CLK"},
+                              (0.05, 0.15, 0.5), (5.0, 20.0, 60.0), 10.0)
+    corner = ch.Corner("tt", "tt", 1.2, 25)
+    folder = settle_wave(tmp_path, 1.2 - short)
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="SS1 is at 1.139 V at 20 ns, short of its rail at 1.2 V, "
+                                                       "so step_ns of 10 is too short"):
+            ch.measure_static_edge(folder, description, corner, "CLK", "rise", {"SS1": "rise"}, 20.0)
+    else:
+        figures = ch.measure_static_edge(folder, description, corner, "CLK", "rise", {"SS1": "rise"}, 20.0)
+        assert figures["SS1"]["delay"] > 0
 
 
 # Liberty and Verilog of a static cell
@@ -236,6 +314,69 @@ def static_result():
         result.pin_energy[pin] = [{"rise_energy": 50e-15, "fall_energy": 60e-15}]
     result.leakage = [("!SS1 & !SS2", 1000.0), ("!SS1 & SS2", 1070.0), ("SS1 & !SS2", 1070.0), ("SS1 & SS2", 1090.0)]
     return result
+
+
+def source_result():
+    description = with_port_order(signal_source(), SOURCE_PORTS)
+    result = ch.StaticResult(description, 36.3, bias={"REF": 0.47})
+    for n, arc in enumerate(static_arcs(description)):
+        for edge in ("rise", "fall"):
+            result.arcs[(arc, edge)] = graded_table(0.2 + 3 * n + (5 if edge == "fall" else 0.0), description)
+    result.capacitance = {"CLK": [3.7e-15, 3.7e-15], "REF": [9e-15, 4e-15]}
+    result.pin_energy = {"CLK": [{"rise_energy": 100e-15, "fall_energy": 90e-15}]}
+    result.leakage = [("!CLK", 2400.0), ("CLK", 2500.0)]
+    return result
+
+
+def source_liberty(tmp_path):
+    path = tmp_path / "flank_quad_tt.lib"
+    path.write_text(ch.liberty_text(ch.Corner("tt", "tt", 1.2, 25), {"fq_ss": source_result()}))
+    return path
+
+
+def test_bias_pin_has_a_capacitance_and_no_timing(tmp_path):
+    cell = find_cell(read_liberty(source_liberty(tmp_path)), "fq_ss")
+    ref = find_pin(cell, "REF")
+    assert (ref.value("direction"), ref.value("capacitance")) == ("input", "0.006000")
+    assert not ref.subgroups("timing") and not ref.subgroups("internal_power")
+    for output in ("SS1", "SS2"):
+        pin = find_pin(cell, output)
+        assert pin.value("function") == "CLK"
+        assert [group.value("related_pin") for group in pin.subgroups("timing")] == ["CLK"]
+    assert [group.value("when") for group in cell.subgroups("leakage_power")] == ["!CLK", "CLK"]
+
+
+def test_bias_pin_is_an_input_of_the_model(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are needed"
+    text = model(CELLS / "fq_ss/fq_ss.spice", source_liberty(tmp_path))
+    assert "module fq_ss (CLK, REF, SS1, SS2);" in text and "  input CLK, REF;" in text
+    assert "  assign SS2 = CLK;" in text
+    assert set(specify_paths(text)) == {("CLK", "SS1"), ("CLK", "SS2")}
+    (tmp_path / "model.v").write_text(text)
+    (tmp_path / "bench.v").write_text(SOURCE_BENCH)
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"), str(tmp_path / "bench.v")], check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True)
+    lines = [line for line in result.stdout.splitlines() if line.startswith("clk")]
+    assert lines == ["clk 0 ref 0 outputs 00", "clk 0 ref 1 outputs 00", "clk 0 ref z outputs 00",
+                     "clk 1 ref 0 outputs 11", "clk 1 ref 1 outputs 11", "clk 1 ref z outputs 11"]
+
+
+SOURCE_BENCH = """`timescale 1ns/1ps
+module bench;
+  reg CLK, REF;
+  wire SS1, SS2;
+  fq_ss dut (.CLK(CLK), .REF(REF), .SS1(SS1), .SS2(SS2));
+  integer level;
+  initial begin
+    for (level = 0; level < 6; level = level + 1) begin
+      CLK = level / 3;
+      REF = level % 3 == 2 ? 1'bz : level % 3;
+      #100 $display("clk %b ref %b outputs %b%b", CLK, REF, SS1, SS2);
+    end
+    $finish;
+  end
+endmodule
+"""
 
 
 def written_liberty(tmp_path):
@@ -333,10 +474,127 @@ def test_library_cell_with_a_description_is_static(tmp_path):
         ch.read_config(config, tmp_path)
 
 
+SIGNOFF_BIAS = """[library]
+cells = ["fq_inv_t1", "fq_ss"]
+[[cell]]
+name = "fq_inv_t1"
+precharge = "P1"
+levels = {{A = [0.06, 0.47], Y = [0.06, 0.47]}}
+step_ns = 80
+vectors = ["? P1=1 P2=1"]
+[[cell]]
+name = "fq_ss"
+bias = {bias}
+"""
+
+
+def signoff_config(tmp_path, bias):
+    config = tmp_path / "signoff" / "fq.toml"
+    config.parent.mkdir(exist_ok=True)
+    config.write_text(SIGNOFF_BIAS.format(bias=bias))
+    return config
+
+
+def test_static_cell_with_an_entry_of_its_own_is_static(tmp_path):
+    config = signoff_config(tmp_path, '{REF = "0.47"}')
+    corners, setups = ch.read_config(config, tmp_path, logic_dir=CELLS)
+    assert [s.name for s in setups] == ["fq_inv_t1"]
+    assert [d.name for d in ch.static_cells(config, CELLS)] == ["fq_ss"]
+    with pytest.raises(ch.CharacteriseError, match="cell fq_ss has no precharge"):
+        ch.read_config(config, tmp_path, logic_dir=tmp_path)
+
+
+@pytest.mark.parametrize("bias, message", [
+    ('{REF = "0.47"}', None),
+    ('{REF = "0.4700005"}', None),
+    ('{REF = "0.4700015"}', r"signoff holds fq_ss pin REF at 0.4700015 V, and the characteriser at the lowest_1 of 0.47 V"),
+    ('{REF = "0.4699985"}', r"signoff holds fq_ss pin REF at 0.4699985 V, and the characteriser at the lowest_1 of 0.47 V"),
+    ('{REF = "vdd - 0.73"}', r"holds fq_ss pin REF at 'vdd - 0.73', which is no number to compare with the lowest_1"),
+    ('{REF = "0.47", CLK = "0"}', "holds fq_ss pin CLK at '0', and its logic description gives it no bias"),
+    ('{CLK = "0"}', "signoff's bias of fq_ss leaves out REF, which the logic description holds"),
+    ('"0.47"', "bias of fq_ss is not a table of pins"),
+])
+def test_signoff_bias_must_be_the_held_level(tmp_path, bias, message):
+    config = signoff_config(tmp_path, bias)
+    statics = ch.static_cells(config, CELLS)
+    swing = stated_swing(config)
+    if message is None:
+        ch.check_signoff_bias(config, statics, swing)
+    else:
+        with pytest.raises(ch.CharacteriseError, match=message):
+            ch.check_signoff_bias(config, statics, swing)
+
+
+def test_signoff_without_a_bias_is_left_to_signoff(tmp_path):
+    config = tmp_path / "fq.toml"
+    config.write_text('[library]\ncells = ["fq_ss"]\n')
+    ch.check_signoff_bias(config, ch.static_cells(config, CELLS), (0.06, 0.47))
+
+
 def test_missing_static_netlist_fails(tmp_path):
     corner = ch.Corner("tt", "tt", 1.2, 25)
     with pytest.raises(ch.CharacteriseError, match="extracted netlist not found"):
         ch.characterise_static(corner, [clock_generator()], tmp_path, tmp_path, CELLS, tmp_path / "work", 1)
+
+
+SOURCE_PORTS = ("CLK", "REF", "SS1", "SS2", "VDD", "VSS")
+
+
+def test_every_deck_holds_the_bias():
+    description = with_port_order(signal_source(), SOURCE_PORTS)
+    corner = ch.Corner("ss_m40", "ss", 1.08, -40)
+    netlist = CELLS / "fq_ss/fq_ss.spice"
+    bias = {"REF": 0.47}
+    held = "vref ref 0 dc 0.47"
+    arcs, _ = ch.static_arc_decks(description, SOURCE_PORTS, corner, netlist, "t", bias)
+    pulses, _ = ch.static_capacitance_decks(description, SOURCE_PORTS, corner, netlist, "t", bias)
+    assert len(arcs) == 18 and len(pulses) == 1
+    for deck in arcs + pulses:
+        lines = deck.text.splitlines()
+        assert held in lines and "xdut clk ref ss1 ss2 vdd vss fq_ss" in lines
+        assert not [line for line in lines if line.startswith("vref") and "pwl" in line]
+    leakage = ch.static_leakage_deck("leak", description, SOURCE_PORTS, corner, netlist, {"CLK": 1}, bias)
+    assert held in leakage.text.splitlines() and "(-v(ref)*i(vref))" in leakage.text
+    small = ch.bias_capacitance_deck("bias", description, SOURCE_PORTS, corner, netlist, {"CLK": 0}, bias)
+    assert "vref ref 0 dc 0.47 ac 1" in small.text.splitlines() and small.figures == ("cap_ref",)
+
+
+def test_deck_without_the_bias_voltage_fails():
+    description = with_port_order(signal_source(), SOURCE_PORTS)
+    corner = ch.Corner("tt", "tt", 1.2, 25)
+    with pytest.raises(ch.CharacteriseError, match="no voltage given for the bias pin REF"):
+        ch.static_leakage_deck("leak", description, SOURCE_PORTS, corner, CELLS / "fq_ss/fq_ss.spice", {"CLK": 0})
+
+
+def test_static_run_without_a_stated_swing_fails(tmp_path):
+    corner = ch.Corner("tt", "tt", 1.2, 25)
+    with pytest.raises(ch.CharacteriseError, match="REF is held at a stated level, and no stated swing was given"):
+        ch.characterise_static(corner, [signal_source()], CELLS / "fq_ss", tmp_path, CELLS, tmp_path / "work", 1)
+
+
+def test_configuration_without_a_lowest_one_fails(tmp_path):
+    config = tmp_path / "fq.toml"
+    config.write_text('[library]\ncells = ["fq_ss"]\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    with pytest.raises(LevelError, match="no cell states levels for Y"):
+        stated_swing(config)
+    with pytest.raises(SystemExit, match="characterise: .*no cell states levels for Y"):
+        ch.main(["--config", str(config), "--schematic-dir", str(CELLS), "--netlist-dir", str(CELLS / "fq_ss"),
+                 "--work", str(tmp_path / "work"), "--out", str(tmp_path / "lib"), "--workers", "1"])
+    assert not (tmp_path / "work").exists()
+
+
+def test_bias_capacitance_runs_on_the_schematic(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is needed"
+    description = with_port_order(signal_source(), SOURCE_PORTS)
+    corner = ch.Corner("tt", "tt", 1.2, 25)
+    lowest_1 = stated_swing(ROOT / "signoff/fq.toml")[1]
+    decks = [ch.bias_capacitance_deck(f"bias{clk}", description, SOURCE_PORTS, corner, CELLS / "fq_ss/fq_ss.spice",
+                                      {"CLK": clk}, {"REF": lowest_1}) for clk in (0, 1)]
+    figures = [outcome.figures["cap_ref"] for outcome in ch.run_all(decks, tmp_path, 1)]
+    # four 0.8 by 0.3 um gates; the bound is a generous 20 fF per square um of gate
+    assert all(0 < value < 4 * 0.8 * 0.3 * 20e-15 for value in figures)
+    # With CLK low the three devices of the third stack sit on a discharged node and are inverted.
+    assert figures[0] > figures[1]
 
 
 def test_static_deck_starts_from_the_settled_outputs():

@@ -1,3 +1,4 @@
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -9,14 +10,17 @@ from flank_quad.swing import (
     CHAINS,
     CORNERS,
     GATES,
+    ClockError,
+    Clock,
     NetlistError,
+    PhaseError,
     Read,
     SlotError,
     Timing,
     capacitances,
+    chain_cycles,
     chain_deck,
     chain_reads,
-    chain_timing,
     check_chain,
     check_reads,
     instance,
@@ -25,10 +29,15 @@ from flank_quad.swing import (
     load_netlist,
     lowest_high_read_by,
     may_drive,
+    measure_phases_chain,
     nand3_evaluate_deck,
+    phases_chain_deck,
     precharge_width,
     random_bits,
+    read_block_clocks,
     read_short_slots,
+    shift_timing,
+    simulated_phases,
     source_points,
 )
 
@@ -36,6 +45,7 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 CONFIG = Path(__file__).resolve().parents[1] / "signoff" / "fq.toml"
 SLOT_CASES = Path(__file__).resolve().parent / "cases" / "swing"
 SLOTS = SLOT_CASES / "short_slots.toml"
+CLOCKS = SLOT_CASES / "block_clocks.toml"
 H0 = 0.12
 L1 = 0.45
 
@@ -212,12 +222,70 @@ def test_main_reports_a_garbled_short_slot_file(tmp_path, capsys):
     assert not out.exists()
 
 
-def test_each_chain_takes_its_own_widths_and_clock():
+def test_shift_chain_takes_the_register_widths_at_the_rated_clock():
     slots = swing.ShortSlots(w1=1.6e-9, w3=4.2e-9, w3_register=1.2e-9, nand3_mhz=80.0)
-    register = chain_timing(CHAINS["inverters"], CORNERS["tt"], slots)
-    nand3 = chain_timing(CHAINS["nand3"], CORNERS["tt"], slots)
+    register = shift_timing(CORNERS["tt"], slots)
     assert (register.period, register.short_slot, register.p3_slot) == pytest.approx((10e-9, 1.6e-9, 1.2e-9))
-    assert (nand3.period, nand3.short_slot, nand3.p3_slot) == pytest.approx((12.5e-9, 1.6e-9, 4.2e-9))
+
+
+def settings_for(clocks=CLOCKS):
+    return swing.Settings(
+        netlist_dir=CELLS, highest_0=H0, lowest_1=L1, slots=read_short_slots(SLOTS), slots_path=SLOTS,
+        clocks=read_block_clocks(clocks), clocks_path=clocks,
+    )
+
+
+@pytest.mark.parametrize("corner, temp, mhz", [("ss", -40, 15.0), ("tt", 125, 50.0), ("ss", 25, 27.0)])
+def test_nand3_chain_runs_at_the_block_clock_of_its_point(corner, temp, mhz):
+    settings = settings_for()
+    assert swing.chain_mhz(settings, CHAINS["nand3"], CORNERS[corner], temp) == mhz
+    assert swing.chain_mhz(settings, CHAINS["inverters"], CORNERS[corner], temp) == swing.CHAIN_MHZ[corner]
+
+
+# Block clocks
+
+def test_block_clocks_are_read_for_every_point():
+    clocks = read_block_clocks(CLOCKS)
+    assert clocks == {"tt_m40": 35.0, "tt_25": 45.0, "tt_125": 50.0, "ss_m40": 15.0, "ss_25": 27.0, "ss_125": 40.0}
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("clocks_missing_point.toml", r"no table \[ss_25\]"),
+        ("clocks_missing_key.toml", r"\[tt_125\] has no mhz"),
+        ("clocks_text.toml", r"\[ss_m40\] mhz is not a number: '15.0'"),
+        ("clocks_nan.toml", r"\[tt_25\] mhz is not a number: nan"),
+        ("clocks_zero.toml", r"\[ss_125\] mhz must be positive, got 0"),
+        ("clocks_garbled.toml", "not valid TOML"),
+    ],
+)
+def test_garbled_block_clock_file_fails(case, message):
+    with pytest.raises(ClockError, match=message):
+        read_block_clocks(SLOT_CASES / case)
+
+
+def test_missing_block_clock_file_fails(tmp_path):
+    with pytest.raises(ClockError, match="block clock file not found"):
+        read_block_clocks(tmp_path / "block_clocks.toml")
+
+
+def test_clock_of_true_is_not_a_number(tmp_path):
+    text = CLOCKS.read_text().replace("mhz = 45.0", "mhz = true")
+    (tmp_path / "block_clocks.toml").write_text(text)
+    with pytest.raises(ClockError, match=r"\[tt_25\] mhz is not a number: True"):
+        read_block_clocks(tmp_path / "block_clocks.toml")
+
+
+def test_main_reports_a_missing_block_clock_file(tmp_path, capsys):
+    out = tmp_path / "out.md"
+    code = swing.main(
+        ["--netlist-dir", str(CELLS), "--out", str(out), "--config", str(CONFIG), "--slots", str(SLOTS)]
+        + ["--clocks", str(tmp_path / "block_clocks.toml")]
+    )
+    assert code == 2
+    assert "block clock file not found" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_single_cell_decks_precharge_for_their_own_short_slot():
@@ -477,21 +545,51 @@ def test_read_by_the_wrong_gate_is_caught():
         check_reads(timing, kinds, reads)
 
 
-def test_nand3_chain_deck_drives_b_and_c_at_the_lowest_1():
+def test_nand3_chain_deck_runs_on_the_phase_cells():
     netlists = swing.load_netlists(CELLS)
-    timing = chain_timing(CHAINS["nand3"], CORNERS["ss"], read_short_slots(SLOTS)["ss_m40"])
-    deck, reads = chain_deck(CORNERS["ss"], -40, netlists, CHAINS["nand3"], timing, (1, 0), H0, L1, 1e-15)
+    clock = Clock(1e-6 / 15.0)
+    deck, stop = phases_chain_deck("chain_nand3_ss_m40_bits00_01", CORNERS["ss"], -40, netlists, clock, (1, 0), H0, L1, 1e-15)
     lines = deck.text.splitlines()
     assert f"Vside side 0 {L1:g}" in lines
     assert "Xg3 y2 side side p2 p3 y3 vdd 0 fq_nand3_t2" in lines
     assert "Xg6 y5 side side p2 p3 y6 vdd 0 fq_nand3_t2" in lines
     assert "Xg7 y6 p3 p4 y7 vdd 0 fq_inv_t3" in lines
-    assert deck.name == "chain_nand3_ss_m40" and len(reads) == 2 * 6
+    assert f"Vref ref 0 {L1:g}" in lines
+    assert "Xsource clk ref ss1 ss2 vdd 0 fq_ss" in lines
+    assert "Xgenerator ss1 ss2 p1 p2 p3 p4 vdd 0 fq_cs_x1" in lines
+    assert all(f"C{phase} {phase} 0 4.000000e-14" in lines for phase in ("p1", "p2", "p3", "p4"))
+    assert "Vclk clk 0 pulse(0 1.08 1.000000e-09 5.000000e-11 5.000000e-11 3.328333e-08 6.666667e-08)" in lines
+    nodeset = next(line for line in lines if line.startswith(".nodeset"))
+    assert "v(p4)=1.08" in nodeset and "v(xsource.slot_low)=1.08 v(xsource.slot_high)=0" in nodeset
+    assert "v(xsource.first_node)=1.08 v(xsource.third_node)=1.08" in nodeset
+    assert f"tran 1.000e-12 {stop:.6e} 0 5.000e-12" in lines
+    assert "wrdata wave.txt v(p1) v(p2) v(p3) v(p4) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6)" in lines
+    assert "save v(p1) v(p2) v(p3) v(p4) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6)" in lines
+    assert ".subckt fq_ss CLK REF SS1 SS2 VDD VSS" in deck.text
+    assert deck.name == "chain_nand3_ss_m40_bits00_01" and deck.figures == ()
+    assert stop == clock.stop(chain_cycles(CHAINS["nand3"].kinds, (1, 0)))
+
+
+def test_source_of_the_nand3_chain_moves_while_clk_is_high():
+    clock = Clock(1e-6 / 40.0)
+    points = source_points(clock, [1, 0], H0, L1)
+    assert level_at(points, clock.rise(0) + swing.SOURCE_DELAY) == pytest.approx(H0)
+    assert level_at(points, clock.rise(0) + swing.SOURCE_DELAY + swing.SOURCE_RAMP) == pytest.approx(L1)
+    assert level_at(points, clock.rise(1) + clock.period / 4) == pytest.approx(L1)
+    assert level_at(points, clock.rise(1) + clock.period / 4 + swing.SOURCE_RAMP) == pytest.approx(H0)
+    assert clock.rise(0) == pytest.approx(swing.START + swing.EDGE / 2 + swing.WARMUP_CYCLES * clock.period)
+
+
+def test_clock_too_fast_for_the_bench_source_is_refused():
+    shortest = 4 * (swing.SOURCE_DELAY + swing.SOURCE_RAMP)
+    Clock(shortest + 2e-12)
+    with pytest.raises(ValueError, match="no time to settle"):
+        Clock(shortest - 2e-12)
 
 
 def test_inverter_chain_deck_has_no_side_source():
     netlists = swing.load_netlists(CELLS)
-    timing = chain_timing(CHAINS["inverters"], CORNERS["tt"], read_short_slots(SLOTS)["tt_25"])
+    timing = shift_timing(CORNERS["tt"], read_short_slots(SLOTS)["tt_25"])
     deck, reads = chain_deck(CORNERS["tt"], 25, netlists, CHAINS["inverters"], timing, (1, 0), H0, L1, 1e-15)
     assert "Vside" not in deck.text and "Xg5 y4 p3 p4 y5 vdd 0 fq_inv_t3" in deck.text.splitlines()
     assert deck.name == "chain_tt_25" and len(reads) == 2 * 4
@@ -538,11 +636,27 @@ def test_extracted_netlist_is_read_and_loses_its_end(tmp_path):
 def test_schematic_folders_are_found():
     for gate in GATES.values():
         assert f".subckt {gate.cell}" in load_netlist(CELLS, gate)
+    netlists = swing.load_netlists(CELLS)
+    assert ".subckt fq_ss CLK REF" in netlists["fq_ss"] and ".subckt fq_cs_x1" in netlists["fq_cs_x1"]
+
+
+def test_phase_source_without_ref_fails(tmp_path):
+    (tmp_path / "fq_ss.spice").write_text(".subckt fq_ss CLK SS1 SS2 VDD VSS\n.ends\n")
+    with pytest.raises(NetlistError, match="expected CLK REF SS1 SS2 VDD VSS"):
+        swing.load_phase_cell(tmp_path, "fq_ss")
+
+
+def test_phase_source_without_a_guessed_net_fails(tmp_path):
+    text = (CELLS / "fq_ss" / "fq_ss.spice").read_text().replace("slot_high", "latch_high")
+    (tmp_path / "fq_ss.spice").write_text(text)
+    with pytest.raises(NetlistError, match="no net slot_high in fq_ss"):
+        swing.load_phase_cell(tmp_path, "fq_ss")
 
 
 def test_main_reports_a_missing_netlist(tmp_path, capsys):
     code = swing.main(
         ["--netlist-dir", str(tmp_path), "--out", str(tmp_path / "out.md"), "--config", str(CONFIG), "--slots", str(SLOTS)]
+        + ["--clocks", str(CLOCKS)]
     )
     assert code == 2
     assert "netlist of fq_inv_t1 not found" in capsys.readouterr().err
@@ -557,7 +671,7 @@ def test_failed_runs_are_reported_as_failed(tmp_path, monkeypatch):
     out = tmp_path / "out.md"
     code = swing.main(
         ["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)]
-        + ["--slots", str(SLOTS)]
+        + ["--slots", str(SLOTS), "--clocks", str(CLOCKS)]
     )
     text = out.read_text()
     assert code == 1
@@ -567,8 +681,10 @@ def test_failed_runs_are_reported_as_failed(tmp_path, monkeypatch):
     nand3_section = section(text, "## Evaluate time of fq_nand3_t2")
     nand3_rows = [line for line in nand3_section if line.startswith(("| tt |", "| ss |"))]
     assert len(nand3_rows) == 12 and all(line.split(" | ")[5] == "failed" for line in nand3_rows)
-    assert "chain_ss_m40: broken" in text and "chain_nand3_ss_m40: broken" in text
+    assert "chain_ss_m40: broken" in text and "chain_nand3_ss_m40_bits04_07: broken" in text
     assert "evaluate_t2_ss_m40_measured: not run, its chain run failed" in text
+    phase_rows = [line for line in section(text, "## Phases of the chain with fq_nand3_t2") if line.startswith("| ss |")]
+    assert phase_rows[0] == "| ss | -40 | 15 | failed | failed | failed | failed |"
 
 
 def passing_runs(decks, workdir, workers):
@@ -576,6 +692,8 @@ def passing_runs(decks, workdir, workers):
     bits = random_bits()
     outcomes = []
     for deck in decks:
+        if deck.name.startswith("chain_nand3_"):
+            write_wave(Path(workdir) / deck.name, chain_wave(deck, bits))
         figures = {}
         for figure in deck.figures:
             if figure.startswith("y"):
@@ -590,41 +708,322 @@ def passing_runs(decks, workdir, workers):
     return outcomes
 
 
-def run_with(tmp_path, monkeypatch, slots):
+def run_with(tmp_path, monkeypatch, slots, clocks=CLOCKS):
     monkeypatch.setattr(swing, "run_decks", passing_runs)
     out = tmp_path / "out.md"
     code = swing.main(
         ["--netlist-dir", str(CELLS), "--out", str(out), "--work", str(tmp_path), "--config", str(CONFIG)]
-        + ["--slots", str(slots)]
+        + ["--slots", str(slots), "--clocks", str(clocks)]
     )
     return code, out.read_text()
+
+
+def rows_of(text, heading, start=("| tt |", "| ss |")):
+    return [line for line in section(text, heading) if line.startswith(start)]
 
 
 def test_bench_with_every_long_slot_left_passes(tmp_path, monkeypatch):
     code, text = run_with(tmp_path, monkeypatch, SLOTS)
     assert code == 0 and "## Runs that failed" not in text
-    rows = [line for line in section(text, "## Short slots") if line.startswith(("| tt |", "| ss |"))]
-    assert len(rows) == 12 and all(line.endswith("| yes |") for line in rows)
-    assert "| ss | -40 | nand3 | 28 | 2.10 | 11.50 | 15.66 | 6.26 | yes |" in rows
-    assert "| ss | -40 | inverters | 50 | 2.10 | 1.20 | 7.80 | 8.70 | yes |" in rows
+    rows = rows_of(text, "## Short slots of the shift chain")
+    assert len(rows) == 6 and all(line.endswith("| yes |") for line in rows)
+    assert "| ss | -40 | 50 | 2.10 | 1.20 | 7.80 | 8.70 | yes |" in rows
     assert "sizing sweep" in section(text, "# Swing bench results")[1]
+    assert "block clocks" in section(text, "# Swing bench results")[1]
+
+    # The slots of the synthetic phases at 15 MHz, a period of 66.67 ns
+    phases = rows_of(text, "## Phases of the chain with fq_nand3_t2")
+    assert len(phases) == 6 and "| ss | -40 | 15 | 2.60 | 30.63 | 5.40 | 27.53 |" in phases
+    chain = rows_of(text, "## Chain with fq_nand3_t2")
+    assert "| ss | 1.08 | -40 | 15 | 48 | 0 | 0.600 | 0.000 | 60 | none |" in chain
+    assert "| tt | 1.2 | 125 | 50 | 48 | 0 | 0.600 | 0.000 | 60 | none |" in chain
 
 
 def test_point_without_a_long_slot_fails_and_is_not_run(tmp_path, monkeypatch):
     code, text = run_with(tmp_path, monkeypatch, SLOT_CASES / "no_long_slot.toml")
     assert code == 1
-    slot_rows = [line for line in section(text, "## Short slots") if line.startswith(("| tt |", "| ss |"))]
-    assert "| ss | -40 | nand3 | 28 | 2.10 | 17.71 | 15.66 | 0.05 | not run |" in slot_rows
+    slot_rows = rows_of(text, "## Short slots of the shift chain")
+    assert "| ss | -40 | 50 | 2.10 | 9.86 | 7.80 | 0.04 | not run |" in slot_rows
     assert sum(line.endswith("| not run |") for line in slot_rows) == 1
-    chain = [line for line in section(text, "## Chain with fq_nand3_t2") if line.startswith("| ss | 1.08 | -40 |")]
-    assert chain == ["| ss | 1.08 | -40 | 28 | 144 | not run | not run | not run | not run | not run |"]
-    shift = [line for line in section(text, "## Shift chain") if line.startswith("| ss | 1.08 | -40 |")]
-    assert shift[0].endswith("| 0 | 0.600 | 0.000 | 60 | none |")
+    shift = rows_of(text, "## Shift chain", "| ss | 1.08 | -40 |")
+    assert shift == ["| ss | 1.08 | -40 | 50 | 96 | not run | not run | not run | not run | not run |"]
+    chain = rows_of(text, "## Chain with fq_nand3_t2", "| ss | 1.08 | -40 |")
+    assert chain[0].endswith("| 0 | 0.600 | 0.000 | 60 | none |")
     failures = section(text, "## Runs that failed")
     assert [line for line in failures if line] == [
-        "- chain_nand3_ss_m40: not run, a period of 35.7143 ns leaves no long slot after a P3 width of 17.71 ns",
-        "- evaluate_t2_ss_m40_measured: not run, its chain was not run",
+        "- chain_ss_m40: not run, a period of 20 ns leaves no long slot after a P3 width of 9.86 ns",
     ]
+
+
+def test_block_clock_too_fast_for_the_source_fails_and_is_not_run(tmp_path, monkeypatch):
+    clocks = tmp_path / "block_clocks.toml"
+    clocks.write_text(CLOCKS.read_text().replace("mhz = 50.0", "mhz = 200.0"))
+    code, text = run_with(tmp_path, monkeypatch, SLOTS, clocks)
+    assert code == 1
+    assert rows_of(text, "## Phases of the chain with fq_nand3_t2", "| tt | 125 |") == [
+        "| tt | 125 | 200 | not run | not run | not run | not run |"
+    ]
+    chain = rows_of(text, "## Chain with fq_nand3_t2", "| tt | 1.2 | 125 |")
+    assert chain == ["| tt | 1.2 | 125 | 200 | 48 | not run | not run | not run | not run | not run |"]
+    failures = [line for line in section(text, "## Runs that failed") if line]
+    assert failures == [
+        "- chain_nand3_tt_125: not run, a clock period of 5 ns leaves the bench source no time to settle, "
+        "it needs more than 6 ns",
+        "- evaluate_t2_tt_125_measured: not run, its chain was not run",
+    ]
+
+
+# Phases of the chain with fq_nand3_t2
+#
+# The synthetic waveforms put each phase edge, a 50 ps ramp, at a fixed
+# offset from the CLK edge of its half unless a test moves it.
+
+def nominal_windows(clock, cycle):
+    rise = clock.rise(cycle)
+    low = rise + clock.period / 2
+    return {
+        "P1": (rise + 0.4e-9, rise + 3.0e-9),
+        "P2": (rise + 0.3e-9, low + 0.3e-9),
+        "P3": (low + 0.6e-9, low + 6.0e-9),
+        "P4": (low + 0.5e-9, clock.rise(cycle + 1) + 0.2e-9),
+    }
+
+
+def phase_windows_for(clock, cycles, moved=None):
+    windows = {phase: [] for phase in swing.PHASES}
+    for cycle in range(cycles + 1):
+        for phase, window in nominal_windows(clock, cycle).items():
+            windows[phase].append(window)
+    for (phase, cycle), window in (moved or {}).items():
+        windows[phase][cycle] = window
+    return windows
+
+
+def pulse_columns(windows, vdd):
+    columns = {}
+    for phase, pulses in windows.items():
+        points = [(0.0, 0.0)]
+        for rise, fall in sorted(window for window in pulses if window is not None):
+            points += [(rise - 25e-12, 0.0), (rise + 25e-12, vdd), (fall - 25e-12, vdd), (fall + 25e-12, 0.0)]
+        columns[f"v({phase.lower()})"] = points
+    return columns
+
+
+def make_wave(columns, nodes, end):
+    times = sorted({time for points in columns.values() for time, _ in points} | {end})
+    wave = {"time": times}
+    for key, points in columns.items():
+        wave[key] = [level_at(points, time) for time in times]
+    for key, function in nodes.items():
+        wave[key] = [function(time) for time in times]
+    return wave
+
+
+def ramp_nodes(kinds):
+    # Each node reads as its own time in units of 100 ns, so a read shows when it was taken
+    return {f"v(y{position})": (lambda time: time * 1e7) for position in range(1, len(kinds))}
+
+
+def nearest(marks):
+    def level(time):
+        return min(marks, key=lambda mark: abs(mark[0] - time))[1]
+
+    return level
+
+
+def chain_wave(deck, bits):
+    # The deck's own bits, with its lead bit, from the range in its name
+    period = float(re.search(r"^Vclk .* (\S+)\)$", deck.text, re.MULTILINE).group(1))
+    vdd = CORNERS[deck.name.split("_")[2]].vdd
+    first, last = (int(number) for number in re.search(r"_bits(\d+)_(\d+)$", deck.name).groups())
+    bits = bits[max(0, first - swing.LEAD_BITS):last + 1]
+    clock = Clock(period)
+    kinds = CHAINS["nand3"].kinds
+    cycles = chain_cycles(kinds, bits)
+    columns = pulse_columns(phase_windows_for(clock, cycles), vdd)
+    end = clock.stop(cycles) + 1e-9
+    phases = simulated_phases(make_wave(columns, {}, end), clock, cycles, vdd / 2)
+    nodes = {}
+    for position in range(1, len(kinds)):
+        reads = [read for read in chain_reads(phases, kinds, bits) if read.node == f"y{position}"]
+        nodes[f"v(y{position})"] = nearest([(read.time, 0.60 if read.expected else 0.0) for read in reads])
+    return make_wave(columns, nodes, end)
+
+
+def write_wave(folder, wave):
+    folder.mkdir(parents=True, exist_ok=True)
+    keys = list(wave)
+    rows = [" ".join(keys)]
+    rows += [" ".join(f"{wave[key][index]:.12e}" for key in keys) for index in range(len(wave["time"]))]
+    (folder / swing.WAVE_FILE).write_text("\n".join(rows) + "\n")
+
+
+def synthetic_run(moved=None, bits=(1, 0), mhz=40.0, drop=()):
+    clock = Clock(1e-6 / mhz)
+    kinds = CHAINS["nand3"].kinds
+    cycles = chain_cycles(kinds, bits)
+    columns = pulse_columns(phase_windows_for(clock, cycles, moved), 1.2)
+    for key in drop:
+        del columns[key]
+    return clock, make_wave(columns, ramp_nodes(kinds), clock.stop(cycles) + 1e-9)
+
+
+@pytest.mark.parametrize("offsets", [(4.0e-9, 7.0e-9), (7.0e-9, 4.0e-9)])
+def test_reads_follow_the_simulated_phase_edges(offsets):
+    # P3 and P4 fall at two different times in cycles 1 and 2, in either order,
+    # and P4 still falls before P2 rises
+    clock = Clock(1e-6 / 40.0)
+    moved = {}
+    for cycle, offset in zip((1, 2), offsets):
+        low = clock.rise(cycle) + clock.period / 2
+        moved[("P3", cycle)] = (low + 0.6e-9, low + offset)
+        moved[("P4", cycle)] = (low + 0.5e-9, clock.rise(cycle + 1) + offset / 40)
+    _, wave = synthetic_run(moved)
+    _, reads, figures = measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+    by_key = {(read.bit, read.node): read for read in reads}
+    for bit, cycle, offset in ((0, 1, offsets[0]), (1, 2, offsets[1])):
+        nand3 = by_key[(bit, "y2")]
+        after = by_key[(bit, "y3")]
+        assert nand3.reader == "t2" and after.reader == "t3"
+        assert nand3.time == pytest.approx(moved[("P3", cycle)][1], abs=1e-15)
+        assert after.time == pytest.approx(moved[("P4", cycle)][1], abs=1e-15)
+        assert figures[nand3.figure] == pytest.approx(nand3.time * 1e7, abs=1e-9)
+        assert figures[after.figure] == pytest.approx(after.time * 1e7, abs=1e-9)
+    assert by_key[(0, "y2")].time - by_key[(1, "y2")].time == pytest.approx(
+        offsets[0] - offsets[1] - clock.period, abs=1e-15
+    )
+
+
+def test_nominal_phases_give_the_reader_ends():
+    clock, wave = synthetic_run()
+    phases, reads, _ = measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+    for read in reads:
+        windows = phases.windows[GATES[read.reader].control]
+        assert any(read.time == fall for _, fall in windows)
+    assert [len(phases.windows[phase]) for phase in swing.PHASES] == [4, 4, 4, 4]
+
+
+@pytest.mark.parametrize(
+    "case, message",
+    [
+        ("no P3 fall", "P3 does not fall within a period of its rise"),
+        ("no P2 pulse", "P2 rises 0 times while CLK is high in cycle 1"),
+        ("no P3 column", r"no column v\(p3\)"),
+    ],
+)
+def test_phase_edge_missing_from_the_run_fails(case, message):
+    clock = Clock(1e-6 / 40.0)
+    cycles = chain_cycles(CHAINS["nand3"].kinds, (1, 0))
+    last = clock.rise(cycles - 1) + clock.period / 2
+    moved, drop = {}, ()
+    if case == "no P3 fall":
+        # P3 of the last cycle still high when the run ends
+        moved = {("P3", cycles - 1): (last + 0.6e-9, clock.stop(cycles) + 5e-9)}
+    elif case == "no P2 pulse":
+        moved = {("P2", 1): None}
+    else:
+        drop = ("v(p3)",)
+    _, wave = synthetic_run(moved, drop=drop)
+    with pytest.raises(PhaseError, match=message):
+        measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+
+
+def test_stray_phase_edge_fails():
+    clock = Clock(1e-6 / 40.0)
+    rise = clock.rise(1)
+    windows = phase_windows_for(clock, chain_cycles(CHAINS["nand3"].kinds, (1, 0)))
+    windows["P4"].append((rise + 5e-9, rise + 6e-9))
+    wave = make_wave(pulse_columns(windows, 1.2), ramp_nodes(CHAINS["nand3"].kinds), clock.stop(4) + 1e-9)
+    with pytest.raises(PhaseError, match=f"P4 also rises at {(rise + 5e-9) * 1e9:.3f} ns"):
+        measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+
+
+def test_phase_rising_twice_in_its_half_fails():
+    clock = Clock(1e-6 / 40.0)
+    rise = clock.rise(2)
+    windows = phase_windows_for(clock, chain_cycles(CHAINS["nand3"].kinds, (1, 0)))
+    windows["P1"][2] = (rise + 0.4e-9, rise + 1.5e-9)
+    windows["P1"].append((rise + 2.0e-9, rise + 3.0e-9))
+    wave = make_wave(pulse_columns(windows, 1.2), ramp_nodes(CHAINS["nand3"].kinds), clock.stop(4) + 1e-9)
+    with pytest.raises(PhaseError, match="P1 rises 2 times while CLK is high in cycle 2"):
+        measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+
+
+def test_p4_falling_after_the_source_moves_is_caught_by_the_read_check():
+    # The first fq_inv_t3 would still evaluate bit 0 while the source ramps to bit 1
+    clock = Clock(1e-6 / 40.0)
+    low = clock.rise(0) + clock.period / 2
+    late = clock.rise(1) + swing.SOURCE_DELAY + 0.2e-9
+    _, wave = synthetic_run({("P4", 0): (low + 0.5e-9, late)})
+    with pytest.raises(ValueError, match="bit 0: fq_inv_t3 does not evaluate once while the source holds it"):
+        measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0))
+
+
+def test_read_outside_the_waveform_fails():
+    with pytest.raises(PhaseError, match="no waveform at"):
+        swing.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+
+
+def test_nand3_chain_spans_two_cycles_past_its_last_bit():
+    assert chain_cycles(CHAINS["nand3"].kinds, random_bits()) == len(random_bits()) + 2
+
+
+@pytest.mark.parametrize("mhz", [15.0, 27.0, 35.0, 50.0])
+def test_decks_read_every_bit_once_within_their_span(mhz):
+    clock = Clock(1e-6 / mhz)
+    kinds = CHAINS["nand3"].kinds
+    parts = swing.deck_parts(24, clock, kinds)
+    assert [part.first for part in parts] == [0] + [part.end for part in parts[:-1]] and parts[-1].end == 24
+    assert all(part.start == max(0, part.first - swing.LEAD_BITS) for part in parts)
+    spans = [clock.stop(chain_cycles(kinds, [0] * (part.end - part.start))) for part in parts]
+    assert max(spans) <= swing.DECK_SPAN
+    assert max(part.end - part.first for part in parts) - min(part.end - part.first for part in parts) <= 1
+
+
+def test_clock_at_15_mhz_takes_six_decks_of_four_bits():
+    parts = swing.deck_parts(24, Clock(1e-6 / 15.0), CHAINS["nand3"].kinds)
+    assert [(part.start, part.first, part.end) for part in parts] == [
+        (0, 0, 4), (3, 4, 8), (7, 8, 12), (11, 12, 16), (15, 16, 20), (19, 20, 24)
+    ]
+    assert [part.label for part in parts][:2] == ["bits00_03", "bits04_07"]
+
+
+def test_clock_too_slow_for_one_bit_in_a_deck_is_refused():
+    # Two cycles of the chain, one lead bit and one read bit, and a warm-up cycle
+    kinds = CHAINS["nand3"].kinds
+    fits = (swing.DECK_SPAN - swing.START - swing.EDGE / 2) / (4 + swing.WARMUP_CYCLES + 0.5)
+    swing.deck_parts(24, Clock(fits - 1e-12), kinds)
+    with pytest.raises(ValueError, match="fits no read bit into a deck"):
+        swing.deck_parts(24, Clock(fits + 1e-12), kinds)
+
+
+@pytest.mark.parametrize("second", [(1, 2, 3), (0, 1, 2)])
+def test_decks_must_read_every_bit_once(tmp_path, second):
+    # Three bits over two decks, the second reading bit 2 or, wrongly, bit 1 again
+    bits = (1, 0, 1)
+    clock = Clock(1e-6 / 40.0)
+    parts = [swing.Part(0, 0, 2), swing.Part(*second)]
+    outcomes = []
+    for index, part in enumerate(parts):
+        folder = tmp_path / f"deck{index}"
+        write_wave(folder, synthetic_run(bits=bits[part.start:part.end])[1])
+        outcomes.append(Outcome(folder.name, folder, figures={}))
+    run = swing.ChainRun(CHAINS["nand3"], (), clock=clock, parts=tuple((part, 0.0) for part in parts))
+    if second[2] == 3:
+        reads, figures, _ = swing.measure_parts(run, outcomes, CORNERS["tt"], bits)
+        assert sorted({read.bit for read in reads}) == [0, 1, 2] and len(figures) == 18
+    else:
+        with pytest.raises(PhaseError, match="the decks read 12 values, not 18"):
+            swing.measure_parts(run, outcomes, CORNERS["tt"], bits)
+
+
+def test_lead_bit_is_run_but_not_read():
+    clock, wave = synthetic_run(bits=(1, 0, 0))
+    _, reads, figures = measure_phases_chain(wave, clock, CORNERS["tt"], (1, 0, 0), lead=1, offset=7)
+    assert sorted({read.bit for read in reads}) == [8, 9] and len(reads) == 2 * 6
+    assert sorted(figures) == sorted(read.figure for read in reads) and "y2_08" in figures
+    # Bit 1 of the deck, a 0, is bit 8 of the chain and reads as a 1 on y1
+    assert {read.node: read.expected for read in reads if read.bit == 8}["y1"] == 1
 
 
 # Simulation

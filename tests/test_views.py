@@ -117,3 +117,59 @@ def test_cdl_keeps_sizes(tmp_path):
     assert ".SUBCKT fq_inv_t1 A P1 P2 Y VDD VSS" in text
     assert "MPRE P1 P1 Y VSS sg13_lv_nmos W=0.45u L=0.3u M=1" in text
     assert "MA n1 A P1 VSS sg13_lv_nmos W=0.7u L=0.3u M=1" in text
+
+
+def test_cdl_keeps_the_bias_pin():
+    text = subckt(ROOT / "cells/fq_ss/fq_ss.spice")
+    assert ".SUBCKT fq_ss CLK REF SS1 SS2 VDD VSS" in text
+    assert "*.PININFO CLK:I REF:I SS1:O SS2:O VDD:B VSS:B" in text
+    assert "MFIRST_LOGIC1 first_node REF first_stack VSS sg13_lv_nmos W=0.8u L=0.3u M=1" in text
+
+
+# falling input after the opening edge
+
+TOLERANT = CASES / "liberty/tolerant_tt.lib"
+
+LATE_FALL = """`timescale 1ns/1ps
+module bench;
+  reg A, P1, P2;
+  wire Y;
+  fq_inv_t1 dut (.A(A), .P1(P1), .P2(P2), .Y(Y));
+  initial begin
+    A = 1; P1 = 1; P2 = 1;
+    #5 P1 = 0;
+    #(LATE) A = 0;
+    #5 $display("Y=%b", Y);
+    $finish;
+  end
+endmodule
+"""
+
+
+def output_after_late_fall(tmp_path, liberty, late):
+    (tmp_path / "model.v").write_text(model(INVERTER, liberty))
+    (tmp_path / "bench.v").write_text(LATE_FALL.replace("LATE", f"{late}"))
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "sim"), str(tmp_path / "model.v"),
+                    str(tmp_path / "bench.v")], check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "sim")], check=True, capture_output=True, text=True)
+    return re.search(r"Y=(\S)", result.stdout).group(1)
+
+
+@pytest.mark.parametrize("late, expected", [(0.75, "1"), (0.85, "0")])
+def test_model_keeps_the_liberty_tolerance(tmp_path, late, expected):
+    assert "assign #(0.800, 0) ripe" in model(INVERTER, TOLERANT)
+    assert output_after_late_fall(tmp_path, TOLERANT, late) == expected
+
+
+def test_input_that_must_fall_before_the_edge_gets_no_tolerance(tmp_path):
+    assert "assign #(0.000, 0) ripe" in model(INVERTER, SAMPLE)
+    assert output_after_late_fall(tmp_path, SAMPLE, 0.05) == "0"
+
+
+def test_missing_opening_constraint_fails(tmp_path):
+    broken = tmp_path / "broken.lib"
+    text = TOLERANT.read_text()
+    broken.write_text(text.replace('      timing () { related_pin : "P1"; timing_type : non_seq_setup_falling; '
+                                   'fall_constraint (scalar) { values ("-0.8"); } }\n', ""))
+    with pytest.raises(LibertyError, match="non_seq_setup_falling"):
+        model(INVERTER, broken)

@@ -1,9 +1,11 @@
 // A 16-bit LFSR in kit flops feeds a loop of four-phase gates. The phase lines come from the
-// block's own fq_ss and fq_cs_x1. No port and no kit cell reads a dynamic net.
+// block's own fq_ss and fq_cs_x1, whose replicas take the lowest 1 from the reference port. No port
+// and no kit cell reads a dynamic net.
 module fq_block (
   input  wire       clk,
   input  wire       rst_n,
   input  wire       hold,
+  input  wire       reference,
   output wire [7:0] random,
   output wire       parity
 );
@@ -33,7 +35,7 @@ module fq_block (
   (* keep *) wire p1, p2, p3, p4;
 
   // Nothing outside the loop reads a dynamic net, so synthesis would drop the loop without keep.
-  (* keep *) fq_ss phase_split (.CLK(clk), .SS1(ss1), .SS2(ss2));
+  (* keep *) fq_ss phase_split (.CLK(clk), .REF(reference), .SS1(ss1), .SS2(ss2));
   (* keep *) fq_cs_x1 phase_driver (.SS1(ss1), .SS2(ss2), .P1(p1), .P2(p2), .P3(p3), .P4(p4));
 
   // four-phase loop

@@ -7,19 +7,33 @@ module fq_block_tb;
   parameter integer RESET_CYCLES = 4;
   parameter integer PRINTED_MISMATCHES = 20;
 
-  localparam real HALF_PERIOD = 5.0;
+  parameter integer PERIOD_PS = 10000;
 
-  // The loop is read 9 ns after the rising edge. In the cell models dyn_back has settled by
-  // 7.9 ns, and dyn_nand is not precharged again before P2 rises 0.6 ns after the next edge.
-  localparam real SAMPLE_DELAY = 9.0;
+  // The loop is read 1 ns before the next rising edge, late in t4, where dyn_back has settled and
+  // dyn_nand is not yet precharged again, since P2 rises about 0.6 ns after the edge.
+  localparam real SAMPLE_BEFORE_EDGE = 1.0;
 
   // stimulus
   reg clk = 1'b0;
   reg rst_n = 1'b0;
   reg hold = 1'b0;
   integer seed = SEED;
+  integer period_ps;
+  real half_period;
+  real sample_delay;
 
-  always #(HALF_PERIOD) clk = ~clk;
+  initial begin
+    if (!$value$plusargs("period_ps=%d", period_ps))
+      period_ps = PERIOD_PS;
+    if (period_ps < 4000)
+      $fatal(1, "BLOCKSIM period_ps=%0d leaves no room to read the loop", period_ps);
+    half_period = period_ps / 2000.0;
+    sample_delay = period_ps / 1000.0 - SAMPLE_BEFORE_EDGE;
+    forever #(half_period) clk = ~clk;
+  end
+
+  // REF sits at the lowest 1, an analog level below VDD/2, which the cell models read as 0.
+  wire reference = 1'b0;
 
   // Hold and reset move on the falling edge, half a period away from the flops' zero-delay capture.
   always @(negedge clk)
@@ -38,6 +52,7 @@ module fq_block_tb;
     .clk(clk),
     .rst_n(rst_n),
     .hold(hold),
+    .reference(reference),
     .random(random),
     .parity(parity)
   );
@@ -125,7 +140,7 @@ module fq_block_tb;
 
     for (cycle = 0; cycle < RESET_CYCLES + cycles; cycle = cycle + 1) begin
       @(posedge clk);
-      #(SAMPLE_DELAY);
+      #(sample_delay);
 
       model_a = ~model_lfsr[0];
       model_b = ~model_lfsr[7];
@@ -147,8 +162,8 @@ module fq_block_tb;
     end
 
     // summary
-    $display("BLOCKSIM summary cycles=%0d seed=%0d random=%0d parity=%0d dyn_a=%0d dyn_b=%0d dyn_c=%0d dyn_nand=%0d dyn_back=%0d parity_low=%0d dyn_a_low=%0d dyn_b_low=%0d dyn_c_low=%0d dyn_nand_low=%0d dyn_back_low=%0d x=%0d result=%0s",
-             checked, start_seed, mismatch_random, mismatch_parity, mismatch_a, mismatch_b, mismatch_c,
+    $display("BLOCKSIM summary cycles=%0d seed=%0d period_ps=%0d random=%0d parity=%0d dyn_a=%0d dyn_b=%0d dyn_c=%0d dyn_nand=%0d dyn_back=%0d parity_low=%0d dyn_a_low=%0d dyn_b_low=%0d dyn_c_low=%0d dyn_nand_low=%0d dyn_back_low=%0d x=%0d result=%0s",
+             checked, start_seed, period_ps, mismatch_random, mismatch_parity, mismatch_a, mismatch_b, mismatch_c,
              mismatch_nand, mismatch_back, low_parity, low_a, low_b, low_c, low_nand, low_back, unknown,
              (mismatches == 0 && unknown == 0) ? "PASS" : "FAIL");
     if (mismatches != 0 || unknown != 0)

@@ -7,16 +7,21 @@ module fq_inv_t1 (A, P1, P2, Y);
   output Y;
   reg stored;
 
+  // An input that falls up to 0.993 ns after the evaluate opens leaves the output high, as the
+  // Liberty's constraint on the opening edge allows, so the evaluate acts only once it has been open that long.
+  wire ripe;
+  assign #(0.993, 0) ripe = (P1 === 1'b0) && (P2 === 1'b1);
+
   // A discharged output stays low until the next precharge, even when an input falls again.
-  always @(A or P1 or P2) begin
+  always @(A or P1 or P2 or ripe) begin
     if (P1 === 1'b1)
       stored = 1'b1;
     else if (P1 !== 1'b0)
       stored = 1'bx;
     else if (P2 === 1'b1) begin
-      if (A === 1'b1)
+      if (ripe === 1'b1 && A === 1'b1)
         stored = 1'b0;
-      else if (!(A === 1'b0) && stored !== 1'b0)
+      else if (ripe === 1'b1 && !(A === 1'b0) && stored !== 1'b0)
         stored = 1'bx;
     end
     else if (P2 !== 1'b0 && stored !== 1'b0 && !(A === 1'b0))

@@ -7,16 +7,21 @@ module fq_inv_t3 (A, P3, P4, Y);
   output Y;
   reg stored;
 
+  // An input that falls up to 0.993 ns after the evaluate opens leaves the output high, as the
+  // Liberty's constraint on the opening edge allows, so the evaluate acts only once it has been open that long.
+  wire ripe;
+  assign #(0.993, 0) ripe = (P3 === 1'b0) && (P4 === 1'b1);
+
   // A discharged output stays low until the next precharge, even when an input falls again.
-  always @(A or P3 or P4) begin
+  always @(A or P3 or P4 or ripe) begin
     if (P3 === 1'b1)
       stored = 1'b1;
     else if (P3 !== 1'b0)
       stored = 1'bx;
     else if (P4 === 1'b1) begin
-      if (A === 1'b1)
+      if (ripe === 1'b1 && A === 1'b1)
         stored = 1'b0;
-      else if (!(A === 1'b0) && stored !== 1'b0)
+      else if (ripe === 1'b1 && !(A === 1'b0) && stored !== 1'b0)
         stored = 1'bx;
     end
     else if (P4 !== 1'b0 && stored !== 1'b0 && !(A === 1'b0))

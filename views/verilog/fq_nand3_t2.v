@@ -7,16 +7,21 @@ module fq_nand3_t2 (A, B, C, P2, P3, Y);
   output Y;
   reg stored;
 
+  // An input that falls up to 1.832 ns after the evaluate opens leaves the output high, as the
+  // Liberty's constraint on the opening edge allows, so the evaluate acts only once it has been open that long.
+  wire ripe;
+  assign #(1.832, 0) ripe = (P2 === 1'b0) && (P3 === 1'b1);
+
   // A discharged output stays low until the next precharge, even when an input falls again.
-  always @(A or B or C or P2 or P3) begin
+  always @(A or B or C or P2 or P3 or ripe) begin
     if (P2 === 1'b1)
       stored = 1'b1;
     else if (P2 !== 1'b0)
       stored = 1'bx;
     else if (P3 === 1'b1) begin
-      if (A === 1'b1 && B === 1'b1 && C === 1'b1)
+      if (ripe === 1'b1 && A === 1'b1 && B === 1'b1 && C === 1'b1)
         stored = 1'b0;
-      else if (!(A === 1'b0 || B === 1'b0 || C === 1'b0) && stored !== 1'b0)
+      else if (ripe === 1'b1 && !(A === 1'b0 || B === 1'b0 || C === 1'b0) && stored !== 1'b0)
         stored = 1'bx;
     end
     else if (P3 !== 1'b0 && stored !== 1'b0 && !(A === 1'b0 || B === 1'b0 || C === 1'b0))

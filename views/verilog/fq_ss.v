@@ -2,16 +2,17 @@
 // Path delays are taken from build/lib/tt/flank_quad_tt.lib at its middle input transition (0.15 ns) and middle load (0.02 pF).
 `timescale 1ns/1ps
 `celldefine
-module fq_ss (CLK, SS1, SS2);
-  input CLK;
+module fq_ss (CLK, REF, SS1, SS2);
+  input CLK, REF;
   output SS1, SS2;
+  // REF is a bias held at the lowest 1 and enters no function
 
   assign SS1 = CLK;
   assign SS2 = CLK;
 
   specify
-    (CLK +=> SS1) = (0.185, 0.191);
-    (CLK +=> SS2) = (1.853, 1.739);
+    (CLK +=> SS1) = (0.165, 0.165);
+    (CLK +=> SS2) = (2.648, 9.515);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-# A copy of short_slots.toml with one change: w3_ns of [ss_m40] is 17.71, which leaves a t4 of 47 ps at 28 MHz, shorter than a 50 ps phase edge.
+# A copy of short_slots.toml with one change: w3_register_ns of [ss_m40] is 9.86, which leaves the shift chain a t4 of 40 ps at 50 MHz, shorter than a 50 ps phase edge.
 
 [tt_m40]
 w1_ns = 1.60
@@ -20,8 +20,8 @@ nand3_mhz = 100.0
 
 [ss_m40]
 w1_ns = 2.10
-w3_ns = 17.71
-w3_register_ns = 1.20
+w3_ns = 11.50
+w3_register_ns = 9.86
 nand3_mhz = 28.0
 
 [ss_25]

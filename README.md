@@ -37,7 +37,7 @@ The project needs these tools on the PATH and the kit in `$PDK_ROOT/ihp-sg13g2`.
 | fq_inv_t1 | type 1 | Y = !A | A, P1, P2, Y, VDD, VSS | 13 sites, 6.24 um by 3.78 um | 1 dynamic input |
 | fq_inv_t3 | type 3 | Y = !A | A, P3, P4, Y, VDD, VSS | 13 sites, 6.24 um by 3.78 um | 1 dynamic input |
 | fq_nand3_t2 | type 2 | Y = !(A & B & C) | A, B, C, P2, P3, Y, VDD, VSS | 17 sites, 8.16 um by 3.78 um | none stated, its chain fails |
-| fq_ss | static CMOS | SS1 = CLK, SS2 = CLK delayed by w | CLK, SS1, SS2, VDD, VSS | 20 sites, 9.60 um by 3.78 um | 60 fF, five fq_cs_x1 |
+| fq_ss | static CMOS | SS1 = CLK, SS2 = CLK rising after w1 and falling after w3 | CLK, REF, SS1, SS2, VDD, VSS | 65 sites, 31.20 um by 3.78 um | 60 fF, five fq_cs_x1 |
 | fq_cs_x1 | static CMOS | P1 = SS1 & !SS2, P2 = SS1, P3 = !SS1 & SS2, P4 = !SS1 | SS1, SS2, P1, P2, P3, P4, VDD, VSS | 38 sites, 18.24 um by 3.78 um | 100 fF on each phase line |
 
 The fanout limit of a dynamic output comes from its capacitance ratio, the capacitance of the driver's own node and wiring over the gate capacitance of one receiver. The swing bench measures it at 3.09 at tt (3.46 at ss) for one type 1 or type 3 receiver with 1 fF of wiring (`make swing` on the cells of this change). The limit of one dynamic input comes from a probe at the earlier sizes, which added receivers to the chain deck of the swing bench on the extracted cells: with two receivers the chain kept only 22 mV at tt 25 C. It has not been run again at the present sizes. The static cells' limits are the largest loads of their Liberty tables.
@@ -46,19 +46,53 @@ A type 1 gate precharges while P1 is high (t1), evaluates while P2 alone is high
 
 fq_nand3_t2 precharges while P2 is high (t1 and t2) and evaluates while P3 alone is high (t3). Its inputs come from type 1 gates and are stable while its output is held, so its control device sits at the bottom, below the three logic devices. The logic devices are 0.8 by 0.3 um, the control device 0.96 by 0.13 um and the precharge device 0.4 by 0.3 um, and Y carries 4.5 um of extra diffusion, about 12 fF, which it needs to hold 200 ns at tt and 125 C. It then takes 23 ns to evaluate at ss -40 C at the lowest 1, so a block that holds it runs at 18 MHz there (see Short slots).
 
-The phase cells are static CMOS. fq_ss buffers CLK into SS1 and delays it into SS2 through an interim chain of four inverters with 0.9 um gates. fq_cs_x1 decodes SS1 and SS2 into P1 to P4. Its non-overlap generator is a pair of NOR gates, each of which waits for the other half's driven phase line to fall, so the gaps follow the real load. P1 is P2 while SS2 is still low, and P3 is P4 while SS2 is still high. Each phase driver has two fingers and is sized for about 40 fF, the estimated load of a four-bit slice. The functions in the table are those of the settled outputs, and the Liberty gives them as combinational cells.
+The phase cells are static CMOS. fq_ss buffers CLK into SS1 and makes SS2 from two replicas, described in the next section. fq_cs_x1 decodes SS1 and SS2 into P1 to P4. Its non-overlap generator is a pair of NOR gates, each of which waits for the other half's driven phase line to fall, so the gaps follow the real load. P1 is P2 while SS2 is still low, and P3 is P4 while SS2 is still high. Each phase driver has two fingers and is sized for about 40 fF, the estimated load of a four-bit slice. The functions in the table are those of the settled outputs, and the Liberty gives them as combinational cells.
 
-`make phases` runs fq_ss driving fq_cs_x1 on their extracted netlists with 40 fF on each phase line, at tt and ss at -40, 25 and 125 C, and measures the gaps, the slot widths and w. A start-up case starts fq_cs_x1 from every state of its six feedback nodes, with CLK low and high, on the schematic netlists. The signoff bench `benches/phases.spice` measures gap23 and gap41 for the specification rows at each signoff corner.
+### Synchronous-signal source
 
-| figure (extracted, 40 fF per phase) | tt -40 C | tt 25 C | ss -40 C | ss 125 C |
-|---|---|---|---|---|
-| gap23, P2 falling to P3 or P4 rising | 220 ps | 225 ps | 369 ps | 362 ps |
-| gap41, P4 falling to P1 or P2 rising | 216 ps | 221 ps | 362 ps | 355 ps |
-| w, SS1 rising to SS2 rising | 1.41 ns | 1.68 ns | 1.86 ns | 2.70 ns |
-| t1 and t3 | 1.01 and 0.86 ns | 1.27 and 1.10 ns | 1.20 and 1.00 ns | 2.06 and 1.83 ns |
-| t2 and t4 | 3.63 and 3.71 ns | 3.36 and 3.45 ns | 8.19 and 8.27 ns | 7.34 and 7.45 ns |
+SS2 rises when the slowest work of t1 could be done and falls when the slowest work of t3 could be done, so fq_ss times each edge of SS2 with a replica of the gate that its slot serves. The rising edge of CLK starts a replica of the type 4 inverter's evaluate, which is the slowest t1 work at every point of the joint sizing, three to seven times the type 1 precharge. The falling edge starts a replica of the fq_nand3_t2 stack. Each replica copies the gate's logic devices and control device, with the same widths and lengths, and holds their gates at the lowest 1 on the REF pin. Its node is precharged to VDD by a pMOS while the replica waits, and a detector with a wide nMOS and a narrow pMOS reads it well down its discharge, as the gate's settle runs down to 10 mV. A latch of two NOR gates keeps SS2 between the edges, so SS2 settles within one CLK edge and its width whenever CLK starts, stops or slows.
 
-CLK runs at 100 MHz at tt and 50 MHz at ss. These figures are from `make phases` on the cells of this change, whose static cells carry a Metal2 track on every port, and all 128 start-up runs reached the phase sequence within the first cycle. A run of the start-up case on the extracted cells gave the same. Two figures were taken a second way. The signoff bench gives the same gaps as `make phases` (224.80 ps for gap23 at tt 25 C in both), and w agrees with the fq_ss Liberty at tt, whose CLK to SS2 delay less its CLK to SS1 delay at a 50 ps edge and the pin loads of one fq_cs_x1 (7.2 fF on SS1, 10.4 fF on SS2) is 1.673 ns rising and 1.542 ns falling, against 1.676 and 1.545 ns. The plain delay chain makes w shortest at -40 C, where a dynamic stack is slowest, which is why the plan replaces it with a replica of the slowest short-slot evaluate (`phases:w_interim_chain` in `signoff/pending`). The phase outputs of fq_cs_x1 are its Metal1 wires and horizontal Metal2 tracks, not vertical Metal2 pins like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
+| part | devices |
+|---|---|
+| first replica (w1) | logic 0.8/0.3 um, control 0.96/0.13 um, node load 0.65 um long, detector pMOS 0.3/0.13 um |
+| third replica (w3) | logic 3 x 0.8/0.3 um, control 0.96/0.13 um, node load 0.85 um long, detector pMOS 0.3/1.0 um |
+| start delay | five inverters, four of them loaded with 1.0 um long gates |
+
+`flank_quad/source.py` writes the netlist and the column plan from `cells/fq_ss/fq_ss.source.toml`, which names the gate that the third replica copies. The row cell copies fq_nand3_t2 and so serves any gate of the library. `fq_reg4` will build its own source from the same generator with its LDN inverter, its only t3 gate, so that the slice's clock is not spent on a NAND3 it does not hold. The first replica follows the sizes of the sweep's type 4 template until fq_inv_t4 is drawn.
+
+The decode of fq_cs_x1 takes time from both slots. P1 rises about eight gate delays after SS1 but falls three after SS2, and a plain replica left t1 0.5 ns (tt) to 0.8 ns (ss) short of its own delay in a schematic run. That loss is static CMOS, so it is made up by a CMOS delay of about the same length in front of both replicas, rather than by a larger replica, which would track it the wrong way. The node loads then set the margin over the real gate. It covers the replica's own detector and the difference between a node precharged to VDD and one at its precharged level, and it is stated as the factor below.
+
+REF takes the lowest 1 from outside the cell, 0.47 V as stated in `signoff/fq.toml`. A block beside an analog block takes it from that block's reference. fq_ss draws only gate leakage from REF, 3 to 11 pA on average over two cycles at the six points (an ngspice run of the extracted fq_ss and fq_cs_x1 at a 10 MHz CLK), and the Liberty gives REF its small-signal capacitance, 8.0 fF at tt. A reference inside the cell was not chosen. A divider from VDD would put the gates 47 mV below the lowest 1 at ss, which slows a stack at -40 C about threefold, and a threshold-referenced one would track the logic device's threshold rather than the fixed level.
+
+`make phases` runs fq_ss driving fq_cs_x1 on their extracted netlists with 40 fF on each phase line, at tt and ss at -40, 25 and 125 C, first at a 10 MHz CLK and then at the block clock of each point. The factors are t1 and t3 at the phase pins over the t1 work and the t3 work of the sizing sweep (`benches/short_slots.toml`).
+
+| point | gap41 | gap23 | w1 | w3 | t1 | t3 | t1 factor | t3 factor |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 216 ps | 220 ps | 3.13 ns | 12.42 ns | 2.73 ns | 11.96 ns | 1.28 | 1.27 |
+| tt 25 C | 220 ps | 225 ps | 2.49 ns | 9.30 ns | 2.08 ns | 8.84 ns | 1.29 | 1.28 |
+| tt 125 C | 224 ps | 229 ps | 2.06 ns | 7.36 ns | 1.64 ns | 6.89 ns | 1.26 | 1.29 |
+| ss -40 C | 362 ps | 369 ps | 7.02 ns | 28.65 ns | 6.35 ns | 27.88 ns | 1.34 | 1.21 |
+| ss 25 C | 363 ps | 370 ps | 4.52 ns | 16.64 ns | 3.84 ns | 15.87 ns | 1.38 | 1.26 |
+| ss 125 C | 355 ps | 362 ps | 3.11 ns | 10.55 ns | 2.44 ns | 9.80 ns | 1.33 | 1.25 |
+
+w1 runs from SS1 rising to SS2 rising and w3 between their falls. Both factors move by less than 10 % over the six points, where the interim delay chain that the replicas replace made w shortest at -40 C, where a dynamic stack is slowest. The factors cover no device mismatch between a replica and the gate it stands for, since no statistical run has been made (`phases:replica_mismatch` in `signoff/pending`).
+
+The bench then finds the block clock of each point, the highest clock, at most the rated one, at which a block with fq_nand3_t2 fits both halves at a 50 % CLK duty. The first half holds gap41, t1 and the slowest type 1 evaluate, the second gap23, t3 and the slowest type 3 evaluate, both the inverter's settle of the sizing sweep. A run at that clock, rounded down to a whole MHz, must give t1 and t3 their works and t2 and t4 the evaluate, and where the decode leaves t4 short, the point runs again a little slower. `benches/block_clocks.toml` holds the clocks that these runs passed, and `make phases` fails when a committed clock is above what a fresh run reaches.
+
+| point | t1 work | t3 work | evaluate | block clock | t2 there | t4 there |
+|---|---|---|---|---|---|---|
+| tt -40 C | 2.12 ns | 9.45 ns | 2.70 ns | 33 MHz | 12.06 ns | 2.78 ns |
+| tt 25 C | 1.61 ns | 6.88 ns | 2.55 ns | 42 MHz | 9.46 ns | 2.65 ns |
+| tt 125 C | 1.30 ns | 5.35 ns | 2.59 ns | 50 MHz | 7.98 ns | 2.68 ns |
+| ss -40 C | 4.73 ns | 23.01 ns | 4.33 ns | 15 MHz | 26.39 ns | 4.75 ns |
+| ss 25 C | 2.79 ns | 12.55 ns | 3.54 ns | 24 MHz | 16.38 ns | 4.26 ns |
+| ss 125 C | 1.83 ns | 7.85 ns | 3.15 ns | 36 MHz | 10.85 ns | 3.40 ns |
+
+The rated clocks are 100 MHz at tt and 50 MHz at ss. The second half binds everywhere, and the first half has time to spare, so a CLK with a longer low time would let the same block run faster. The block's type 3 gate after a P3 this long is slower than the sweep's evaluate, which the swing bench shows (`swing:nand3_chain` in `signoff/pending`), so these clocks are upper bounds until that is settled.
+
+The start-up case starts the pair from each state of the slot latch and replica nodes of fq_ss (`xsource.slot_low`, `slot_high`, `first_node`, `third_node`) with CLK low and high, 32 runs on the schematic netlists at tt 25 C and 33 MHz, and each must reach the phase sequence within three cycles. `make phases-startup` adds every state of fq_cs_x1's six feedback nodes, 158 runs in all. It takes about 100 CPU minutes and stays out of CI.
+
+The signoff bench `benches/phases.spice` is written by `python -m flank_quad.phases --deck` from `signoff/fq.toml`, so that REF takes the stated lowest 1, and it measures gap23 and gap41 at a 10 MHz CLK, which keeps w3 inside CLK low at every corner. Two kinds of figure were taken a second way. w1 and w3 agree with the fq_ss Liberty at tt, whose CLK to SS2 delays less its CLK to SS1 delay at a 0.15 ns slew and 20 fF come to 2.483 ns rising and 9.350 ns falling, against 2.489 and 9.300 ns from the bench at a 50 ps edge and one fq_cs_x1. A separate ngspice deck of the schematic pair, with its own measures and a 2 ps step, gave t1 within 3 ps and t3 within 15 ps of the bench at all six points (11.277 against 11.273 ns for t3 at tt -40 C). The phase outputs of fq_cs_x1 are its Metal1 wires and horizontal Metal2 tracks, not vertical Metal2 pins like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -109,7 +143,7 @@ With the 12 fF of the joint sizing, fq_nand3_t2 also passes the logic check at s
 
 ## Static cells
 
-`flank_quad/static_placer.py` draws the static cells from the netlist and a column plan, `CELL.columns.toml`, which lists the gate columns from left to right, each an nMOS and a pMOS on one gate net. The placer picks the source and drain side of every device so that neighbouring columns share diffusion wherever both rows allow it, and leaves a node between two series devices uncontacted when nothing else reads it. Every gate has a contact between the rows and a vertical Metal1 wire, every contacted diffusion node a vertical Metal1 wire, and each signal net with more than one wire gets one horizontal Metal2 track across the cell. Pins are the Metal1 wires and the Metal2 track of the port nets, and a port on a single Metal1 wire gets a short Metal2 track of its own. The first routed block showed why. The router found no access point on the CLK wire of fq_ss or the SS1 wires of fq_cs_x1, because the cell's tracks at 0.42 um pitch leave no room for a via on a 0.16 um wire, so a port is reached on its own track instead. The wires sit at least one via pitch apart, so any wire can take a via on any track, and the placer fails when a net finds no free track.
+`flank_quad/static_placer.py` draws the static cells from the netlist and a column plan, `CELL.columns.toml`, which lists the gate columns from left to right, each an nMOS and a pMOS on one gate net. A column may leave one row empty (`""`), as the replica stacks of fq_ss do, whose nMOS devices have no pMOS partner. An empty row joins any neighbour, so an nMOS stack of single-row columns shares diffusion like full columns, and the gate poly of such a column runs only over its own row up to the gate contact. Where a shared diffusion slot is wider than a long gate's device, the placer spaces the gate further from the slot, so that the slot's diffusion keeps its distance to the bare poly (rule Gat.d). The placer picks the source and drain side of every device so that neighbouring columns share diffusion wherever both rows allow it, and leaves a node between two series devices uncontacted when nothing else reads it. Every gate has a contact between the rows and a vertical Metal1 wire, every contacted diffusion node a vertical Metal1 wire, and each signal net with more than one wire gets one horizontal Metal2 track across the cell. Pins are the Metal1 wires and the Metal2 track of the port nets, and a port on a single Metal1 wire gets a short Metal2 track of its own. The first routed block showed why. The router found no access point on the CLK wire of fq_ss or the SS1 wires of fq_cs_x1, because the cell's tracks at 0.42 um pitch leave no room for a via on a 0.16 um wire, so a port is reached on its own track instead. The wires sit at least one via pitch apart, so any wire can take a via on any track, and the placer fails when a net finds no free track.
 
 ```toml
 columns = [
@@ -131,6 +165,7 @@ The four-phase gates stay with the slot-map placer too. lclayout's default place
 | clk | input | CLK of the kit flops and of fq_ss |
 | rst_n | input | asynchronous reset of the kit flops |
 | hold | input | holds the LFSR and the output register |
+| reference | input, analog | the lowest 1 for the replicas of fq_ss, 0.47 V from the block's surroundings |
 | random[7:0] | output | the LFSR's upper byte, registered |
 | parity | output | the LFSR's parity, registered |
 
@@ -138,38 +173,36 @@ The flow's hooks in `block/` do what the four-phase nets need. The phase nets an
 
 | figure (`make block` on this change) | value |
 |---|---|
-| cells, without fill | 115, of which 7 are ours |
+| cells, without fill | 116, of which 7 are ours |
 | core | 109.44 um by 105.84 um |
-| cell area and utilisation | 2165 um2, 19 % |
-| flow time, the block stage of CI on 8 cores | 162 s |
+| cell area and utilisation | 2293 um2, 20 % |
+| flow time, `make block` with three workers | 184 s |
 
 `signoff`'s routed check runs the kit's DRC and LVS on the block's GDS and finds every row cell as now drawn.
 
 ### Timing
 
-`block/constraint.sdc` makes each phase line a clock generated at its fq_cs_x1 pin. P1 falls when SS2 rises, so its edges are given as {1 1 3}, a pulse of zero width whose falling edge takes w from the propagated latency through fq_ss, and P3 likewise. `make blocksta` runs OpenSTA on the routed netlist with the flow's parasitics at tt (10 ns), ss and ss_m40 (20 ns). ss_m40 pairs our cold Liberty with the kit's slow 125 C Liberty, since the kit has no slow cold one. Precharge arcs are timed.
+`block/constraint.sdc` makes each phase line a clock generated at its fq_cs_x1 pin. P1 falls when SS2 rises, so its edges are given as {1 1 3}, a pulse of zero width whose falling edge takes w1 from the propagated latency through fq_ss, and P3 likewise with w3. A block with fq_nand3_t2 does not reach the rated clock (see Short slots), so it is timed and simulated at the block clock that the phases bench writes into `benches/block_clocks.toml` for each corner's point. The flow itself times the block at the clock of tt 25 C.
+
+| corner | rated clock | block clock |
+|---|---|---|
+| tt, 25 C | 100 MHz | 42 MHz, 23.81 ns |
+| ss, 125 C | 50 MHz | 36 MHz, 27.78 ns |
+| ss_m40, -40 C | 50 MHz | 15 MHz, 66.67 ns |
+
+`make blocksta` runs OpenSTA on the routed netlist with the flow's parasitics at those three corners. ss_m40 pairs our cold Liberty with the kit's slow 125 C Liberty, since the kit has no slow cold one. Precharge arcs are timed.
 
 OpenSTA 3.1.0 puts the reference edge of a non-sequential check at time 0 of the cycle, wherever the edge lies in the waveform, so for an input launched by a phase edge it measures against the wrong edge. `flank_quad.blocksta` therefore takes the non_seq_setup of every gate input itself. It takes the data from each launching edge and checks it against the first opening edge after it, with the propagated latency of both. OpenSTA's own figure is printed beside it and not used.
 
 | corner | worst setup | worst hold | static input to its opening edge | dynamic input to its opening edge |
 |---|---|---|---|---|
-| tt | 0.051 ns | 0.287 ns | 2.55 ns | -0.70 ns, listed miss |
-| ss | 0.088 ns | 0.456 ns | 3.70 ns | -0.32 ns, listed miss |
-| ss_m40 | 0.089 ns | 0.456 ns | 2.81 ns | -8.48 ns, listed miss |
+| tt | 0.047 ns | 0.288 ns | 3.34 ns | 4.94 ns |
+| ss | 0.080 ns | 0.456 ns | 4.05 ns | 6.02 ns |
+| ss_m40 | 0.083 ns | 0.456 ns | 7.94 ns | 10.22 ns |
 
 These slacks are from `make blocksta` on the block routed with the cells of this change.
 
-The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The dynamic-input column is gate_back/A every time, which is fq_nand3_t2's output read by fq_inv_t3. With the 12 fF that it needs for its hold, the NAND3 takes 2.92 ns from P3 rising to discharge at tt and 10.82 ns at ss -40 C, while the interim chain of fq_ss keeps P3 high for about 1 to 2 ns, so the type 3 gate opens before its input falls at every corner. That is the short-slot failure of findings R11 and J1, which waits for w3 from the NAND3 replica.
-
-That failure stands as a listed miss at each corner, bounded by each launching edge that reaches the input with negative slack and a floor under each slack. The floors lie about 5 % below the slacks of the run above. A negative slack from any other edge, or one below its floor, fails the run.
-
-| corner | launching edge at gate_back/A | slack | floor |
-|---|---|---|---|
-| tt | P3 rising at gate_nand/P3 | -0.70 ns | -0.73 ns |
-| tt | P2 falling at gate_nand/P2, through the NAND3's arc from P2 | -0.23 ns | -0.24 ns |
-| ss | P3 rising at gate_nand/P3 | -0.32 ns | -0.34 ns |
-| ss_m40 | P3 rising at gate_nand/P3 | -8.48 ns | -8.91 ns |
-| ss_m40 | P2 falling at gate_nand/P2 | -7.08 ns | -7.43 ns |
+The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The worst dynamic input is gate_c/A, which fq_inv_t3 feeds back from the second half. gate_back/A, the NAND3's output read by fq_inv_t3, which failed at every corner while fq_ss had an interim delay chain, now has 7.08 ns at tt, 7.68 ns at ss and 18.89 ns at ss_m40, since P3 stays high for as long as the replica of fq_nand3_t2 takes. No listed miss stands, and any negative slack fails the run.
 
 The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous, the last holding the reset flops' recovery and removal, and fails a summary that lacks one or has another. P1 opens only the non_seq checks of the type 1 gates, which the runner takes itself, so it has no group of its own.
 
@@ -187,17 +220,17 @@ The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous
 
 The last three gates are held to their own inputs as the simulation sees them, so a gate that misses shows on its own output alone, and the gates it feeds are judged on what they really read. A copy of the block whose gate_c reads dyn_nand in place of dyn_back fails on dyn_c in every cycle (`tests/cases/blocksim`).
 
-Every net but dyn_back agrees in every cycle, in both netlists. dyn_back is a listed miss. In the cell models P3 is high for 1.079 ns and fq_nand3_t2 takes 2.792 ns, so fq_inv_t3 opens its evaluate on a dyn_nand that is still precharged and discharges dyn_back in every cycle. dyn_back therefore reads 0 wherever dyn_nand ends low, which happens in 49 of the 200 cycles at seed 1, in the RTL and the routed netlist alike. The miss is bounded by that count at the bench's seed and cycle count and by its direction, so any other count, or a mismatch that reads 1, fails the run. At another seed or cycle count only the direction is judged.
+Every net agrees in every cycle, in the RTL and in the routed netlist, at the block clock of tt 25 C (23.81 ns), with the loop read 1 ns before each rising edge of CLK (`make blocksim` on this change). No listed miss stands. At 100 MHz the same RTL reads dyn_back wrong, since the NAND3 then has no time to discharge within P3, and a test keeps that case.
 
-With the earlier NAND3, STA passed this input at tt by 0.87 ns while the simulation failed it, since the Liberty lets the input fall up to about 1 ns after the opening edge and the Verilog model does not. With the present NAND3 both fail it at tt, and both agree that it has no margin until w3 comes from the NAND3 replica.
+The Verilog models of the dynamic gates let an input fall up to the Liberty's tolerance after the edge that opens the evaluate, as their Liberty does. The model waits that long, 0.99 ns for the tt inverters and 1.83 ns for the tt NAND3, before an input that is high discharges the output, so the simulation and the timing judge a late-falling input the same way. The tolerance was characterised on the circuit, with the output left above the lowest 1.
 
 ### Coupling
 
 `make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.06 V over 1.2 V (5.00 %). Below a highest 0 of 0.056 V the held-0 budget would bind. While the block's extraction cannot see coupling past 0.42 um, a highest 0 that low is a risk the check cannot judge.
 
-The check has not measured coupling on the block. The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. In the flow's SPEF each of the five dynamic nets has coupling entries to phase lines, LFSR bits or other dynamic nets, and every one of them is exactly 0 fF. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. All five nets of fq_block are undecided, and they stand as a listed miss that names exactly those five nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
+The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. In the block routed with the cells of this change, dyn_a, dyn_b and dyn_c have small entries to one another and are within the limit, the worst being dyn_b at 1.92 % (`make coupling`). dyn_nand and dyn_back have only entries of exactly 0 fF, so they stand as a listed miss that names exactly those two nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
 
-The report "Coupling of the routed block's dynamic nets" works the shares out from the routed geometry. Priced with OpenRCX's own tables, it comes to 0.92 to 1.03 of OpenRCX's totals on the dynamic nets and 0.94 to 1.15 of its coupling on the kit nets, and it shows that dyn_c, which runs 6.1 um beside p1 at 0.76 um, really couples 12 % to 47 % of its wiring capacitance, depending on how much the layers above and below screen it. Against the whole node, with the driver's own 5.1 fF and the 1.4 fF of the receiver's input, that is roughly 2 % to 8 %, on both sides of the limit. An extraction whose coupling reaches past twice the minimum spacing is needed before the check can decide these nets.
+The report "Coupling of the routed block's dynamic nets" works the shares out from the routed geometry. Priced with OpenRCX's own tables, it comes to 0.92 to 1.03 of OpenRCX's totals on the dynamic nets and 0.94 to 1.15 of its coupling on the kit nets, and it shows that dyn_c, which in the block as routed then ran 6.1 um beside p1 at 0.76 um, really couples 12 % to 47 % of its wiring capacitance, depending on how much the layers above and below screen it. Against the whole node, with the driver's own 5.1 fF and the 1.4 fF of the receiver's input, that is roughly 2 % to 8 %, on both sides of the limit. An extraction whose coupling reaches past twice the minimum spacing is needed before the check can decide these nets.
 
 ## Physical numbers
 
@@ -228,7 +261,7 @@ On the extracted cells the swing bench's type 3 and type 1 chain reads no wrong 
 
 ## Short slots
 
-The sweep also names the short slots that the gates need, at the phase pins, for each corner and temperature. `benches/short_slots.toml` holds them, written by `make sizing`, and the swing bench and the hold bench read them there.
+The sweep also names the short slots that the gates need, at the phase pins, for each corner and temperature. `benches/short_slots.toml` holds them, written by `make sizing`, with the inverters' evaluate, and the swing, hold and phases benches read them there.
 
 | point | w1 (ns) | w3, block with fq_nand3_t2 (ns) | w3, block without it (ns) | highest clock of the NAND3 chain (MHz) |
 |---|---|---|---|---|
@@ -239,7 +272,7 @@ The sweep also names the short slots that the gates need, at the phase pins, for
 | ss 25 C | 2.79 | 12.55 | 1.11 | 30.3 |
 | ss 125 C | 1.83 | 7.85 | 0.94 | 43.9 |
 
-fq_ss still has its interim delay chain, so these widths are not yet what the phase cells give (`phases:w_interim_chain`). The register slice, whose only t3 gate is the LDN inverter, fits its rated clock at every point but tt -40 C, where its first half needs 5.05 of 5 ns. A block that holds fq_nand3_t2 does not reach the rated clock at any point.
+These are the works. fq_ss gives each slot its work times the factor in the section Synchronous-signal source, 1.21 to 1.38, and the phases bench judges both halves with them. On the sweep's works the register slice, whose only t3 gate is the LDN inverter, fits its rated clock at every point but tt -40 C, where its first half needs 5.05 of 5 ns. With t1 as long as fq_ss's first replica gives, its first half at ss -40 C would need 11.0 of 10 ns, so `fq_reg4`'s own source needs a first replica with less margin (`fq:spec:fmax_ss`). A block that holds fq_nand3_t2 does not reach the rated clock at any point, and the block clocks are in the section Synchronous-signal source.
 
 ## Hold
 
@@ -271,11 +304,11 @@ Three faults are planted by `signoff` in a copy of the project, each a patch in 
 
 | path | contents |
 |---|---|
-| cells/ | one folder per cell with its netlist and, for the four-phase gates, its slot map |
+| cells/ | one folder per cell with its netlist and, for the four-phase gates, its slot map; fq_ss also holds the source plan from which its netlist and column plan are written |
 | tech/ | the lclayout technology file and its generator |
 | flank_quad/ | the placer, the view writers, the characteriser, its second simulations and the benches |
 | views/ | committed LEF, CDL, Liberty and Verilog, checked against freshly built copies |
-| benches/ | SPICE decks of probes and hand calculations |
+| benches/ | the signoff benches, the short slots of the sizing sweep, the block clocks of the phases bench, and SPICE decks of probes and hand calculations |
 | block/ | the routed block: its RTL, constraints, flow configuration, flow hooks and gate-level bench |
 | signoff/ | `fq.toml`, the locked `fq.limits.toml` and `pending` |
 | tests/ | pytest tests, `cases/` (inputs written here), `fixtures/` (files taken from elsewhere) and `faults/` (the planted faults) |

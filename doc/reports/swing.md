@@ -1,5 +1,22 @@
 # Swing of the type 1 and type 3 inverters
 
+## Chain with fq_nand3_t2 on the real phases
+
+The chain with fq_nand3_t2 now runs on fq_ss driving fq_cs_x1, instantiated from the extracted netlists with REF at the lowest 1, at the block clock that the phases bench gives each point (`benches/block_clocks.toml`). Each phase line carries the 40 fF stand-in of the phases bench and the chain's own gates. Every read is taken at the simulated fall of its reader's control phase in the same run, and the run is split into decks of at most 600 ns, each with one unread bit ahead, since a whole sequence at ss -40 C would outlast the runner's guard. The figures come from `make swing` on the cells of this change with the 24 bits of the shift chain. CI now runs 8 bits of this chain, since it takes about ten times as long on the real phase cells.
+
+| corner | temp (C) | clock (MHz) | t1 (ns) | t2 (ns) | t3 (ns) | t4 (ns) | reads | errors | lowest held high (V) | highest held low (V) | margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 33 | 2.69 | 12.07 | 11.91 | 2.77 | 144 | 9 | 0.602 | 0.123 | -63 |
+| tt | 25 | 42 | 2.04 | 9.46 | 8.79 | 2.64 | 144 | 9 | 0.608 | 0.120 | -60 |
+| tt | 125 | 50 | 1.60 | 7.98 | 6.84 | 2.67 | 144 | 9 | 0.552 | 0.125 | -65 |
+| ss | -40 | 15 | 6.27 | 26.39 | 27.82 | 4.73 | 144 | 9 | 0.520 | 0.124 | -64 |
+| ss | 25 | 24 | 3.77 | 16.39 | 15.80 | 4.25 | 144 | 5 | 0.531 | 0.078 | -18 |
+| ss | 125 | 36 | 2.38 | 10.85 | 9.73 | 3.39 | 144 | 9 | 0.512 | 0.139 | -79 |
+
+The NAND3 itself now has its slot, and its reads are right at every point. Every wrong read is on y1, the first fq_inv_t3, as before. Its P3 is as long as the NAND3's t3, so it precharges far higher than after the sweep's 1.5 ns, and its held 0 is still at 78 to 139 mV when a t4 of 2.6 to 4.7 ns ends. The block clock gives t4 the sweep's type 3 evaluate, which does not hold for a type 3 gate after a long P3, so the miss stays in `signoff/pending` (`swing:nand3_chain`). The fix is a block clock taken with the evaluate after a long precharge, or a type 3 gate sized for it. fq_block's gate_back is the same case, and its Liberty and Verilog, which were characterised after a short precharge, do not see it.
+
+A run of the same chain on the schematic netlists, at the clocks 35, 45, 50, 15, 27 and 40 MHz of a test copy of the clocks file, read 24 wrong values of 144 at every point, all on the NAND3's A input. There a held 1 of about 0.76 V falls to about 0.40 V while the NAND3 evaluates, which the extracted node capacitance prevents. A run on ideal phases at tt 25 C gave the same 0.400 V, so it is the schematic cells and not the bench.
+
 ## Results at the joint sizing
 
 The joint sizing sweep (report "Sizing of the four-phase gates") gave fq_inv_t1 and fq_inv_t3 a 0.4/0.5 um precharge device, a 0.3/0.13 um control device, a 0.5/0.8 um logic device and 3.0 um of node diffusion, and fq_nand3_t2 a 0.4/0.3 um precharge device, 0.8/0.3 um logic devices, a 0.96/0.13 um control device and 4.5 um of node diffusion. The levels are a highest 0 of 0.06 V and a lowest 1 of 0.47 V. The bench now runs P1 and P3 with the widths that the sweep names for each point, read from `benches/short_slots.toml`. The shift chain runs at the rated clock with w1 and the P3 width of a block without fq_nand3_t2, and the chain with fq_nand3_t2 at the highest clock that the sweep gives that chain, with its longer w3. The phases are still ideal, with 0.1 ns gaps. These figures come from `make swing` on the netlists that `signoff extract` wrote from the layouts of this change.

@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The files in `sizing/` hold the ngspice output of one deck of the sizing sweep, whole or broken. The folders `hold/` and `swing/` have their own lists. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample and the graded copy are broken. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block, at tt but for `ss_m40.txt`, each but the first and the last with one change.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The files in `sizing/` hold the ngspice output of one deck of the sizing sweep, whole or broken. The folders `hold/`, `swing/` and `source/` have their own lists. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample, the graded copy and the tolerant copy are broken. The tolerant copy lets A of fq_inv_t1 fall 0.8 ns after P1 falls. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each, and `block_clocks_100mhz.toml` there gives the 100 MHz block clock that the summaries printed by the tests carry. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block, at tt but for `ss_m40.txt`, each but the first and the last with one change.
 
 | file | what is wrong |
 |---|---|
@@ -38,6 +38,12 @@ Inputs written for the tests. Each netlist is a broken copy of a cell netlist, a
 | static/mixed_gates.columns.toml | a column pairs two devices on different gate nets |
 | static/left_out.columns.toml | the SS2 driver of fq_ss is in no column |
 | static/twice.columns.toml | one delay stage is in two columns |
+| static/interim_ss.spice, static/interim_ss.columns.toml | nothing is wrong; fq_ss as it was with its interim delay chain, renamed, on which the broken plans above are read |
+| static/interim_ss.shapes.txt | nothing is wrong; the merged shapes of that cell as the placer drew it before it took single-row columns, one per line |
+| static/replica.spice, static/replica.columns.toml | nothing is wrong; a precharged nMOS stack with a detector, with single-row columns for the stack and the detector's long pMOS |
+| static/both_empty.columns.toml | a column with both rows empty |
+| static/one_name.columns.toml | a column that names one device and no second entry |
+| static/number.columns.toml | a column entry that is a number |
 | sizing/cycle_ss_m40.txt | nothing is wrong; the output of the sizing deck of the inverter with 0.8/0.5, 0.3/0.13 and 0.5/0.8 um devices and 4 fF on Y at ss -40 C, at levels of 0.08 and 0.45 V |
 | sizing/garbled_ss_m40.txt | the same output with a letter inside the value of held_high on line 159 |
 | sizing/truncated_ss_m40.txt | the same output cut after line 150, before held_high and the later figures |
