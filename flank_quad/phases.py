@@ -6,11 +6,12 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from flank_quad.clocks import ClockError, read_block_clocks
 from flank_quad.levels import CONFIG, LevelError, stated_swing
 from flank_quad.netlist import NetlistError, logical_lines, read_subckts
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
 from flank_quad.swing import CHAIN_MHZ, CHAIN_TEMPS, CORNERS, Corner
-from flank_quad.waves import WaveError, read_wave
+from flank_quad.waves import WaveError, crossings, read_wave
 
 
 class PhasesError(RuntimeError):
@@ -515,17 +516,6 @@ def column(wave, signal):
     return wave[key]
 
 
-def crossings(times, values, level):
-    """Every 50 % crossing as (time, rising), linearly interpolated between samples."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after or before > level >= after:
-            share = (level - before) / (after - before)
-            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
-    return found
-
-
 class Edges:
     def __init__(self, wave, level):
         times = wave["time"]
@@ -925,20 +915,11 @@ def clocks_text(results, command):
 
 
 def read_clocks(path):
-    tables = read_toml(path, "block clock file (the phases bench writes it)")
-    names = {point_name(*key): key for key in all_points()}
-    unknown = sorted(set(tables) - set(names))
-    if unknown:
-        raise PhasesError(f"{path}: unknown tables {unknown}")
-    clocks = {}
-    for name, key in names.items():
-        table = tables.get(name)
-        if not isinstance(table, dict) or set(table) != {"mhz"}:
-            raise PhasesError(f"{path}: [{name}] must hold mhz and nothing else")
-        if not number(table["mhz"]) or table["mhz"] <= 0:
-            raise PhasesError(f"{path}: [{name}] mhz must be a positive number, got {table['mhz']!r}")
-        clocks[key] = table["mhz"]
-    return clocks
+    try:
+        clocks = read_block_clocks(path)
+    except ClockError as problem:
+        raise PhasesError(str(problem)) from None
+    return {key: clocks[point_name(*key)] for key in all_points()}
 
 
 def check_clocks(path, results):

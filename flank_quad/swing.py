@@ -7,10 +7,11 @@ from bisect import bisect_left
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from flank_quad.clocks import BLOCK_CLOCKS, ClockError, read_block_clocks
 from flank_quad.levels import CONFIG, LevelError, stated_swing
 from flank_quad.netlist import NetlistError, read_subckts
 from flank_quad.ngspice import DEFAULT_WORKERS, Deck, run_decks
-from flank_quad.waves import read_wave
+from flank_quad.waves import crossings, read_wave
 
 WIRE_CAP = 1e-15
 SEED = 4
@@ -250,38 +251,7 @@ def shift_timing(corner, slots):
 #
 # The phases bench writes the clock of a block with fq_nand3_t2 for each
 # point, and the chain with fq_nand3_t2 runs at it.
-CLOCKS_FILE = Path("benches/block_clocks.toml")
-
-
-class ClockError(ValueError):
-    pass
-
-
-def read_block_clocks(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ClockError(f"block clock file not found: {path} (the phases bench writes it)")
-    try:
-        tables = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as problem:
-        raise ClockError(f"{path}: not valid TOML: {problem}") from None
-
-    clocks = {}
-    for corner in CORNERS.values():
-        for temp in CHAIN_TEMPS:
-            point = point_name(corner, temp)
-            table = tables.get(point)
-            if not isinstance(table, dict):
-                raise ClockError(f"{path}: no table [{point}]")
-            if "mhz" not in table:
-                raise ClockError(f"{path}: [{point}] has no mhz")
-            value = table["mhz"]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ClockError(f"{path}: [{point}] mhz is not a number: {value!r}")
-            if value <= 0:
-                raise ClockError(f"{path}: [{point}] mhz must be positive, got {value:g}")
-            clocks[point] = float(value)
-    return clocks
+CLOCKS_FILE = BLOCK_CLOCKS
 
 
 def precharge_width(gate, slots):
@@ -832,16 +802,6 @@ def wave_column(wave, node):
     if key not in wave:
         raise PhaseError(f"the run's waveform has no column {key}")
     return wave[key]
-
-
-def crossings(times, values, level):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if before < level <= after or before > level >= after:
-            share = (level - before) / (after - before)
-            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
-    return found
 
 
 def simulated_phases(wave, clock, cycles, level):

@@ -38,3 +38,14 @@ def read_wave(path, stop=None, step=0.0):
     if stop is not None and times[-1] < stop - step:
         raise WaveError(f"{path}: waveform ends at {times[-1]:.6e} s, before the stop time {stop:.6e} s")
     return columns
+
+
+def crossings(times, values, level):
+    """Every crossing of a level as (time, rising), linearly interpolated between samples."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if before < level <= after or before > level >= after:
+            share = (level - before) / (after - before)
+            found.append((times[index - 1] + share * (times[index] - times[index - 1]), after > before))
+    return found

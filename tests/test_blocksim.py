@@ -334,9 +334,10 @@ def test_garbled_block_clock_fails(tmp_path, text):
 
 def test_period_follows_block_clock(tmp_path):
     clocks = tmp_path / "block_clocks.toml"
-    clocks.write_text("[tt_25]\nmhz = 40.0\n")
+    text = (HERE / "block_clocks_100mhz.toml").read_text()
+    clocks.write_text(text.replace("[tt_25]\nmhz = 100.0", "[tt_25]\nmhz = 40.0"))
     assert bs.block_period_ps(clocks) == 25000
-    clocks.write_text("[tt_25]\nmhz = 30.0\n")
+    clocks.write_text(text.replace("[tt_25]\nmhz = 100.0", "[tt_25]\nmhz = 30.0"))
     assert bs.block_period_ps(clocks) == 33334
 
 

@@ -655,14 +655,14 @@ def test_committed_clock_where_the_run_reaches_none_fails(periodic_results, tmp_
 
 
 @pytest.mark.parametrize("text, message", [
-    ("[tt_25]\nmhz = 100\n", "\\[tt_m40\\] must hold mhz"),
-    ("[tt_25]\nmhz = \"fast\"\n", "\\[tt_25\\] mhz must be a positive number"),
+    ("[tt_25]\nmhz = 100\n", "no table \\[tt_m40\\]"),
+    ("[tt_25]\nmhz = \"fast\"\n", "\\[tt_25\\] mhz is not a number"),
     ("[tt_25\nmhz = 100\n", "not valid TOML"),
 ], ids=["missing_point", "text", "garbled"])
 def test_broken_clocks_file_fails(periodic_results, tmp_path, text, message):
     path = tmp_path / "block_clocks.toml"
     full = clocks_text(periodic_results, "python -m flank_quad.phases")
-    path.write_text(full.replace("[tt_25]\nmhz = 100\n", text) if "tt_m40" not in message else text)
+    path.write_text(full.replace("[tt_25]\nmhz = 100\n", text) if "no table" not in message else text)
     with pytest.raises(PhasesError, match=message):
         check_clocks(path, periodic_results)
 

@@ -1,6 +1,6 @@
 # Test inputs
 
-Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The files in `sizing/` hold the ngspice output of one deck of the sizing sweep, whole or broken. The folders `hold/`, `swing/` and `source/` have their own lists. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample, the graded copy and the tolerant copy are broken. The tolerant copy lets A of fq_inv_t1 fall 0.8 ns after P1 falls. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each, and `block_clocks_100mhz.toml` there gives the 100 MHz block clock that the summaries printed by the tests carry. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block, at tt but for `ss_m40.txt`, each but the first and the last with one change.
+Inputs written for the tests. Each netlist is a broken copy of a cell netlist, and the JSON file is a truncated rule table. The slot maps are read against the netlist of fq_nand3_t2, and all but one of them are wrong. The waveforms in `characterise/` are cut from an ngspice run of the characteriser, and those in `phases/` from a run of the phases bench. The files in `sizing/` hold the ngspice output of one deck of the sizing sweep, whole or broken. The folders `hold/`, `swing/` and `source/` have their own lists. The netlists in `lclayout_nmos_only/` are not broken: they keep the lclayout runs on fq_inv_t1, and `runs.txt` there holds the command lines and the end of each run's output. The Liberty files in `liberty/` are copies of a sample in the characteriser's format, whose numbers are placeholders, and all but the sample, the graded copy and the tolerant copy are broken. The tolerant copy lets A of fq_inv_t1 fall 0.8 ns after P1 falls. The files in `coupling/` are written for these tests, each extraction in the SPEF shape that OpenRCX writes with a structural netlist beside it, and their capacitances are chosen for hand calculation rather than taken from a layout. The extractions end in `.spef.txt` because the repository ignores `.spef` files. The netlists in `blocksim/` are copies of the block's RTL with one change each, and `block_clocks_100mhz.toml` there gives the 100 MHz block clock at every point, the clock that the summaries printed by the tests carry. The files in `blocksta/` are the printed summary of one corner of `block/sta.tcl` on the routed block, at tt but for `ss_m40.txt`, each but the first and the last with one change.
 
 | file | what is wrong |
 |---|---|
