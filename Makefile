@@ -92,7 +92,7 @@ swing: extract
 # The signoff deck and the block clocks are committed, and this checks both against fresh ones.
 # The start-up case runs on the schematic netlists, since the states it starts from are the same in
 # both. Here it starts fq_ss's latch and replica nodes in every combination (32 runs). phases-startup
-# adds every state of fq_cs_x1's feedback nodes, 158 runs or about 100 CPU minutes, and stays out of CI.
+# adds every state of fq_cs_x1's feedback nodes, 158 runs or about three CPU hours, and stays out of CI.
 .PHONY: phases-startup
 
 phases: extract

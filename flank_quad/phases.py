@@ -62,12 +62,12 @@ SLOW_PERIOD = 100e-9
 
 # Start-up
 SETTLE_LIMIT = 3
-STARTUP_CYCLES = 5
+STARTUP_CYCLES = 8
 STARTUP_CORNER = "tt"
-# Start-up runs at 33 MHz, where CLK low still outlasts w3 at tt 25 C, for
-# five cycles, two past the settle limit. At a 20 ps max step a start-up run
-# from the settled state broke the phase sequence in every cycle, and 10 ps
-# gave the same clean runs as the 5 ps of the steady case in half the time.
+# Start-up runs at 33 MHz, where CLK low still outlasts w3 at tt 25 C. At a
+# 20 ps max step a start-up run from the settled state broke the phase
+# sequence in every cycle, and 10 ps gave the same clean runs as the 5 ps of
+# the steady case in half the time.
 STARTUP_PERIOD = 30e-9
 STARTUP_MAX_STEP = 10e-12
 # The waveform keeps one sample every STARTUP_SAMPLE, which still orders

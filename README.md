@@ -90,7 +90,7 @@ The bench then finds the block clock of each point, the highest clock, at most t
 
 The rated clocks are 100 MHz at tt and 50 MHz at ss. The second half binds everywhere, and the first half has time to spare, so a CLK with a longer low time would let the same block run faster. The block's type 3 gate after a P3 this long is slower than the sweep's evaluate, which the swing bench shows (`swing:nand3_chain` in `signoff/pending`), so these clocks are upper bounds until that is settled.
 
-The start-up case starts the pair from each state of the slot latch and replica nodes of fq_ss (`xsource.slot_low`, `slot_high`, `first_node`, `third_node`) with CLK low and high, 32 runs on the schematic netlists at tt 25 C and 33 MHz, and each must reach the phase sequence within three cycles. `make phases-startup` adds every state of fq_cs_x1's six feedback nodes, 158 runs in all. It takes about 100 CPU minutes and stays out of CI.
+The start-up case starts the pair from each state of the slot latch and replica nodes of fq_ss (`xsource.slot_low`, `slot_high`, `first_node`, `third_node`) with CLK low and high, 32 runs on the schematic netlists at tt 25 C and 33 MHz, and each must reach the phase sequence within three cycles. `make phases-startup` adds every state of fq_cs_x1's six feedback nodes, 158 runs in all. It takes about three CPU hours and stays out of CI.
 
 The signoff bench `benches/phases.spice` is written by `python -m flank_quad.phases --deck` from `signoff/fq.toml`, so that REF takes the stated lowest 1, and it measures gap23 and gap41 at a 10 MHz CLK, which keeps w3 inside CLK low at every corner. Two kinds of figure were taken a second way. w1 and w3 agree with the fq_ss Liberty at tt, whose CLK to SS2 delays less its CLK to SS1 delay at a 0.15 ns slew and 20 fF come to 2.483 ns rising and 9.350 ns falling, against 2.489 and 9.300 ns from the bench at a 50 ps edge and one fq_cs_x1. A separate ngspice deck of the schematic pair, with its own measures and a 2 ps step, gave t1 within 3 ps and t3 within 15 ps of the bench at all six points (11.277 against 11.273 ns for t3 at tt -40 C). The phase outputs of fq_cs_x1 are its Metal1 wires and horizontal Metal2 tracks, not vertical Metal2 pins like the phase pins of the gates, because the cell's own Metal2 tracks run across it.
 
