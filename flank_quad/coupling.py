@@ -35,7 +35,7 @@ class ListedMiss:
 LISTED_MISSES = (
     ListedMiss(
         "fq_block",
-        ("dyn_nand", "dyn_back"),
+        ("dyn_a", "dyn_nand", "dyn_back"),
         "The platform's OpenRCX rules give no coupling from 0.42 um on, and these nets keep twice the minimum "
         "spacing, so the extraction cannot give them any coupling to a signal net (pending row block:coupling_rules).",
     ),

@@ -447,15 +447,10 @@ class StaticPlacer(Placer):
                     raise ColumnPlanError(f"line of {line.net} at x = {line.x:.2f} um is too short")
             if low < line.room[0] - 1e-9 or high > line.room[1] + 1e-9:
                 raise ColumnPlanError(f"line of {line.net} at x = {line.x:.2f} um leaves its room")
-            if line.net in ports:
-                self.pin(self.cell, "Metal1", line.net, line.x - half, low, line.x + half, high)
-            else:
-                self.box(self.cell, layers.METAL1, line.x - half, low, line.x + half, high)
+            self.box(self.cell, layers.METAL1, line.x - half, low, line.x + half, high)
             for y in line.vias:
                 pad = self.via_pad / 2
                 self.box(self.cell, layers.METAL1, line.x - pad, y - self.via_end, line.x + pad, y + self.via_end)
-                if line.net in ports:
-                    self.box(self.cell, layers.METAL1_PIN, line.x - pad, y - self.via_end, line.x + pad, y + self.via_end)
                 self.box(self.cell, layers.VIA1, line.x - self.via_half, y - self.via_half,
                          line.x + self.via_half, y + self.via_half)
 
@@ -512,7 +507,9 @@ class StaticPlacer(Placer):
         wires = self.route(lines, ports)
         self.draw_lines(lines, ports)
 
-        # A port's track is part of its pin, so a router can reach the port on Metal2.
+        # A port's pin is its Metal2 track alone. With the Metal1 wires as pins too, the router of the
+        # block dropped a Via1 onto an SS2 wire of fq_ss 5 nm from the cell's own via to the track, and
+        # the two merged into a via of no legal size (V1.a, M2.c1).
         half = r["Mn_a"] / 2
         for net, y, x0, x1 in wires:
             if net in ports:

@@ -269,7 +269,7 @@ def test_block_listing_names_only_dynamic_nets_of_the_rtl():
     (miss,) = cp.LISTED_MISSES
     assert miss.design == "fq_block"
     assert set(miss.nets) < set(cp.dynamic_nets(ROOT / "block/rtl/fq_block.v"))
-    assert sorted(miss.nets) == ["dyn_back", "dyn_nand"]
+    assert sorted(miss.nets) == ["dyn_a", "dyn_back", "dyn_nand"]
     assert "block:coupling_rules" in miss.reason
     rows = [line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()]
     assert "block:coupling_rules" in rows

@@ -163,11 +163,35 @@ def shapes_text(layout):
     return "\n".join(sorted(lines)) + "\n"
 
 
+def signal_pin_on_metal1(line):
+    # The supply rails, which run from x = 0, stay Metal1 pins
+    if line.startswith("8/2 "):
+        return not line.split()[1].startswith("(0,")
+    return line.startswith("8/25 text") and line.split()[2] not in ("VDD", "VSS")
+
+
+def without_metal1_pins(text):
+    # Signal ports have since lost their Metal1 pins and labels and keep the Metal2 track alone
+    return [line for line in text.splitlines() if not signal_pin_on_metal1(line)]
+
+
 def test_full_column_plan_draws_as_before(tmp_path):
     build(SS, tmp_path / "interim_ss.gds", STATIC / "interim_ss.columns.toml")
     drawn = db.Layout()
     drawn.read(str(tmp_path / "interim_ss.gds"))
-    assert shapes_text(drawn) == (STATIC / "interim_ss.shapes.txt").read_text()
+    kept = without_metal1_pins((STATIC / "interim_ss.shapes.txt").read_text())
+    assert without_metal1_pins(shapes_text(drawn)) == kept
+    assert len(kept) < len((STATIC / "interim_ss.shapes.txt").read_text().splitlines())
+
+
+def test_ports_are_pinned_on_metal2_alone(tmp_path):
+    build(SS, tmp_path / "interim_ss.gds", STATIC / "interim_ss.columns.toml")
+    drawn = db.Layout()
+    drawn.read(str(tmp_path / "interim_ss.gds"))
+    text = shapes_text(drawn)
+    assert {line.split()[2] for line in text.splitlines() if line.startswith("8/25 text")} == {"VDD", "VSS"}
+    assert len([line for line in text.splitlines() if line.startswith("8/2 ")]) == 2
+    assert {line.split()[2] for line in text.splitlines() if line.startswith("10/25 text")} == {"CLK", "SS1", "SS2"}
 
 
 # single-row columns

@@ -13,11 +13,6 @@ MACRO fq_cs_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 9.89 0.4 10.1 0.69 ;
-        RECT 9.915 0.69 10.075 1.83 ;
-        RECT 10.62 0.4 10.83 0.69 ;
-        RECT 10.645 0.69 10.805 1.83 ;
       LAYER Metal2 ;
         RECT 9.85 0.445 10.87 0.645 ;
     END
@@ -26,13 +21,6 @@ MACRO fq_cs_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 4.515 1.57 4.675 1.66 ;
-        RECT 4.49 1.66 4.7 1.95 ;
-        RECT 4.515 1.95 4.675 2.27 ;
-        RECT 14.805 1.57 14.965 1.66 ;
-        RECT 14.78 1.66 14.99 1.95 ;
-        RECT 14.805 1.95 14.965 2.27 ;
       LAYER Metal2 ;
         RECT 4.445 1.705 15.03 1.905 ;
     END
@@ -41,10 +29,6 @@ MACRO fq_cs_x1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.94 0.55 1.1 2.08 ;
-        RECT 0.915 2.08 1.125 2.37 ;
-        RECT 0.94 2.37 1.1 3.21 ;
       LAYER Metal2 ;
         RECT 0.66 2.125 1.38 2.325 ;
     END
@@ -53,14 +37,6 @@ MACRO fq_cs_x1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 2.545 1.57 2.705 2.08 ;
-        RECT 2.52 2.08 2.73 2.37 ;
-        RECT 11.375 1.57 11.535 2.08 ;
-        RECT 11.35 2.08 11.56 2.37 ;
-        RECT 5.61 0.55 5.77 2.08 ;
-        RECT 5.585 2.08 5.795 2.37 ;
-        RECT 5.61 2.37 5.77 3.21 ;
       LAYER Metal2 ;
         RECT 2.48 2.125 11.6 2.325 ;
     END
@@ -69,10 +45,6 @@ MACRO fq_cs_x1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 17.14 0.55 17.3 1.66 ;
-        RECT 17.115 1.66 17.325 1.95 ;
-        RECT 17.14 1.95 17.3 3.21 ;
       LAYER Metal2 ;
         RECT 16.855 1.705 17.58 1.905 ;
     END
@@ -81,14 +53,6 @@ MACRO fq_cs_x1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 7.92 1.24 8.13 1.53 ;
-        RECT 7.945 1.53 8.105 1.94 ;
-        RECT 15.51 1.24 15.72 1.53 ;
-        RECT 15.535 1.53 15.695 1.94 ;
-        RECT 13.71 0.55 13.87 1.24 ;
-        RECT 13.685 1.24 13.895 1.53 ;
-        RECT 13.71 1.53 13.87 3.21 ;
       LAYER Metal2 ;
         RECT 7.88 1.285 15.76 1.485 ;
     END
@@ -126,14 +90,22 @@ MACRO fq_cs_x1
       RECT 14.44 0.22 14.6 1.15 ;
       RECT 16.41 0.22 16.57 1.15 ;
       RECT 17.87 0.22 18.03 1.15 ;
+      RECT 9.89 0.4 10.1 0.69 ;
+      RECT 10.62 0.4 10.83 0.69 ;
+      RECT 0.94 0.55 1.1 2.08 ;
       RECT 2.18 0.55 2.34 1.66 ;
       RECT 4.15 0.55 4.31 1.24 ;
+      RECT 5.61 0.55 5.77 2.08 ;
       RECT 7.07 0.55 7.23 1.24 ;
       RECT 8.31 0.55 8.47 2.5 ;
       RECT 9.55 0.55 9.71 0.82 ;
       RECT 11.01 0.55 11.17 2.5 ;
       RECT 12.25 0.55 12.41 2.08 ;
+      RECT 13.71 0.55 13.87 1.24 ;
       RECT 15.9 0.55 16.06 0.82 ;
+      RECT 17.14 0.55 17.3 1.66 ;
+      RECT 9.915 0.69 10.075 1.83 ;
+      RECT 10.645 0.69 10.805 1.83 ;
       RECT 8.65 0.82 8.86 1.11 ;
       RECT 9.525 0.82 9.735 1.11 ;
       RECT 15.145 0.82 15.355 1.11 ;
@@ -151,24 +123,44 @@ MACRO fq_cs_x1
       RECT 5.22 1.24 5.43 1.53 ;
       RECT 5.95 1.24 6.16 1.53 ;
       RECT 7.045 1.24 7.255 1.53 ;
+      RECT 7.92 1.24 8.13 1.53 ;
+      RECT 13.685 1.24 13.895 1.53 ;
+      RECT 15.51 1.24 15.72 1.53 ;
       RECT 3.275 1.53 3.435 1.84 ;
       RECT 4.15 1.53 4.31 3.21 ;
       RECT 5.245 1.53 5.405 1.84 ;
       RECT 5.975 1.53 6.135 1.84 ;
       RECT 7.07 1.53 7.23 3.21 ;
+      RECT 7.945 1.53 8.105 1.94 ;
+      RECT 13.71 1.53 13.87 3.21 ;
+      RECT 15.535 1.53 15.695 1.94 ;
       RECT 0.575 1.57 0.735 1.66 ;
       RECT 1.305 1.57 1.465 1.66 ;
+      RECT 2.545 1.57 2.705 2.08 ;
+      RECT 4.515 1.57 4.675 1.66 ;
       RECT 6.705 1.57 6.865 2.5 ;
+      RECT 11.375 1.57 11.535 2.08 ;
       RECT 12.615 1.57 12.775 2.5 ;
       RECT 13.345 1.57 13.505 2.08 ;
       RECT 14.075 1.57 14.235 2.08 ;
+      RECT 14.805 1.57 14.965 1.66 ;
       RECT 0.55 1.66 0.76 1.95 ;
       RECT 1.28 1.66 1.49 1.95 ;
       RECT 2.155 1.66 2.365 1.95 ;
       RECT 2.885 1.66 3.095 1.95 ;
+      RECT 4.49 1.66 4.7 1.95 ;
+      RECT 14.78 1.66 14.99 1.95 ;
+      RECT 17.115 1.66 17.325 1.95 ;
       RECT 0.575 1.95 0.735 2.17 ;
       RECT 1.305 1.95 1.465 2.17 ;
       RECT 2.91 1.95 3.07 3.21 ;
+      RECT 4.515 1.95 4.675 2.27 ;
+      RECT 14.805 1.95 14.965 2.27 ;
+      RECT 17.14 1.95 17.3 3.21 ;
+      RECT 0.915 2.08 1.125 2.37 ;
+      RECT 2.52 2.08 2.73 2.37 ;
+      RECT 5.585 2.08 5.795 2.37 ;
+      RECT 11.35 2.08 11.56 2.37 ;
       RECT 12.225 2.08 12.435 2.37 ;
       RECT 13.32 2.08 13.53 2.37 ;
       RECT 14.05 2.08 14.26 2.37 ;
@@ -187,6 +179,8 @@ MACRO fq_cs_x1
       RECT 15.9 2.27 16.06 3.56 ;
       RECT 16.41 2.27 16.57 3.56 ;
       RECT 17.87 2.27 18.03 3.56 ;
+      RECT 0.94 2.37 1.1 3.21 ;
+      RECT 5.61 2.37 5.77 3.21 ;
       RECT 12.25 2.37 12.41 3.21 ;
       RECT 6.68 2.5 6.89 2.79 ;
       RECT 7.555 2.5 7.765 2.79 ;

@@ -13,10 +13,6 @@ MACRO fq_ss
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 0.565 1.68 0.725 2.08 ;
-        RECT 0.54 2.08 0.75 2.37 ;
-        RECT 0.565 2.37 0.725 2.38 ;
       LAYER Metal2 ;
         RECT 0.285 2.125 1.005 2.325 ;
     END
@@ -25,15 +21,6 @@ MACRO fq_ss
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 15.69 1.24 15.9 1.53 ;
-        RECT 15.715 1.53 15.875 1.94 ;
-        RECT 20.18 1.24 20.39 1.53 ;
-        RECT 20.205 1.53 20.365 1.94 ;
-        RECT 20.66 1.24 20.87 1.53 ;
-        RECT 20.685 1.53 20.845 1.94 ;
-        RECT 21.14 1.24 21.35 1.53 ;
-        RECT 21.165 1.53 21.325 1.94 ;
       LAYER Metal2 ;
         RECT 15.65 1.285 21.39 1.485 ;
     END
@@ -42,10 +29,6 @@ MACRO fq_ss
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 1.66 0.55 1.82 2.08 ;
-        RECT 1.635 2.08 1.845 2.37 ;
-        RECT 1.66 2.37 1.82 3.21 ;
       LAYER Metal2 ;
         RECT 1.38 2.125 2.1 2.325 ;
     END
@@ -54,10 +37,6 @@ MACRO fq_ss
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER Metal1 ;
-        RECT 30.11 0.55 30.27 1.24 ;
-        RECT 30.085 1.24 30.295 1.53 ;
-        RECT 30.11 1.53 30.27 3.21 ;
       LAYER Metal2 ;
         RECT 29.83 1.285 30.55 1.485 ;
     END
@@ -105,12 +84,14 @@ MACRO fq_ss
       RECT 29.6 0.22 29.76 0.86 ;
       RECT 30.84 0.22 31 1.15 ;
       RECT 0.2 0.55 0.36 1.66 ;
+      RECT 1.66 0.55 1.82 2.08 ;
       RECT 2.17 0.55 2.33 1.24 ;
       RECT 3.41 0.55 3.57 2.08 ;
       RECT 6.03 0.55 6.19 1.66 ;
       RECT 8.65 0.55 8.81 2.08 ;
       RECT 11.27 0.55 11.43 1.66 ;
       RECT 14.11 0.55 14.27 2.5 ;
+      RECT 30.11 0.55 30.27 1.24 ;
       RECT 16.08 0.58 16.24 2.92 ;
       RECT 21.53 0.58 21.69 2.08 ;
       RECT 26.9 0.6 27.06 2.08 ;
@@ -119,8 +100,18 @@ MACRO fq_ss
       RECT 24.03 0.66 24.19 2.5 ;
       RECT 2.145 1.24 2.355 1.53 ;
       RECT 3.75 1.24 3.96 1.53 ;
+      RECT 15.69 1.24 15.9 1.53 ;
+      RECT 20.18 1.24 20.39 1.53 ;
+      RECT 20.66 1.24 20.87 1.53 ;
+      RECT 21.14 1.24 21.35 1.53 ;
+      RECT 30.085 1.24 30.295 1.53 ;
       RECT 2.17 1.53 2.33 3.21 ;
       RECT 3.775 1.53 3.935 1.94 ;
+      RECT 15.715 1.53 15.875 1.94 ;
+      RECT 20.205 1.53 20.365 1.94 ;
+      RECT 20.685 1.53 20.845 1.94 ;
+      RECT 21.165 1.53 21.325 1.94 ;
+      RECT 30.11 1.53 30.27 3.21 ;
       RECT 0.175 1.66 0.385 1.95 ;
       RECT 1.27 1.66 1.48 1.95 ;
       RECT 2.51 1.66 2.72 1.95 ;
@@ -136,6 +127,7 @@ MACRO fq_ss
       RECT 27.24 1.66 27.45 1.95 ;
       RECT 28.845 1.66 29.055 1.95 ;
       RECT 29.575 1.66 29.785 1.95 ;
+      RECT 0.565 1.68 0.725 2.08 ;
       RECT 4.83 1.68 4.99 2.08 ;
       RECT 6.395 1.68 6.555 2.08 ;
       RECT 10.07 1.68 10.23 2.08 ;
@@ -165,6 +157,8 @@ MACRO fq_ss
       RECT 26.535 1.95 26.695 2.26 ;
       RECT 27.265 1.95 27.425 2.26 ;
       RECT 29.6 1.95 29.76 3.2 ;
+      RECT 0.54 2.08 0.75 2.37 ;
+      RECT 1.635 2.08 1.845 2.37 ;
       RECT 3.385 2.08 3.595 2.37 ;
       RECT 4.805 2.08 5.015 2.37 ;
       RECT 6.37 2.08 6.58 2.37 ;
@@ -196,6 +190,8 @@ MACRO fq_ss
       RECT 22.04 2.27 22.2 3.56 ;
       RECT 23.3 2.27 23.46 3.56 ;
       RECT 30.84 2.27 31 3.56 ;
+      RECT 0.565 2.37 0.725 2.38 ;
+      RECT 1.66 2.37 1.82 3.21 ;
       RECT 3.41 2.37 3.57 3.21 ;
       RECT 8.65 2.37 8.81 3.21 ;
       RECT 19.11 2.37 19.27 3.18 ;

@@ -143,7 +143,7 @@ With the 12 fF of the joint sizing, fq_nand3_t2 also passes the logic check at s
 
 ## Static cells
 
-`flank_quad/static_placer.py` draws the static cells from the netlist and a column plan, `CELL.columns.toml`, which lists the gate columns from left to right, each an nMOS and a pMOS on one gate net. A column may leave one row empty (`""`), as the replica stacks of fq_ss do, whose nMOS devices have no pMOS partner. An empty row joins any neighbour, so an nMOS stack of single-row columns shares diffusion like full columns, and the gate poly of such a column runs only over its own row up to the gate contact. Where a shared diffusion slot is wider than a long gate's device, the placer spaces the gate further from the slot, so that the slot's diffusion keeps its distance to the bare poly (rule Gat.d). The placer picks the source and drain side of every device so that neighbouring columns share diffusion wherever both rows allow it, and leaves a node between two series devices uncontacted when nothing else reads it. Every gate has a contact between the rows and a vertical Metal1 wire, every contacted diffusion node a vertical Metal1 wire, and each signal net with more than one wire gets one horizontal Metal2 track across the cell. Pins are the Metal1 wires and the Metal2 track of the port nets, and a port on a single Metal1 wire gets a short Metal2 track of its own. The first routed block showed why. The router found no access point on the CLK wire of fq_ss or the SS1 wires of fq_cs_x1, because the cell's tracks at 0.42 um pitch leave no room for a via on a 0.16 um wire, so a port is reached on its own track instead. The wires sit at least one via pitch apart, so any wire can take a via on any track, and the placer fails when a net finds no free track.
+`flank_quad/static_placer.py` draws the static cells from the netlist and a column plan, `CELL.columns.toml`, which lists the gate columns from left to right, each an nMOS and a pMOS on one gate net. A column may leave one row empty (`""`), as the replica stacks of fq_ss do, whose nMOS devices have no pMOS partner. An empty row joins any neighbour, so an nMOS stack of single-row columns shares diffusion like full columns, and the gate poly of such a column runs only over its own row up to the gate contact. Where a shared diffusion slot is wider than a long gate's device, the placer spaces the gate further from the slot, so that the slot's diffusion keeps its distance to the bare poly (rule Gat.d). The placer picks the source and drain side of every device so that neighbouring columns share diffusion wherever both rows allow it, and leaves a node between two series devices uncontacted when nothing else reads it. Every gate has a contact between the rows and a vertical Metal1 wire, every contacted diffusion node a vertical Metal1 wire, and each signal net with more than one wire gets one horizontal Metal2 track across the cell. A port's pin is its Metal2 track alone, and a port on a single Metal1 wire gets a short Metal2 track of its own. The first routed block showed why a port needs a track. The router found no access point on the CLK wire of fq_ss or the SS1 wires of fq_cs_x1, because the cell's tracks at 0.42 um pitch leave no room for a via on a 0.16 um wire. The block routed with the replica fq_ss showed why the Metal1 wires are no pins. The router dropped a Via1 onto an SS2 wire 5 nm from the cell's own via to the SS2 track, and the two merged into a via of no legal size, which the kit's DRC of the routed block failed (V1.a, M2.c1). The wires sit at least one via pitch apart, so any wire can take a via on any track, and the placer fails when a net finds no free track.
 
 ```toml
 columns = [
@@ -173,10 +173,10 @@ The flow's hooks in `block/` do what the four-phase nets need. The phase nets an
 
 | figure (`make block` on this change) | value |
 |---|---|
-| cells, without fill | 116, of which 7 are ours |
+| cells, without fill | 115, of which 7 are ours |
 | core | 109.44 um by 105.84 um |
-| cell area and utilisation | 2293 um2, 20 % |
-| flow time, `make block` with three workers | 184 s |
+| cell area and utilisation | 2286 um2, 20 % |
+| flow time, `make block` with eight workers | 142 s |
 
 `signoff`'s routed check runs the kit's DRC and LVS on the block's GDS and finds every row cell as now drawn.
 
@@ -196,13 +196,13 @@ OpenSTA 3.1.0 puts the reference edge of a non-sequential check at time 0 of the
 
 | corner | worst setup | worst hold | static input to its opening edge | dynamic input to its opening edge |
 |---|---|---|---|---|
-| tt | 0.047 ns | 0.288 ns | 3.34 ns | 4.94 ns |
-| ss | 0.080 ns | 0.456 ns | 4.05 ns | 6.02 ns |
-| ss_m40 | 0.083 ns | 0.456 ns | 7.94 ns | 10.22 ns |
+| tt | 0.055 ns | 0.289 ns | 3.34 ns | 4.94 ns |
+| ss | 0.095 ns | 0.458 ns | 4.06 ns | 6.02 ns |
+| ss_m40 | 0.099 ns | 0.458 ns | 7.95 ns | 10.21 ns |
 
 These slacks are from `make blocksta` on the block routed with the cells of this change.
 
-The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The worst dynamic input is gate_c/A, which fq_inv_t3 feeds back from the second half. gate_back/A, the NAND3's output read by fq_inv_t3, which failed at every corner while fq_ss had an interim delay chain, now has 7.08 ns at tt, 7.68 ns at ss and 18.89 ns at ss_m40, since P3 stays high for as long as the replica of fq_nand3_t2 takes. No listed miss stands, and any negative slack fails the run.
+The worst setup is the latch setup of gate_a, whose static input arrives after P2 opens the latch in Liberty's model and borrows time. The worst dynamic input is gate_c/A, which fq_inv_t3 feeds back from the second half. gate_back/A, the NAND3's output read by fq_inv_t3, which failed at every corner while fq_ss had an interim delay chain, now has 7.08 ns at tt, 7.67 ns at ss and 18.87 ns at ss_m40, since P3 stays high for as long as the replica of fq_nand3_t2 takes. No listed miss stands, and any negative slack fails the run.
 
 The runner also expects exactly the path groups clk, p2, p3, p4 and asynchronous, the last holding the reset flops' recovery and removal, and fails a summary that lacks one or has another. P1 opens only the non_seq checks of the type 1 gates, which the runner takes itself, so it has no group of its own.
 
@@ -228,7 +228,7 @@ The Verilog models of the dynamic gates let an input fall up to the Liberty's to
 
 `make coupling` reports, for each dynamic net of the flow's OpenRCX extraction, the share of its capacitance that couples to other signal nets, against the limit of 4.63 %. The limit is the held-1 budget, the 50 mV chain margin over the 1.08 V of ss, which is tighter than the held-0 budget of 0.06 V over 1.2 V (5.00 %). Below a highest 0 of 0.056 V the held-0 budget would bind. While the block's extraction cannot see coupling past 0.42 um, a highest 0 that low is a risk the check cannot judge.
 
-The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. In the block routed with the cells of this change, dyn_a, dyn_b and dyn_c have small entries to one another and are within the limit, the worst being dyn_b at 1.92 % (`make coupling`). dyn_nand and dyn_back have only entries of exactly 0 fF, so they stand as a listed miss that names exactly those two nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
+The platform's OpenRCX rules give Metal2 to Metal5 coupling only at the minimum spacing of 0.21 um and none from 0.42 um on, so a net at twice the minimum spacing couples nothing by construction, and the capacitance to its neighbours is booked to ground. The check therefore calls a dynamic net undecided, and fails it, when it has no coupling entry above zero to another signal net. Coupling to a supply does not decide a net either. In the block routed with the cells of this change, dyn_b and dyn_c have small entries to each other and are within the limit, the worst being dyn_c at 1.13 % (`make coupling`). dyn_a, dyn_nand and dyn_back have only entries of exactly 0 fF, so they stand as a listed miss that names exactly those three nets, excuses only the undecided result and cites `block:coupling_rules` in `signoff/pending`. A listed net that is decided fails as a stale listing, and one above the limit fails as before.
 
 The report "Coupling of the routed block's dynamic nets" works the shares out from the routed geometry. Priced with OpenRCX's own tables, it comes to 0.92 to 1.03 of OpenRCX's totals on the dynamic nets and 0.94 to 1.15 of its coupling on the kit nets, and it shows that dyn_c, which in the block as routed then ran 6.1 um beside p1 at 0.76 um, really couples 12 % to 47 % of its wiring capacitance, depending on how much the layers above and below screen it. Against the whole node, with the driver's own 5.1 fF and the 1.4 fF of the receiver's input, that is roughly 2 % to 8 %, on both sides of the limit. An extraction whose coupling reaches past twice the minimum spacing is needed before the check can decide these nets.
 
@@ -239,7 +239,7 @@ The report "Coupling of the routed block's dynamic nets" works the shares out fr
 | site | CoreSite, 0.48 um by 3.78 um |
 | rails | Metal1, 0.44 um wide, VDD at the top and VSS at the bottom, shared by abutment |
 | bit pitch | one row, 3.78 um |
-| signal pins | Metal1, and in the static cells also each port's Metal2 track |
+| signal pins | Metal1 in the four-phase gates, each port's Metal2 track in the static cells |
 | phase pins | Metal2, vertical, 0.20 um wide, from 0.30 um to 3.48 um, never on a cell side |
 | ties | a ptap1 strip under VSS and an ntap1 strip under VDD in every cell |
 | NWell | from 1.75 um to the top of the cell, as in the kit's cells, so the cells abut kit cells in every flip; over a node diffusion it starts at 3.39 um, and at both cell sides it keeps 1.75 um |
