@@ -62,7 +62,7 @@ SS2 rises when the slowest work of t1 could be done and falls when the slowest w
 
 The decode of fq_cs_x1 takes time from both slots. P1 rises about eight gate delays after SS1 but falls three after SS2, and a plain replica left t1 0.5 ns (tt) to 0.8 ns (ss) short of its own delay in a schematic run. That loss is static CMOS, so it is made up by a CMOS delay of about the same length in front of both replicas, rather than by a larger replica, which would track it the wrong way. The node loads then set the margin over the real gate. It covers the replica's own detector and the difference between a node precharged to VDD and one at its precharged level, and it is stated as the factor below.
 
-REF takes the lowest 1 from outside the cell, 0.47 V as stated in `signoff/fq.toml`. A block beside an analog block takes it from that block's reference. fq_ss draws only gate leakage from REF, 3 to 11 pA on average over two cycles at the six points (an ngspice run of the extracted fq_ss and fq_cs_x1 at a 10 MHz CLK), and the Liberty gives REF its small-signal capacitance, 8.0 fF at tt. A reference inside the cell was not chosen. A divider from VDD would put the gates 47 mV below the lowest 1 at ss, which slows a stack at -40 C about threefold, and a threshold-referenced one would track the logic device's threshold rather than the fixed level.
+REF takes the lowest 1 from outside the cell, 0.47 V as stated in `signoff/fq.toml`. It must be driven from a low-impedance source held at 0.47 V, as it is in every bench. Each CLK edge couples charge from the replicas onto REF, and w1 and w3 follow its level closely, since the replica stacks run near threshold. Its tolerance and its largest source impedance are not characterised, and an ngspice run of fq_block's dynamic loop on the extracted cells failed at the tt block clock with REF fed through 1 Mohm or held 20 mV low. A block beside an analog block can take REF from that block's reference only where the reference is such a source. On average fq_ss draws only gate leakage from REF, 3 to 11 pA over two cycles at the six points (an ngspice run of the extracted fq_ss and fq_cs_x1 at a 10 MHz CLK), but that is not what the source has to supply at an edge. The Liberty gives REF its small-signal capacitance, 8.0 fF at tt, the geometric mean of its capacitance with CLK high and with CLK low. A reference inside the cell was not chosen. A divider from VDD would put the gates 47 mV below the lowest 1 at ss, which slows a stack at -40 C about threefold, and a threshold-referenced one would track the logic device's threshold rather than the fixed level.
 
 `make phases` runs fq_ss driving fq_cs_x1 on their extracted netlists with 40 fF on each phase line, at tt and ss at -40, 25 and 125 C, first at a 10 MHz CLK and then at the block clock of each point. The factors are t1 and t3 at the phase pins over the t1 work and the t3 work of the sizing sweep (`benches/short_slots.toml`).
 
@@ -165,7 +165,7 @@ The four-phase gates stay with the slot-map placer too. lclayout's default place
 | clk | input | CLK of the kit flops and of fq_ss |
 | rst_n | input | asynchronous reset of the kit flops |
 | hold | input | holds the LFSR and the output register |
-| reference | input, analog | the lowest 1 for the replicas of fq_ss, 0.47 V from the block's surroundings |
+| reference | input, analog | the lowest 1 for the replicas of fq_ss, 0.47 V from a low-impedance source (see Synchronous-signal source) |
 | random[7:0] | output | the LFSR's upper byte, registered |
 | parity | output | the LFSR's parity, registered |
 
